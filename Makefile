@@ -1,0 +1,44 @@
+# Broadband transmit PA in SKY130
+
+SIGNOFF ?= signoff
+CONFIG := signoff/pa.toml
+PYTHON ?= python3
+
+.PHONY: all sim test unit signoff synth match calibrate check-generated bench crossings plots clean
+
+all: synth check-generated
+
+# whole circuit at typical
+sim:
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+test: unit synth check-generated signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# generated sources
+synth:
+	sh synth/synth.sh
+
+match:
+	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 32.26 --write benches/match.inc
+
+calibrate:
+	$(PYTHON) -m pa.detector --calibrate
+
+# the committed netlist must be what the RTL gives
+check-generated:
+	git diff --exit-code -- spice/pa_ctrl.spice
+
+# one bench at one corner: make bench BENCH=p1db CORNER=slow
+BENCH ?= top
+CORNER ?= tt
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+* Package and board of the PA: bond wires, board supplies, output network, tester load
+
+.include spice/pa_top.spice
+.include benches/match.inc
+
+* Every pin is bonded. The output current returns through the four VSS_PA
+* down-bonds only, so their 0.16 nH is part of the series L2.
+.subckt pa_board SRC ANT EN TEST_EN TCK TEST VDD VDD_PA
+XTOP RFIN RFOUT ENP TEST_ENP TCKP TESTP VDDP VDD_PAP VSSP VSS_PAP pa_top
+
+* bond wires
+LBRFIN SRC BRFIN 1n
+RBRFIN BRFIN RFIN 0.1
+LBOUT RFOUT BOUT 1n
+RBOUT BOUT OB 0.25
+LBEN EN BEN 1n
+RBEN BEN ENP 0.1
+LBTE TEST_EN BTE 1n
+RBTE BTE TEST_ENP 0.1
+LBTCK TCK BTCK 1n
+RBTCK BTCK TCKP 0.1
+LBTEST TESTP BTEST 1n
+RBTEST BTEST TEST 0.1
+LBPA VDD_PA BPA 0.6n
+RBPA BPA VDD_PAP 0.05
+LBDD VDD BDD 1n
+RBDD BDD VDDP 0.1
+LBSPA VSS_PAP BSPA 0.16n
+RBSPA BSPA 0 0.02
+LBSS VSSP BSS 0.3n
+RBSS BSS 0 0.05
+
+* board side of the output network, coils at Q 30
+LTRACE OB N1 {L2_BOARD_H}
+RTRACE N1 N2 {L2_BOARD_R}
+CA N2 0 {CA_F}
+CB N2 N3 {CB_F}
+L3 N3 N4 {L3_H}
+R3 N4 0 {L3_R}
+RANTLINE N3 ANT 0.01
+
+* board decoupling at the supply pins: 100 nF 0402 with 0.4 nH, and 1 nF
+CBPA1 VDD_PA BPA1 100n
+LBPA1 BPA1 BPA2 0.4n
+RBPA1 BPA2 0 0.02
+CBPA2 VDD_PA 0 1n
+CBDD1 VDD BDD1 100n
+LBDD1 BDD1 BDD2 0.4n
+RBDD1 BDD2 0 0.02
+CBDD2 VDD 0 1n
+
+* tester load on TEST
+RTESTER TEST 0 1meg
+CTESTER TEST 0 10p
+.ends pa_board
+
+* 50 ohm antenna port
+.subckt pa_antenna ANT
+RANT ANT 0 50
+.ends pa_antenna

@@ -1,0 +1,94 @@
+PA stability: Edwards-Sinsky mu with every bond wire, and the driver's loop gain
+.include benches/board.spice
+
+* two-port on the package and board, 50 ohm at both ports
+VS1 SRCOC 0 dc 0 ac 1
+RS1 SRCOC SRC 50
+VS2 ANTOC 0 dc 0 ac 0
+RS2 ANTOC ANT 50
+
+VDDB VDD 0 {vdd}
+VPAB VDD_PA 0 {vdd_pa}
+VEN ENS 0 {vdd}
+REN ENS EN 50
+VTE TES 0 0
+RTE TES TEST_EN 50
+VTCK TCKS 0 0
+RTCK TCKS TCK 50
+
+XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+
+* driver alone with its real neighbours, its loop opened at FB by a Tian probe
+VDDL VDDL 0 {vdd}
+VPAL VDD_PAL 0 {vdd_pa}
+VENL ENL 0 {vdd}
+RSL RFL 0 50
+LBL RFL RFINL 1n
+XDRVL RFINL GL FBL GOL ENL VDDL 0 pa_driver
+XBIASL ENL GOL CASL VDDL VDD_PAL 0 pa_bias
+XOUTL GOL CASL DL 0 pa_out
+XCOILL DL VDD_PAL pa_coil
+CDL DL DLL 100p
+RDL DLL 0 32
+VI GL FBL dc 0 ac 1
+II 0 GL dc 0 ac 0
+
+.control
+op
+ac dec 20 10e6 20e9
+let s11 = 2 * v(src) - 1
+let s21 = 2 * v(ant)
+let v1 = v(gl)
+let i1 = -i(vi)
+
+alter vs1 acmag=0
+alter vs2 acmag=1
+alter vi acmag=0
+alter ii acmag=1
+ac dec 20 10e6 20e9
+let s12 = 2 * v(src)
+let s22 = 2 * v(ant) - 1
+let v2 = v(gl)
+let i2 = -i(vi)
+
+* mu of the whole amplifier
+let s11 = ac1.s11
+let s21 = ac1.s21
+let delta = s11 * s22 - s12 * s21
+let a = real(s11)
+let b = imag(s11)
+let cr = real(s22) - (a * real(delta) + b * imag(delta))
+let ci = imag(s22) - (a * imag(delta) - b * real(delta))
+let mu = (1 - mag(s11)^2) / (sqrt(cr^2 + ci^2) + mag(s12 * s21))
+let mu_min = vecmin(mu)
+echo "mu_min = $&mu_min"
+let f = real(frequency)
+let index = 0
+let mu_min_ghz = 0
+while index < length(mu)
+  if mu[index] = mu_min
+    let mu_min_ghz = f[index] / 1e9
+  end
+  let index = index + 1
+end
+echo "mu_min_ghz = $&mu_min_ghz"
+
+* Tian: with v and i the gate-side voltage and probe current of each run,
+* T = 1 / (i1 v2 - v1 i2 + i2 + 1) - 1
+let k = ac1.i1 * v2 - ac1.v1 * i2
+let loop = 1 / (k + i2 + 1) - 1
+let loop_mag = mag(loop)
+let loop_max = vecmax(loop_mag)
+echo "driver_loop_max = $&loop_max"
+* A loop whose gain never reaches 1 can't ring, so its margin is taken as 180 deg.
+if loop_max < 1
+  let pm = 180
+else
+  meas ac f_unity when loop_mag=1 cross=last
+  let ph = 180 / pi * cph(loop)
+  meas ac ph_unity find ph at=f_unity
+  let pm = 180 - abs(ph_unity)
+end
+echo "driver_pm_deg = $&pm"
+.endc
+.end

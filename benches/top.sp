@@ -1,0 +1,129 @@
+PA whole circuit in DC test mode: power-up, enable, test drive, RF off, 10 dB low, 6 dB high
+.include benches/board.spice
+
+* RF envelope: test drive -15 dBm, off, -25 dBm, -9 dBm available
+VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1125 200n 0.1125 200.2n 0 290n 0
++ 290.2n 0.03557 380n 0.03557 380.2n 0.2245 470n 0.2245)
+BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
+RS SRCOC SRC 50
+XANT ANT pa_antenna
+
+* supplies ramp in 40 ns, then EN and TEST_EN rise together at 50 ns
+VDDB VDD 0 pwl(0 0 40n {vdd})
+VPAB VDD_PA 0 pwl(0 0 40n {vdd_pa})
+VEN ENS 0 pwl(0 0 49.5n 0 50.5n {vdd})
+REN ENS EN 50
+VTE TES 0 pwl(0 0 49.5n 0 50.5n {vdd})
+RTE TES TEST_EN 50
+VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
+RTCK TCKS TCK 50
+
+XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+
+.save v(ANT) v(TEST) v(VDD) v(xb.xtop.vdet) v(xb.xtop.vref) v(xb.xtop.low) v(xb.xtop.high)
+.tran 20p 470n 0 20p
+
+.control
+run
+meas tran vdd_final find v(vdd) at=460n
+let half = vdd_final / 2
+let low = v(xb.xtop.low)
+let high = v(xb.xtop.high)
+let reading = v(xb.xtop.vref) - v(xb.xtop.vdet)
+let test_error = v(test) - v(xb.xtop.vdet)
+
+* before the enable: power-down, TEST held low
+meas tran test_pd find v(test) at=45n
+meas tran low_pd find low at=45n
+meas tran high_pd find high at=45n
+
+* comparator outputs after the last strobe of each span
+meas tran low_drive find low at=198n
+meas tran high_drive find high at=198n
+meas tran low_off find low at=288n
+meas tran high_off find high at=288n
+meas tran low_weak find low at=378n
+meas tran high_weak find high at=378n
+meas tran low_strong find low at=468n
+meas tran high_strong find high at=468n
+
+* detector readings and TEST against VDET
+meas tran reading_drive avg reading from=180n to=198n
+meas tran reading_off avg reading from=270n to=288n
+meas tran reading_weak avg reading from=360n to=378n
+meas tran reading_strong avg reading from=450n to=468n
+meas tran test_offset avg test_error from=180n to=198n
+meas tran test_drive avg v(test) from=180n to=198n
+meas tran test_off avg v(test) from=270n to=288n
+meas tran vdet_drive avg v(xb.xtop.vdet) from=180n to=198n
+meas tran vdet_off avg v(xb.xtop.vdet) from=270n to=288n
+
+* output at the test drive, 76 whole cycles
+meas tran vant_rms rms v(ant) from=150n to=194.706n
+let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
+
+let fails = 0
+if test_pd > 0.1
+  let fails = fails + 1
+end
+if low_pd > half
+  let fails = fails + 1
+end
+if high_pd > half
+  let fails = fails + 1
+end
+if low_drive > half
+  let fails = fails + 1
+end
+if high_drive > half
+  let fails = fails + 1
+end
+if low_off < half
+  let fails = fails + 1
+end
+if high_off > half
+  let fails = fails + 1
+end
+if low_weak < half
+  let fails = fails + 1
+end
+if high_weak > half
+  let fails = fails + 1
+end
+if low_strong > half
+  let fails = fails + 1
+end
+if high_strong < half
+  let fails = fails + 1
+end
+* The tester takes TEST with RF on less TEST with RF off, so that change must
+* follow VDET's; a static offset only has to keep TEST near VDET.
+let test_step_error = (test_drive - test_off) - (vdet_drive - vdet_off)
+if abs(test_step_error) > 1e-3
+  let fails = fails + 1
+end
+if abs(test_offset) > 20e-3
+  let fails = fails + 1
+end
+let function_ok = 0
+if fails = 0
+  let function_ok = 1
+end
+
+let reading_drive_mv = reading_drive * 1e3
+let reading_off_mv = reading_off * 1e3
+let reading_weak_mv = reading_weak * 1e3
+let reading_strong_mv = reading_strong * 1e3
+let test_offset_mv = test_offset * 1e3
+echo "pout_dbm = $&pout_dbm"
+echo "reading_drive_mv = $&reading_drive_mv"
+echo "reading_off_mv = $&reading_off_mv"
+echo "reading_weak_mv = $&reading_weak_mv"
+echo "reading_strong_mv = $&reading_strong_mv"
+echo "test_offset_mv = $&test_offset_mv"
+let test_step_error_mv = test_step_error * 1e3
+echo "test_step_error_mv = $&test_step_error_mv"
+echo "function_fails = $&fails"
+echo "function_ok = $&function_ok"
+.endc
+.end

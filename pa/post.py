@@ -1,0 +1,208 @@
+"""Post scripts of the benches: read what a deck wrote in $SIGNOFF_DIR and print name = value figures."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+Z0 = 50.0
+
+
+def load(folder, name, columns):
+    path = Path(folder) / name
+    table = measure.read_wrdata(path)
+    return [measure.column(table, column, path) for column in columns]
+
+
+# p1db
+
+def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
+    t, src, ant, gate, vx, pdc = load(folder, "p1db.dat", ["time", "src", "ant", "gate", "vx", "pdc"])
+
+    ends = idle + step * (np.arange(steps) + 1)
+    windows = [(end - step / 2, end) for end in ends]
+    source = np.array([measure.fundamental(t, src, freq, *window)[0] for window in windows])
+    antenna = np.array([measure.fundamental(t, ant, freq, *window)[0] for window in windows])
+    drive = np.array([measure.fundamental(t, gate, freq, *window)[0] for window in windows])
+    power = np.array([measure.window_mean(t, pdc, *window) for window in windows])
+
+    # available power of the source behind its 50 ohm, delivered power into the antenna's 50 ohm
+    pin = np.array([measure.dbm(amplitude**2 / (8 * Z0)) for amplitude in source])
+    pout = np.array([measure.peak_to_dbm(amplitude, Z0) for amplitude in antenna])
+    point = measure.compression_point(pin, pout)
+
+    def at_point(values):
+        return values[point.lower] + point.fraction * (values[point.lower + 1] - values[point.lower])
+
+    idle_power = measure.window_mean(t, pdc, idle / 2, idle)
+    if idle_power <= 0 or np.any(power <= 0):
+        raise ValueError("pdc is not positive, so it is not the power drawn from the supplies")
+    first = idle + point.lower * step
+    return {
+        "p1db_dbm": point.pout_dbm,
+        "gain_ss_db": point.gain_ss_db,
+        "pdc_idle_mw": idle_power * 1e3,
+        "pdc_p1db_mw": at_point(power) * 1e3,
+        "pdc_mw": max(idle_power, at_point(power)) * 1e3,
+        "vx_min_v": measure.window_min(t, vx, first, first + 2 * step),
+        "driver_swing_v": at_point(drive),
+    }
+
+
+# wakeup
+
+def wakeup(folder, freq=1.7e9, final_window=50e-9):
+    t, en, ant = load(folder, "wakeup.dat", ["time", "en", "ant"])
+    span = t[-1] - t[0]
+    en_final = measure.window_mean(t, en, t[-1] - span / 10, t[-1])
+    if en_final <= 0:
+        raise ValueError(f"EN ends at {en_final:g} V, so it never rises")
+    edge = measure.crossing(t, en, en_final / 2, rising=True)
+
+    centres, amplitude = measure.envelope(t, ant, freq, edge, t[-1])
+    last = centres >= t[-1] - final_window
+    if centres[0] >= t[-1] - final_window or not np.any(last):
+        raise ValueError(f"the run ends {(t[-1] - edge) * 1e9:.1f} ns after EN, too short for a {final_window * 1e9:g} ns final")
+    final = float(np.mean(amplitude[last]))
+    return {
+        "wake_ns": measure.settle_time(centres, amplitude, edge, 1.0, final=final, relative_db=True) * 1e9,
+        "pout_final_dbm": measure.peak_to_dbm(final, Z0),
+    }
+
+
+# startup
+
+def startup(folder):
+    t, vdd, vddpa, ipa = load(folder, "startup.dat", ["time", "vdd", "vddpa", "ipa"])
+    tail = (t[-1] - (t[-1] - t[0]) / 10, t[-1])
+    ready = []
+    for name, supply in (("vdd", vdd), ("vddpa", vddpa)):
+        final = measure.window_mean(t, supply, *tail)
+        if final <= 0:
+            raise ValueError(f"{name} ends at {final:g} V")
+        ready.append(measure.crossing(t, supply, 0.9 * final, rising=True))
+    current = measure.window_mean(t, ipa, *tail)
+    if current <= 0:
+        raise ValueError(f"ipa ends at {current:g} A; it must be the current drawn, positive")
+    return {
+        "start_ns": measure.settle_time(t, ipa, max(ready), 0.05 * current, final=current) * 1e9,
+        "iq_ma": current * 1e3,
+    }
+
+
+# loadpull
+
+def loadpull(folder, freq=1.7e9, f0=1.697e9, idle=3e-9, step=4e-9, steps=22, drain_limit=4.6):
+    """R_opt, C_D and tau of one unit cell from the loadpull deck's Y22 and its load sweep.
+
+    The deck writes loadpull_y22.dat and one loadpull_rR.dat (time g d) a load of R ohm.
+    """
+    real, imaginary = load(folder, "loadpull_y22.dat", ["y22_real", "y22_imag"])
+    c_d = float(imaginary[0]) / (2 * math.pi * f0)
+    if c_d <= 0:
+        raise ValueError(f"Im(Y22) = {imaginary[0]:g} S is not capacitive")
+
+    loads = sorted((int(match[1]), path) for path in Path(folder).glob("loadpull_r*.dat")
+                   if (match := re.fullmatch(r"loadpull_r(\d+)\.dat", path.name)))
+    if len(loads) < 3:
+        raise ValueError(f"{len(loads)} load files in {folder}, and the optimum needs three at least")
+
+    figures, p1db, peak = {}, [], []
+    for resistance, path in loads:
+        table = measure.read_wrdata(path)
+        t, gate, drain = (measure.column(table, name, path) for name in ("time", "g", "d"))
+        windows = [(end - step / 2, end) for end in idle + step * (np.arange(steps) + 1)]
+        vin = np.array([measure.fundamental(t, gate, freq, *window)[0] for window in windows])
+        vout = np.array([measure.fundamental(t, drain, freq, *window)[0] for window in windows])
+        highest = np.array([-measure.window_min(t, -drain, *window) for window in windows])
+        # gate drive referred to 50 ohm, so only the gain's compression counts
+        point = measure.compression_point([measure.peak_to_dbm(v, Z0) for v in vin], [measure.peak_to_dbm(v, resistance) for v in vout])
+        p1db.append(point.pout_dbm)
+        peak.append(highest[point.lower] + point.fraction * (highest[point.lower + 1] - highest[point.lower]))
+        figures[f"p1db_r{resistance}_dbm"] = point.pout_dbm
+        figures[f"vd_peak_r{resistance}_v"] = peak[-1]
+
+    resistances = np.array([resistance for resistance, _ in loads], dtype=float)
+    p1db, peak = np.array(p1db), np.array(peak)
+    best = int(np.argmax(p1db))
+    if best in (0, len(loads) - 1):
+        raise ValueError(f"P1dB is highest at {resistances[best]:g} ohm, the end of the sweep, so the optimum is outside it")
+
+    # parabola in log R through the best load and its neighbours
+    x = np.log(resistances[best - 1:best + 2])
+    a, b, c = np.polyfit(x, p1db[best - 1:best + 2], 2)
+    x_opt = -b / (2 * a)
+    r_opt = math.exp(x_opt)
+    figures |= {
+        "c_d_ff": c_d * 1e15,
+        "g_d_us": float(real[0]) * 1e6,
+        "r_opt_ohm": r_opt,
+        "tau_ps": r_opt * c_d * 1e12,
+        "p1db_dbm": a * x_opt**2 + b * x_opt + c,
+        "vd_peak_v": float(np.interp(x_opt, np.log(resistances), peak)),
+    }
+
+    # largest load whose drain peak at P1dB stays under the drain limit
+    over = np.nonzero(peak > drain_limit)[0]
+    if over.size == 0 or over[0] == 0:
+        raise ValueError(f"the drain limit {drain_limit} V is not crossed inside the sweep (peaks {peak.min():.2f} to {peak.max():.2f} V)")
+    i = over[0]
+    fraction = (drain_limit - peak[i - 1]) / (peak[i] - peak[i - 1])
+    x_limit = math.log(resistances[i - 1]) + fraction * (math.log(resistances[i]) - math.log(resistances[i - 1]))
+    figures |= {
+        "r_swing_ohm": math.exp(x_limit),
+        "tau_swing_ps": math.exp(x_limit) * c_d * 1e12,
+        "p1db_swing_dbm": p1db[i - 1] + fraction * (p1db[i] - p1db[i - 1]),
+    }
+    return figures
+
+
+# Command line
+
+BENCHES = {"p1db": p1db, "wakeup": wakeup, "startup": startup, "loadpull": loadpull}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pa.post", description="Figures of a bench from its run folder")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--freq", type=float, default=None)
+    parser.add_argument("--idle", type=float, default=None)
+    parser.add_argument("--step", type=float, default=None)
+    parser.add_argument("--steps", type=int, default=None)
+    parser.add_argument("--drain-limit", type=float, default=None, help="loadpull: highest drain voltage, V")
+    options = parser.parse_args(arguments)
+    if not options.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+
+    settings = {name: getattr(options, name) for name in ("freq", "idle", "step", "steps", "drain_limit")}
+    allowed = {"p1db": {"freq", "idle", "step", "steps"}, "wakeup": {"freq"}, "startup": set(),
+               "loadpull": {"freq", "idle", "step", "steps", "drain_limit"}}[options.bench]
+    given = {name: value for name, value in settings.items() if value is not None}
+    if set(given) - allowed:
+        parser.error(f"{options.bench} takes no {', '.join('--' + name.replace('_', '-') for name in set(given) - allowed)}")
+    if any(value <= 0 for value in given.values()):
+        parser.error("timings, counts and frequencies must be positive")
+
+    try:
+        figures = BENCHES[options.bench](options.dir, **given)
+    except (ValueError, OSError) as error:
+        print(f"pa.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"pa.post {options.bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

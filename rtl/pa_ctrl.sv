@@ -1,0 +1,35 @@
+// Mode control of the PA and its test port. TCK enters through a clock-gate
+// cell enabled by TEST_EN, so a tester clock running in power-down or in
+// transmit mode stops at its first cell. In DC test mode the gated clock is
+// the comparator strobe. LOW and HIGH are kept for the self-test sequencer.
+
+module pa_ctrl (
+  input  logic EN,
+  input  logic TEST_EN,
+  input  logic TCK,
+  input  logic LOW,
+  input  logic HIGH,
+  output logic PA_EN,
+  output logic STROBE,
+  output logic ASEL,
+  output logic DSEL,
+  output logic DATA
+);
+
+  logic test_clock;
+
+  // clock gate, kept out of synthesis by explicit instance
+  sky130_fd_sc_hd__dlclkp_1 tck_gate (
+    .CLK (TCK),
+    .GATE(TEST_EN),
+    .GCLK(test_clock)
+  );
+
+  // mode decode
+  assign PA_EN  = EN;
+  assign ASEL   = EN & TEST_EN;
+  assign DSEL   = ~EN & TEST_EN;
+  assign STROBE = EN & test_clock;
+  assign DATA   = 1'b0;
+
+endmodule

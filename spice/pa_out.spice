@@ -1,0 +1,36 @@
+* pa_out: cascode output stage with its drain capacitor
+
+* One slice of the stage. Ten slices in parallel make the output stage, and one
+* slice is what the load-pull bench measures.
+.subckt pa_cell G CAS D VSS_PA
+* M1 thin oxide, L 0.15 for gm; 5 um fingers keep gate resistance low
+XM1 X G VSS_PA VSS_PA sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=58 ps=70
+* M2 5 V cascode takes the drain swing; 120 um per slice holds V_X near 0.45 V
+XM2 D CAS X VSS_PA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12
++ ad=17.4 as=20.9 pd=140 ps=163
+.ends pa_cell
+
+.subckt pa_out G CAS D VSS_PA
+* ten slices, 36 mA at G near 1.0 V (3.6 mA a slice)
+X1 G CAS D VSS_PA pa_cell
+X2 G CAS D VSS_PA pa_cell
+X3 G CAS D VSS_PA pa_cell
+X4 G CAS D VSS_PA pa_cell
+X5 G CAS D VSS_PA pa_cell
+X6 G CAS D VSS_PA pa_cell
+X7 G CAS D VSS_PA pa_cell
+X8 G CAS D VSS_PA pa_cell
+X9 G CAS D VSS_PA pa_cell
+X10 G CAS D VSS_PA pa_cell
+
+* C_X tops the drain up to C1 = 1.02 pF: M2 0.50, pad 0.15, tap 0.05, coil 0.05
+* Its 40 ohm series resistor costs 0.05 dB in band and damps the drain above
+* 6 GHz, where the output network is nearly lossless and mu fell to 0.997.
+XCX D CXR sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=3 l=2.4
+
+* CAS bypass at the cascode. Returned to VSS_PA, so the drain current coupled
+* through M2's C_gd stays off the quiet VSS bonds (mu 0.90 at 2.5 GHz otherwise).
+XCB CAS VSS_PA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends pa_out

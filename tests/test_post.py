@@ -1,0 +1,256 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pa import post
+
+FREQ = 1.7e9
+CASES = Path(__file__).parent / "cases"
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<15}" for name in names)] + [" ".join(f"{value: .9e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def uneven_time(stop, per_cycle=24, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3, 1.7, int(stop * FREQ * per_cycle) + 10) / (FREQ * per_cycle)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop - 0.1 / (FREQ * per_cycle)], stop)
+
+
+def run(capsys, *arguments):
+    code = post.main([str(word) for word in arguments])
+    printed = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
+    return code, figures
+
+
+# p1db
+
+IDLE, STEP, STEPS = 4e-9, 3e-9, 12
+P1DB_OPTIONS = ["--freq", FREQ, "--idle", IDLE, "--step", STEP, "--steps", STEPS]
+
+
+def amplifier(pin):
+    """20 dB, compressing 0.5 dB for each dB over -5 dBm in, so P1dB is 16 dBm out at -3 dBm in."""
+    return pin + 20 - 0.5 * np.maximum(pin + 5, 0)
+
+
+def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0):
+    t = uneven_time(IDLE + STEPS * STEP)
+    step = np.clip(np.floor((t - IDLE) / STEP), -1, STEPS - 1).astype(int)
+    pin = -20.0 + 2 * step
+    pout = amplifier(pin) if compressed else pin + 20
+    on = step >= 0
+    source = np.where(on, np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10)), 0.0)
+    antenna = np.where(on, np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10)), 0.0)
+    gate = np.where(on, 0.1 + 0.01 * step, 0.0)
+    wave = np.sin(2 * math.pi * FREQ * t)
+    pdc = np.where(on, np.asarray(pdc_steps)[np.maximum(step, 0)], 0.1)
+    swing = np.where(on, np.asarray(vx_swing)[np.maximum(step, 0)], 0.0)
+    # deep dips of vx in the steps just before and after the two that bracket P1dB
+    dips = sum(0.3 * np.exp(-(((t - IDLE - (k + 0.5) * STEP) / 0.1e-9) ** 2)) for k in (7, 10))
+    write_wrdata(Path(folder) / "p1db.dat", {
+        "time": t, "src": source * wave, "ant": -antenna * np.cos(2 * math.pi * FREQ * t + 0.4),
+        "gate": 0.9 + gate * wave, "vx": 0.45 + swing * wave - dips, "pdc": pdc_sign * pdc})
+
+
+RISING_PDC = 0.1 + 0.005 * np.arange(STEPS)
+FALLING_PDC = 0.15 - 0.005 * np.arange(STEPS)
+VX_SWING = np.array([0.02 * k for k in range(10)] + [0.05, 0.3])
+
+
+def test_p1db_known_answers(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(16.0, abs=0.02)
+    assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["pdc_idle_mw"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["pdc_p1db_mw"] == pytest.approx(142.5, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(142.5, rel=1e-3)
+    assert figures["vx_min_v"] == pytest.approx(0.45 - 0.18, abs=2e-3)
+    assert figures["driver_swing_v"] == pytest.approx(0.185, rel=2e-3)
+
+
+def test_p1db_worst_power_and_vx_in_the_other_order(tmp_path, capsys):
+    swing = VX_SWING.copy()
+    swing[8] = 0.25
+    write_p1db(tmp_path, FALLING_PDC, swing)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["pdc_idle_mw"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["pdc_p1db_mw"] == pytest.approx(107.5, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(107.5, rel=1e-3)
+    assert figures["vx_min_v"] == pytest.approx(0.45 - 0.25, abs=2e-3)
+
+
+def test_p1db_idle_power_as_the_larger(tmp_path, capsys):
+    write_p1db(tmp_path, FALLING_PDC - 0.02, VX_SWING)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["pdc_p1db_mw"] == pytest.approx(87.5, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_p1db_without_compression_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, compressed=False)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code != 0 and figures == {}
+
+
+def test_p1db_negative_power_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, pdc_sign=-1.0)
+    assert run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)[0] != 0
+
+
+def test_p1db_run_shorter_than_the_steps_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING)
+    assert run(capsys, "p1db", "--dir", tmp_path, "--idle", IDLE, "--step", STEP, "--steps", STEPS + 2)[0] != 0
+
+
+@pytest.mark.parametrize("case", ["p1db_missing_column", "p1db_garbled", "p1db_ragged", "p1db_empty", "no_such_case"])
+def test_p1db_bad_files_fail(capsys, case):
+    code, figures = run(capsys, "p1db", "--dir", CASES / case, *P1DB_OPTIONS)
+    assert code != 0 and figures == {}
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as exit:
+        post.main(["p1db"])
+    assert exit.value.code != 0
+
+
+def test_run_folder_from_environment(tmp_path, capsys, monkeypatch):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures = run(capsys, "p1db", *P1DB_OPTIONS)
+    assert code == 0 and figures["p1db_dbm"] == pytest.approx(16.0, abs=0.02)
+
+
+# wakeup
+
+def write_wakeup(folder, stop=300e-9, tau=10e-9, ripple=0.0):
+    t = uneven_time(stop, seed=2)
+    # EN pulses low first, so only its rising edge at 20.5 ns is the enable
+    en = np.interp(t, [0, 5e-9, 6e-9, 20e-9, 21e-9, stop], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    edge = 20.5e-9
+    amplitude = np.where(t < edge, 0.0, 1 - np.exp(-(t - edge) / tau)) * (1 + ripple * np.sin(2 * math.pi * 10e6 * t))
+    write_wrdata(Path(folder) / "wakeup.dat", {"time": t, "en": en, "ant": amplitude * np.sin(2 * math.pi * FREQ * t)})
+
+
+def test_wakeup_known_answer(tmp_path, capsys):
+    write_wakeup(tmp_path)
+    code, figures = run(capsys, "wakeup", "--dir", tmp_path, "--freq", FREQ)
+    assert code == 0
+    # within 1 dB when 1 - exp(-x / tau) reaches 10^(-1/20)
+    assert figures["wake_ns"] == pytest.approx(-10 * math.log(1 - 10 ** (-1 / 20)), abs=0.3)
+    assert figures["pout_final_dbm"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_wakeup_too_short_or_never_settled(tmp_path, capsys):
+    write_wakeup(tmp_path, stop=60e-9)
+    assert run(capsys, "wakeup", "--dir", tmp_path)[0] != 0
+    # a 10 MHz ripple of +-2.3 dB that ends at its crest
+    write_wakeup(tmp_path, stop=325e-9, ripple=0.3)
+    assert run(capsys, "wakeup", "--dir", tmp_path)[0] != 0
+
+
+# startup
+
+def write_startup(folder, vdd_ramp, vddpa_ramp, current_sign=1.0):
+    t = np.linspace(0, 3e-6, 30001)
+    vdd = 1.8 * np.clip((t - vdd_ramp[0]) / (vdd_ramp[1] - vdd_ramp[0]), 0, 1)
+    vddpa = 3.3 * np.clip((t - vddpa_ramp[0]) / (vddpa_ramp[1] - vddpa_ramp[0]), 0, 1)
+    ipa = np.where(t < 1.3e-6, 2e-3 * t / 1.3e-6, 36e-3 * (1 - np.exp(-(t - 1.3e-6) / 50e-9)))
+    write_wrdata(Path(folder) / "startup.dat", {"time": t, "vdd": vdd, "vddpa": vddpa, "ipa": current_sign * ipa})
+
+
+@pytest.mark.parametrize("vdd_ramp, vddpa_ramp, ready", [
+    ((0, 1e-6), (0.2e-6, 1.4e-6), 1.28e-6),
+    ((0.3e-6, 1.5e-6), (0, 1e-6), 1.38e-6),
+])
+def test_startup_from_the_later_supply(tmp_path, capsys, vdd_ramp, vddpa_ramp, ready):
+    write_startup(tmp_path, vdd_ramp, vddpa_ramp)
+    code, figures = run(capsys, "startup", "--dir", tmp_path)
+    assert code == 0
+    settled = 1.3e-6 + 50e-9 * math.log(20)
+    assert figures["start_ns"] == pytest.approx((settled - ready) * 1e9, abs=0.5)
+    assert figures["iq_ma"] == pytest.approx(36.0, rel=1e-3)
+
+
+def test_startup_negative_current_fails(tmp_path, capsys):
+    write_startup(tmp_path, (0, 1e-6), (0, 1e-6), current_sign=-1.0)
+    assert run(capsys, "startup", "--dir", tmp_path)[0] != 0
+
+
+def test_startup_takes_no_frequency(tmp_path):
+    with pytest.raises(SystemExit):
+        post.main(["startup", "--dir", str(tmp_path), "--freq", "1e9"])
+
+
+# loadpull
+
+LP_IDLE, LP_STEP, LP_STEPS = 1e-9, 3e-9, 10
+LP_OPTIONS = ["--idle", LP_IDLE, "--step", LP_STEP, "--steps", LP_STEPS]
+
+
+def p1db_of(resistance):
+    return 6.0 - 4 * math.log(resistance / 500) ** 2
+
+
+def write_loadpull(folder, resistances, c_d=50e-15):
+    omega = 2 * math.pi * 1.697e9
+    write_wrdata(Path(folder) / "loadpull_y22.dat", {"frequency": [1.697e9], "y22_real": [4e-5], "y22_imag": [omega * c_d]})
+    for number, resistance in enumerate(resistances):
+        t = uneven_time(LP_IDLE + LP_STEPS * LP_STEP, seed=10 + number)
+        step = np.clip(np.floor((t - LP_IDLE) / LP_STEP), -1, LP_STEPS - 1).astype(int)
+        drive = np.where(step >= 0, 0.02 * 10 ** (step / 10), 0.0)
+        pin = 10 * np.log10(np.maximum(drive, 1e-9) ** 2 / 100 / 1e-3)
+        knee = p1db_of(resistance) - 21
+        pout = pin + 20 - 0.5 * np.maximum(pin - knee, 0)
+        swing = np.where(step >= 0, np.sqrt(2 * resistance * 1e-3 * 10 ** (pout / 10)), 0.0)
+        wave = np.sin(2 * math.pi * FREQ * t)
+        write_wrdata(Path(folder) / f"loadpull_r{resistance}.dat", {"time": t, "v(g)": 0.95 + drive * wave, "v(d)": 3.3 - swing * wave})
+
+
+def test_loadpull_known_optimum(tmp_path, capsys):
+    write_loadpull(tmp_path, [250, 350, 500, 700, 1000])
+    code, figures = run(capsys, "loadpull", "--dir", tmp_path, *LP_OPTIONS)
+    assert code == 0
+    assert figures["c_d_ff"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["r_opt_ohm"] == pytest.approx(500, rel=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(6.0, abs=0.03)
+    assert figures["tau_ps"] == pytest.approx(figures["r_opt_ohm"] * 0.05, rel=1e-4)
+    assert figures["p1db_r350_dbm"] == pytest.approx(p1db_of(350), abs=0.03)
+
+    # drain peak at P1dB: 3.3 V plus the swing, crossing 4.6 V between 250 and 350 ohm
+    peak = {r: 3.3 + math.sqrt(2 * r * 1e-3 * 10 ** (p1db_of(r) / 10)) for r in (250, 350)}
+    assert figures["vd_peak_r250_v"] == pytest.approx(peak[250], abs=0.03)
+    assert figures["vd_peak_r350_v"] == pytest.approx(peak[350], abs=0.03)
+    share = (4.6 - peak[250]) / (peak[350] - peak[250])
+    assert figures["r_swing_ohm"] == pytest.approx(250 * (350 / 250) ** share, rel=0.02)
+
+
+def test_loadpull_optimum_at_the_sweep_end_fails(tmp_path, capsys):
+    write_loadpull(tmp_path, [250, 350, 500])
+    assert run(capsys, "loadpull", "--dir", tmp_path, *LP_OPTIONS)[0] != 0
+
+
+def test_loadpull_without_y22_fails(tmp_path, capsys):
+    write_loadpull(tmp_path, [250, 350, 500, 700, 1000])
+    (tmp_path / "loadpull_y22.dat").unlink()
+    assert run(capsys, "loadpull", "--dir", tmp_path, *LP_OPTIONS)[0] != 0
+
+
+def test_loadpull_inductive_drain_fails(tmp_path, capsys):
+    write_loadpull(tmp_path, [250, 350, 500, 700, 1000], c_d=-50e-15)
+    assert run(capsys, "loadpull", "--dir", tmp_path, *LP_OPTIONS)[0] != 0
+
