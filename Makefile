@@ -4,13 +4,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff synth match calibrate check-generated bench crossings plots clean
+.PHONY: all sim test unit signoff synth match calibrate check-generated bench crossings clean
 
 all: synth check-generated
 
 # whole circuit at typical
 sim:
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
 test: unit synth check-generated signoff
 
@@ -38,7 +38,14 @@ check-generated:
 BENCH ?= top
 CORNER ?= tt
 bench:
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# runs outside CI whose results are recorded in doc/crossings.rst
+crossings:
+	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
+	$(SIGNOFF) sim $(CONFIG) detector --corner slow,fast --samples 0 --out build/crossings/detector
+	$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
 
 clean:
 	rm -rf build

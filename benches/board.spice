@@ -3,6 +3,11 @@
 .include spice/pa_top.spice
 .include benches/match.inc
 
+* VSS_PA down-bonds and the board coils' Q (match.inc holds their R at Q 30),
+* parameters so that a run can take them out of the plan's values
+.param l_vss_pa = 0.16n
+.param board_q = 30
+
 * Every pin is bonded. The output current returns through the four VSS_PA
 * down-bonds only, so their 0.16 nH is part of the series L2.
 .subckt pa_board SRC ANT EN TEST_EN TCK TEST VDD VDD_PA
@@ -25,18 +30,18 @@ LBPA VDD_PA BPA 0.6n
 RBPA BPA VDD_PAP 0.05
 LBDD VDD BDD 1n
 RBDD BDD VDDP 0.1
-LBSPA VSS_PAP BSPA 0.16n
+LBSPA VSS_PAP BSPA {l_vss_pa}
 RBSPA BSPA 0 0.02
 LBSS VSSP BSS 0.3n
 RBSS BSS 0 0.05
 
 * board side of the output network, coils at Q 30
 LTRACE OB N1 {L2_BOARD_H}
-RTRACE N1 N2 {L2_BOARD_R}
+RTRACE N1 N2 {L2_BOARD_R * 30 / board_q}
 CA N2 0 {CA_F}
 CB N2 N3 {CB_F}
 L3 N3 N4 {L3_H}
-R3 N4 0 {L3_R}
+R3 N4 0 {L3_R * 30 / board_q}
 RANTLINE N3 ANT 0.01
 
 * board decoupling at the supply pins: 100 nF 0402 with 0.4 nH, and 1 nF

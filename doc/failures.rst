@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and what was done. The
+figures come from single-corner bench runs (``signoff sim signoff/pa.toml BENCH --corner C``, or
+the same deck run by hand with the kit's models where the entry says so).
+
+Output stage and bias
+---------------------
+
+V_X at 0.45 V compresses M1 early
+   The plan held M1's drain at 0.45 V. With the gate swinging 0.17 V at compression, M1's overdrive
+   passed its V_DS and M1 left saturation. P1dB was 9.1 dBm at typical with V_X at 0.51 V (p1db
+   bench, tt). Fix: V_X now equals M1's gate bias, about 0.95 V, through a diode replica of the
+   cascode. P1dB rose to 10.6 dBm and the drain still has 1.3 V of headroom at slow.
+
+CAS loop amplifier lost its tail current
+   A PMOS-input OTA compared the replica's V_X with 0.6 V and drove CAS. At a 0.6 V input the pair's
+   source sat at 1.6 V and the tail PMOS had 0.2 V left, so the loop did not regulate (V_X 0.80 V
+   against 0.62 V). The self-cascode replica under it also put its cascode in triode. Fix: the
+   cascode replica described above, which needs no amplifier.
+
+CAS decap returned to VSS
+   The 2 pF on CAS went to VSS in pa_bias. Drain current coupled through M2's C_gd then returned
+   through the two VSS down-bonds, which the driver shares, and mu fell to 0.90 at 2.5 GHz
+   (stability bench, tt). With VSS ideal mu was 1.0005. Fix: the CAS bypass sits in pa_out on
+   VSS_PA.
+
+mu just under 1 near 9 GHz
+   Seen from the antenna the output network is almost lossless above 6 GHz, and mu was 0.997 at
+   8.9 GHz. Fix: 40 ohm in series with C_X, which damps the drain at high frequency and costs
+   0.05 dB in band. mu is now 1.0006, least at 20 GHz.
+
+I_Q falls at slow
+   The reference current is VDD less a PMOS V_SG across a resistor. At slow (1.62 V, ss, -40 C,
+   resistors high) it falls by 44 %, the idle power drops to 58 mW and P1dB to 5.3 dBm (p1db bench,
+   slow, run by hand with the kit's models). A threshold-referenced source (current = V_GS / R)
+   was tried and did not fit in 1.62 V: its PMOS mirror needed 1.2 V of V_SG, which left MR1 in
+   triode and the loop at a false operating point. It was reverted. The P1dB row at slow stays
+   open in signoff/pending.
+
+Pull-down length out of the model bins
+   An nfet_01v8 of L 30 um has no model ("could not find a valid modelname"). The pin pull-downs
+   use L 8 um.
+
+Benches
+-------
+
+P1dB steps started before the stage was awake
+   With 20 ns of idle the first steps fell inside the wake-up, and the first step read 0 dB gain.
+   The deck now idles 60 ns.
+
+Start-up current included the board decoupling
+   The supply source also charges the board's 101 nF, 0.33 A during a 1 us ramp. The startup bench
+   now reads the current in the VDD_PA bond wires.
+
+The tester load disturbed VDET in DC test mode
+   Through the transmission gate the tester's 10 pF hung on VDET, whose output impedance is about
+   15 kohm. VDET then drifted for hundreds of nanoseconds and the comparator decided wrongly
+   (function_ok 0 at typical, readings off by up to 0.4 V). With the gate removed the bench passed.
+   Fix: a unity-gain buffer in pa_testmux drives TEST.
+
+Match and detector
+------------------
+
+Load-pull optimum overstressed the drain
+   The load that maximizes P1dB of the unit cell (about 600 ohm) swings the drain to 5.5 V, over the
+   4.6 V limit. Below 600 ohm the cell is limited by current, so P1dB keeps rising with the load.
+   Fix: the match is sized at the largest load that keeps the drain under 4.6 V (343 ohm for a
+   slice, 34 ohm for the stage), close to the planned 32 ohm.
+
+Detector error at slow
+   The detector's bias current comes from VDD through a resistor. It is 26 % low at slow and 30 %
+   high at fast, and the reading follows the overdrive, so the error with the typical constant
+   reached 1.99 dB at slow (det bench, detector alone). An lvt threshold reference stopped the
+   simulator at ss ("Pclm not positive" for w 4, l 1) and was dropped. Open.
+
+Comparator
+----------
+
+Thresholds move with the corner
+   Each threshold is a resistor string carrying a current set by VDD less V_GS across a resistor,
+   so it is -18 % at slow and +19 % at fast (cmp bench). Open.
+
+Latch hysteresis and kickback
+   The SR latch loaded the StrongARM outputs unequally depending on its state, which gave several
+   millivolts of hysteresis. Equal buffers now sit in front of it. Kickback first pulled VDET by
+   70 mV at each strobe. A matched copy of the threshold string on the VDET side and 0.1 pF on every
+   latch input fixed it.
+
+NMOS latch inputs at 0.6 V common mode
+   NMOS inputs did not decide at the detector's slow common mode. The latches use low-threshold
+   PMOS inputs.
+
+Logic
+-----
+
+Clock gate in power-down
+   The kit's clock-gate cell draws 1.59 uA at fast with TCK running at 100 MHz and TEST_EN low,
+   because its own clock inverters toggle. The whole IP still meets 5 uA (pdown bench, fast), but
+   the logic's share of the budget was 1.0 uA.
