@@ -3,8 +3,8 @@ PA whole circuit in DC test mode: power-up, enable, test drive, RF off, 10 dB lo
 
 * RF envelope: test drive -15 dBm, off, -25 dBm, -9 dBm available; RF off is
 * held longest because TEST has the tester's 10 pF to settle
-VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1125 200n 0.1125 200.2n 0 350n 0
-+ 350.2n 0.03557 440n 0.03557 440.2n 0.2245 530n 0.2245)
+VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1125 260n 0.1125 260.2n 0 410n 0
++ 410.2n 0.03557 500n 0.03557 500.2n 0.2245 590n 0.2245)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
@@ -22,11 +22,11 @@ RTCK TCKS TCK 50
 XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
 
 .save v(ANT) v(TEST) v(VDD) v(xb.xtop.vdet) v(xb.xtop.vref) v(xb.xtop.low) v(xb.xtop.high)
-.tran 20p 530n 0 20p
+.tran 20p 595n 0 20p
 
 .control
 run
-meas tran vdd_final find v(vdd) at=520n
+meas tran vdd_final find v(vdd) at=580n
 let half = vdd_final / 2
 let low = v(xb.xtop.low)
 let high = v(xb.xtop.high)
@@ -38,29 +38,30 @@ meas tran test_pd find v(test) at=45n
 meas tran low_pd find low at=45n
 meas tran high_pd find high at=45n
 
-* comparator outputs after the last strobe of each span
-meas tran low_drive find low at=198n
-meas tran high_drive find high at=198n
-meas tran low_off find low at=348n
-meas tran high_off find high at=348n
-meas tran low_weak find low at=438n
-meas tran high_weak find high at=438n
-meas tran low_strong find low at=528n
-meas tran high_strong find high at=528n
+* comparator outputs before the first strobe of the next span; readings over two
+* whole strobe periods, since each strobe kicks VDET
+meas tran low_drive find low at=264n
+meas tran high_drive find high at=264n
+meas tran low_off find low at=414n
+meas tran high_off find high at=414n
+meas tran low_weak find low at=504n
+meas tran high_weak find high at=504n
+meas tran low_strong find low at=594n
+meas tran high_strong find high at=594n
 
 * detector readings and TEST against VDET
-meas tran reading_drive avg reading from=180n to=198n
-meas tran reading_off avg reading from=330n to=348n
-meas tran reading_weak avg reading from=420n to=438n
-meas tran reading_strong avg reading from=510n to=528n
-meas tran test_offset avg test_error from=180n to=198n
-meas tran test_drive avg v(test) from=180n to=198n
-meas tran test_off avg v(test) from=330n to=348n
-meas tran vdet_drive avg v(xb.xtop.vdet) from=180n to=198n
-meas tran vdet_off avg v(xb.xtop.vdet) from=330n to=348n
+meas tran reading_drive avg reading from=238n to=258n
+meas tran reading_off avg reading from=388n to=408n
+meas tran reading_weak avg reading from=478n to=498n
+meas tran reading_strong avg reading from=568n to=588n
+meas tran test_offset avg test_error from=238n to=258n
+meas tran test_drive avg v(test) from=238n to=258n
+meas tran test_off avg v(test) from=388n to=408n
+meas tran vdet_drive avg v(xb.xtop.vdet) from=238n to=258n
+meas tran vdet_off avg v(xb.xtop.vdet) from=388n to=408n
 
 * output at the test drive, 76 whole cycles
-meas tran vant_rms rms v(ant) from=150n to=194.706n
+meas tran vant_rms rms v(ant) from=213.294n to=258n
 let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
 
 let fails = 0

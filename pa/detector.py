@@ -117,7 +117,7 @@ def calibration():
 def calibrate(data, schedule):
     """Write detector_cal.py from a typical run, simulating one when no record is named."""
     if data is None:
-        command = ["signoff", "sim", "signoff/pa.toml", "detector", "--corner", "tt"]
+        command = ["signoff", "sim", "signoff/pa.toml", "detector", "--corner", "tt", "--samples", "0"]
         done = subprocess.run(command, cwd=ROOT)
         if done.returncode != 0:
             raise ValueError(f"{' '.join(command)} exited with {done.returncode}")

@@ -43,17 +43,27 @@ XOFF4 BPC ASEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFF5 M ASEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFF6 G2 ASEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, 10 x the reference (about 340 uA at tt)
 XTAIL T BP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20
 + ad=29 as=31.9 pd=205.8 ps=226.38
+
+* feedback switch. Off, it keeps the data driver's edges on the pin from
+* kicking VDET through the pair's gate, tail and well capacitance. 0.5 um
+* long, so it leaks little at fast.
+XFBN INN ASEL G2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XFBP INN ASELB G2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * input pair, W/L 549 for 2 mS, so the loop crosses over near 30 MHz into
 * 10 pF. The wells sit on the tail, so VT stays low at slow and Cgs and Cgb
 * are bootstrapped (about 20 fF on VDET).
 XIN1 F1 INP T T sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24
 + ad=27.84 as=30.16 pd=198.96 ps=215.54
-XIN2 F2 INN T T sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24
+XIN2 F2 G2 T T sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24
 + ad=27.84 as=30.16 pd=198.96 ps=215.54
 
 * fold sinks, 10 x the reference, half the tail plus about 190 uA in each
