@@ -66,25 +66,9 @@ the share of 0.5 uA that the detector and comparator have together.
 Test multiplexer
 ----------------
 
-``pa_testmux`` puts VDET on TEST through a low-VT NMOS with a small PMOS when
-ASEL is high, drives DATA onto TEST when DSEL is high, and otherwise holds TEST
-low through three 0.42/15 um NMOS in series (about 1.3 uA at 1.8 V). The
-pull-down is off while ASEL is high, so it never loads the detector. Checked
-in a private deck at tt, slow and fast with the tester load (1 Mohm, 10 pF)
-behind a 1 nH bond wire:
-
-====================================== ======= ======= =======
-Figure                                  tt      slow    fast
-====================================== ======= ======= =======
-TEST less VDET at VDD - 0.9 V (mV)      0.29    0.24    0.22
-TEST rise, 10 to 90 % (ns)              1.9     2.8     1.6
-TEST fall, 90 to 10 % (ns)              1.5     1.6     1.4
-Pull-down current at VDD (uA)           1.28    1.06    1.57
-Leakage from TEST into VDET (uA)        0.0001  0.0000  0.05
-====================================== ======= ======= =======
-
-Note that at slow the gate conducts poorly between 0.9 and 1.06 V (2.5 to
-14 mV error), which is above the detector's own common mode there.
+The test pin is described in doc/testmux.rst. A transmission gate first put
+VDET on TEST, but the tester's 10 pF then hung on VDET and disturbed the
+comparator's reading in DC test mode, so a unity-gain buffer now drives TEST.
 
 Control logic
 -------------

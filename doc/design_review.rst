@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults they could show. The table keeps each finding, what
-was done about it, and where it is covered now. Findings 9 to 11 came from the first transistor
+was done about it, and where it is covered now. Findings 9 to 13 came from the first transistor
 runs of the whole amplifier and changed the plan, so they are listed the same way.
 
 .. list-table::
@@ -93,3 +93,11 @@ runs of the whole amplifier and changed the plan, so they are listed the same wa
      - serious
      - CAS clamp to VSS in pa_bias. The pdown bench checks V_X in power-down.
      - pdown bench (vx_max_v). The planted fault tests/faults/no_cas_clamp.patch removes the clamp.
+   * - 13
+     - A transmission gate puts the tester's 10 pF on VDET in DC test mode. VDET's 15 kohm then
+       settles in about 150 ns and the comparator, which reads VDET at the same time, decided
+       wrongly at typical.
+     - serious
+     - A unity-gain buffer in pa_testmux drives TEST, enabled only in DC test mode. Its loop has a
+       phase-margin row of its own.
+     - top bench (function rows), mux bench (test_buffer_loop row).

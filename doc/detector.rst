@@ -67,10 +67,8 @@ The estimate of antenna power is P = 10 log10(r / 1 V) + K_CAL_DB. K_CAL_DB is
 the typical constant at 5 dBm, held in ``pa/detector_cal.py``, which
 ``python3 -m pa.detector --calibrate`` writes. Without ``--data`` it runs
 ``signoff sim signoff/pa.toml detector --corner tt`` and reads that run's
-``detector.dat``. The constant committed now comes from the detector-alone
-testbench (its first line names the record), because the whole amplifier
-could not run yet. It must be regenerated from the detector bench once that
-bench runs.
+``detector.dat``. The committed constant, 19.80 dB, comes from the detector bench on the whole
+amplifier at typical (``make calibrate``).
 
 The detector bench on the whole amplifier runs in DC test mode with 150 ns of
 RF off and eight 25 ns steps from -22 to -8 dBm available input. The post script

@@ -60,6 +60,14 @@ The tester load disturbed VDET in DC test mode
    (function_ok 0 at typical, readings off by up to 0.4 V). With the gate removed the bench passed.
    Fix: a unity-gain buffer in pa_testmux drives TEST.
 
+The high case of the top bench sat on the HIGH threshold
+   The test drive (-15 dBm available) read 37 mV at typical, under the 48 mV centre of the
+   comparator's window, because the gain is 20.4 dB rather than 21 and the detector compresses.
+   The 6 dB high case then read 90 to 103 mV against the 96 mV threshold, and three of the eight
+   mismatch samples missed HIGH (top bench, tt, 8 samples). Fix: the test drive is now the level
+   that reads 48 mV at typical (-13.8 dBm available, 6.5 dBm out), which centres the window, and
+   all eight samples pass.
+
 Match and detector
 ------------------
 
@@ -74,6 +82,12 @@ Detector error at slow
    high at fast, and the reading follows the overdrive, so the error with the typical constant
    reached 1.99 dB at slow (det bench, detector alone). An lvt threshold reference stopped the
    simulator at ss ("Pclm not positive" for w 4, l 1) and was dropped. Open.
+
+Detector offset under mismatch
+   The detector and replica devices are 2/1 um, so their mismatch leaves up to 14 mV of reading
+   with RF off (top bench, tt, 8 samples). The tester subtracts the RF-off reading, but the
+   comparator does not, so the offset moves the window directly. Larger devices drawn as a common
+   centroid are planned with the layout.
 
 Comparator
 ----------

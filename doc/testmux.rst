@@ -8,8 +8,9 @@ Design
 (ASEL high) a unity-gain buffer copies VDET to the pin. In self-test (DSEL
 high) the data driver puts DATA on the pin. Otherwise three 0.42/15 um NMOS in
 series hold the pin low with about 1.3 uA at 1.8 V. ASEL and DSEL are never
-high together. The data driver and the pull-down are the ones described with
-the comparator and are unchanged.
+high together. The data driver is a tri-state inverter pair (60/0.15 um PMOS,
+24/0.15 um NMOS) that edges 10 pF behind the bond wire in 1.9 / 2.8 / 1.6 ns
+rising and 1.5 / 1.6 / 1.4 ns falling at tt / slow / fast (private deck).
 
 The detector drives VDET from about 15 kohm, and the comparator reads VDET at
 the same time as the tester. A plain transmission gate put the tester's 10 pF

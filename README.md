@@ -26,7 +26,34 @@ comparator turns it into pass and fail bits for the tester.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistors, kit models, estimated wire loads; no layout is extracted
+yet), made by `signoff run signoff/pa.toml` on the commit that added this table. Rows that are not met
+are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| P1dB at 1.7 GHz (dBm) | at least 10 | 10.37 | 5.20 | 13.49 | no, at slow |
+| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 19.41 | 17.95 | 17.30 | yes |
+| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.79 | 2.22 | 1.05 | no, at slow |
+| Wake-up (ns) | at most 100 | 26.8 | 46.5 | 17.7 | yes |
+| Power-down current, both supplies (uA) | at most 5, fast | 0.73 | 0.56 | 4.15 | yes |
+| Active DC power (mW) | at most 160, tt | 131.1 | 64.3 | 219.7 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.56 | 1.96 | 1.53 | yes |
+| Detector error, 8 mismatch samples at tt (dB) | at most 2 | 0.65 worst | | | yes |
+| Whole circuit does its job | 1 | 1 | 0 | 0 | no, at slow and fast |
+| Whole circuit, 8 mismatch samples at tt | 1 | 1 in all | | | yes |
+| mu, least from 10 MHz to 20 GHz | at least 1 | 1.0006 | 1.0006 | 1.0006 | yes |
+| Driver loop phase margin (deg) | at least 45 | 129.9 | 128.4 | 137.5 | yes |
+| Start-up to I_Q within 5 % (ns) | at most 1000 | 85.4 | 90.9 | 81.7 | yes |
+| Test-pin buffer phase margin (deg) | at least 45 | 78.2 | 82.9 | 69.9 | yes |
+| M1 drain in power-down (V) | at most 1.8 | 0.12 | 0.02 | 0.16 | yes |
+| M1 drain during the supply ramp (V) | at most 1.8 | 0.95 | 0.80 | 1.06 | yes |
+| S11, greatest (dB), stretch | at most -8 | -11.98 | -12.00 | -13.27 | on the schematic |
+| Model against transistors, P1dB flatness | | | | | model not built |
+| Sequencer bench, reset test, flow | | | | | sequencer not built |
+
+Power-down current is judged at fast only and active power at typical only, as the specification
+sets them. The other corners are printed for reference.
 
 ## Commands
 
