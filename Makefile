@@ -6,13 +6,13 @@ PYTHON ?= python3
 
 .PHONY: all sim test unit signoff synth match calibrate check-generated bench crossings clean
 
-all: synth check-generated
+all: synth match check-generated
 
 # whole circuit at typical
 sim:
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
-test: unit synth check-generated signoff
+test: unit synth match check-generated signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,9 +30,9 @@ match:
 calibrate:
 	$(PYTHON) -m pa.detector --calibrate
 
-# the committed netlist must be what the RTL gives
+# committed generated files must be what their generators give
 check-generated:
-	git diff --exit-code -- spice/pa_ctrl.spice
+	git diff --exit-code -- spice/pa_ctrl.spice benches/match.inc
 
 # one bench at one corner: make bench BENCH=p1db CORNER=slow
 BENCH ?= top

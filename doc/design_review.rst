@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked
-concrete cases by hand and reported only faults they could show. The table keeps each finding, what
-was done about it, and where it is covered now. Findings 9 to 13 came from the first transistor
+The plan was reviewed against the specification before any design work, by working concrete cases
+through it with hand calculation. Only faults shown by a failing case were kept. The table keeps
+each finding, what was done about it, and where it is covered now. Findings 9 to 13 came from the first transistor
 runs of the whole amplifier and changed the plan, so they are listed the same way.
 
 .. list-table::

@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while building the first cut, with its cause and what was done. The
 figures come from single-corner bench runs (``signoff sim signoff/pa.toml BENCH --corner C``, or
-the same deck run by hand with the kit's models where the entry says so).
+the same deck run directly in ngspice with the kit's models where the entry says so).
 
 Output stage and bias
 ---------------------
@@ -34,7 +34,7 @@ mu just under 1 near 9 GHz
 I_Q falls at slow
    The reference current is VDD less a PMOS V_SG across a resistor. At slow (1.62 V, ss, -40 C,
    resistors high) it falls by 44 %, the idle power drops to 58 mW and P1dB to 5.3 dBm (p1db bench,
-   slow, run by hand with the kit's models). A threshold-referenced source (current = V_GS / R)
+   slow, run directly in ngspice with the kit's models). A threshold-referenced source (current = V_GS / R)
    was tried and did not fit in 1.62 V: its PMOS mirror needed 1.2 V of V_SG, which left MR1 in
    triode and the loop at a false operating point. It was reverted. The P1dB row at slow stays
    open in signoff/pending.

@@ -160,9 +160,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, "detector")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import collections
 import math
+import sys
 import re
 from pathlib import Path
 
@@ -252,3 +253,14 @@ def _window(t, v, t_start, t_stop):
     inner = (t > t_start) & (t < t_stop)
     ends = np.interp([t_start, t_stop], t, v)
     return np.concatenate(([t_start], t[inner], [t_stop])), np.concatenate(([ends[0]], v[inner], [ends[1]]))
+
+
+def print_figures(figures, label):
+    """Print name = value lines for a bench; a value that is not finite fails, and nothing is printed."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{label}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

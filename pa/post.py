@@ -195,13 +195,7 @@ def main(arguments=None):
     except (ValueError, OSError) as error:
         print(f"pa.post {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"pa.post {options.bench}: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, f"pa.post {options.bench}")
 
 
 if __name__ == "__main__":

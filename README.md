@@ -60,7 +60,7 @@ sets them. The other corners are printed for reference.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at typical (bench `top`), printing its figures |
-| `make test` | unit tests, logic synthesis, the check that generated files are current, then `signoff run signoff/pa.toml` whole |
+| `make test` | unit tests, logic synthesis and the match values rebuilt and compared with the committed ones, then `signoff run signoff/pa.toml` whole |
 | `make bench BENCH=p1db CORNER=slow` | one bench at one corner |
 | `make synth` | regenerates `spice/pa_ctrl.spice` from `rtl/pa_ctrl.sv` |
 | `make match` | regenerates `benches/match.inc` from the match calculator |
