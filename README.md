@@ -27,7 +27,7 @@ comparator turns it into pass and fail bits for the tester.
 ## Results
 
 Figures from the schematic (transistors, kit models, estimated wire loads; no layout is extracted
-yet), made by `signoff run signoff/pa.toml` on the commit that added this table. Rows that are not met
+yet), made by `signoff run signoff/pa.toml` through `.ci/run` on a clean clone of commit 11f232f. Rows that are not met
 are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
