@@ -10,7 +10,8 @@ high) the data driver puts DATA on the pin. Otherwise three 0.42/15 um NMOS in
 series hold the pin low with about 1.3 uA at 1.8 V. ASEL and DSEL are never
 high together. The data driver is a tri-state inverter pair (60/0.15 um PMOS,
 24/0.15 um NMOS) that edges 10 pF behind the bond wire in 1.9 / 2.8 / 1.6 ns
-rising and 1.5 / 1.6 / 1.4 ns falling at tt / slow / fast (private deck).
+rising and 1.5 / 1.6 / 1.4 ns falling at tt / slow / fast, measured in a deck
+run directly in ngspice that is not kept in the project.
 
 The detector drives VDET from about 15 kohm, and the comparator reads VDET at
 the same time as the tester. A plain transmission gate put the tester's 10 pF
@@ -98,7 +99,7 @@ two-pole loop of 60 dB with poles at 1 kHz and 1 MHz (51.9 deg).
 Results
 -------
 
-From ``signoff sim CONFIG mux --corner CORNER --samples 0``. The targets are
+From ``signoff sim signoff/pa.toml mux --corner CORNER --samples 0``. The targets are
 a phase margin of at least 45 deg, settling within 100 ns, a gain error of at
 most 0.5 % and an input load of about 50 fF at most.
 
