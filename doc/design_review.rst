@@ -68,7 +68,8 @@ runs of the whole amplifier and changed the plan, so they are listed the same wa
      - p1db bench prints driver_swing_v.
    * - 9
      - V_X held at 0.45 V puts M1 in triode on the upper half of the gate swing. The first cut
-       compressed early and gave 9.1 dBm P1dB at typical with V_X at 0.51 V.
+       compressed early and gave 9.1 dBm P1dB at typical with V_X at 0.51 V (p1db deck at tt, run
+       directly in ngspice with the kit's models).
      - serious
      - M1 now runs with V_X equal to its own gate bias (about 0.95 V), set by a diode replica of
        the cascode (pa_bias). The drain still has 1.3 V of headroom below its DC level at slow, and
@@ -83,20 +84,21 @@ runs of the whole amplifier and changed the plan, so they are listed the same wa
      - stability bench at every corner.
    * - 11
      - Above 6 GHz the output network is almost lossless seen from the antenna, and mu dipped to
-       0.997 near 9 GHz.
+       0.997 near 9 GHz (same run).
      - minor
      - C_X has 40 ohm in series. It costs 0.05 dB in band and damps the drain at high frequency.
      - stability bench at every corner.
    * - 12
      - Without its clamp CAS floats up to VDD_PA in power-down and M1's drain reaches 2.7 V,
-       above its 1.8 V rating. Power-down current hardly moves (M1's gate is still clamped).
+       above its 1.8 V rating. Power-down current hardly moves, since M1's gate is still clamped
+       (pdown deck at tt, slow and fast without the clamp, run directly in ngspice).
      - serious
      - CAS clamp to VSS in pa_bias. The pdown bench checks V_X in power-down.
      - pdown bench (vx_max_v). The planted fault tests/faults/no_cas_clamp.patch removes the clamp.
    * - 13
      - A transmission gate puts the tester's 10 pF on VDET in DC test mode. VDET's 15 kohm then
        settles in about 150 ns and the comparator, which reads VDET at the same time, decided
-       wrongly at typical.
+       wrongly at typical (top bench, ``signoff sim signoff/pa.toml top --corner tt``).
      - serious
      - A unity-gain buffer in pa_testmux drives TEST, enabled only in DC test mode. Its loop has a
        phase-margin row of its own.

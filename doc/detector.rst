@@ -84,8 +84,9 @@ Results
 Detector alone, drain driven through 32 ohm, made by
 ``signoff sim signoff/pa.toml det --corner CORNER``. The error columns come from
 ``python3 -m pa.detector --data <run folder>/detector.dat --idle 40e-9 --steps 7``,
-with the typical constant. They leave out the tap network's spread on the whole
-amplifier and mismatch.
+with the constant of the detector-alone typical run (19.27 dB), which the
+whole-amplifier constant (19.80 dB) has since replaced. They leave out the tap
+network's spread on the whole amplifier and mismatch.
 
 ========================  ==============  ==============  ==============
 Figure                    tt              slow            fast
@@ -111,11 +112,15 @@ root and the clipping of the gate swing near the top of the range both compress.
 Known problems
 --------------
 
+On the whole amplifier (detector bench, ``signoff run signoff/pa.toml``) the worst error with the
+19.80 dB constant is 0.56 dB at tt, 1.96 dB at slow and 1.53 dB at fast, and 0.65 dB over eight
+mismatch samples at tt. The detector-alone figures below say where the slow error comes from.
+
 The slow corner reads 1.99 dB high at 0 dBm with the typical constant, which
 leaves no margin against the specification's 2 dB. The bias current comes from
 VDD through res_high_po, so it falls by 26 % at slow and rises by 30 % at fast.
 That adds to the detector's own drift at a fixed current, which was +0.5 to
-+0.7 dB at slow and -0.4 dB at fast in exploratory runs with an ideal bias
++0.7 dB at slow and -0.4 dB at fast in decks run directly in ngspice with an ideal bias
 current. A bias current that rises at slow, such as a
 threshold-referenced source, would take out most of it.
 

@@ -41,10 +41,16 @@ I_Q falls at slow
 
 Pull-down length out of the model bins
    An nfet_01v8 of L 30 um has no model ("could not find a valid modelname"). The pin pull-downs
-   use L 8 um.
+   use L 8 um. In the test mux, 0.42/20 um failed the model check at slow and 0.5/20 um stalled the
+   transient at fast, so its pull-down uses three 0.42/15 um devices in series.
 
 Benches
 -------
+
+A tight relative tolerance stalled the power-down bench
+   With ``reltol=1e-4`` in the configuration's [spice] options, the pdown bench at fast had not
+   finished after 400 s on one thread (more than 20 minutes inside signoff), against 34 s with the
+   simulator's default. The option was dropped.
 
 P1dB steps started before the stage was awake
    With 20 ns of idle the first steps fell inside the wake-up, and the first step read 0 dB gain.
@@ -105,6 +111,14 @@ Latch hysteresis and kickback
 NMOS latch inputs at 0.6 V common mode
    NMOS inputs did not decide at the detector's slow common mode. The latches use low-threshold
    PMOS inputs.
+
+Test-pin buffer
+   A normal-threshold PMOS mirror had no headroom at slow (V_T about 1.1 V), so the mirror
+   devices are low-threshold under normal-threshold cascodes. The bias came up too slowly after
+   ASEL, so its reference current was raised to 34 uA. Reference switches of 0.15 um leaked 0.1 uA
+   each at fast and are now 0.5 um long. In self-test the data driver's edges kicked VDET through
+   the input pair, which a feedback switch now stops. An input RC filter cut the phase margin to
+   71 deg and was dropped. These were all seen in the mux bench (doc/testmux.rst).
 
 Logic
 -----

@@ -132,21 +132,13 @@ under 1 nA. The old transmission gate gave the same 1.27 uA.
 Whole amplifier
 ----------------
 
-In ``benches/top.sp`` at tt the comparator's decisions are all correct with
-the buffer in place, and the readings are 36.4 mV at the test drive, -0.7 mV
-with RF off, 3.4 mV at 10 dB below and 102.7 mV at 6 dB above. VDET carries
-a square wave of about 40 mV peak to peak at the strobe's 100 MHz. In a
-separate deck the same square wave moved TEST's average by 0.02 mV, so the
-buffer does not rectify it.
+In ``benches/top.sp`` at tt (``signoff run signoff/pa.toml``, through ``.ci/run``) every
+comparator decision is correct with the buffer in place. The readings are 46.8 mV at the test
+drive, 0.03 mV with RF off, 5.4 mV at 10 dB below and 118.9 mV at 6 dB above. TEST's RF-on less
+RF-off change follows VDET's within 0.12 mV, and TEST sits 0.09 mV from VDET.
 
-The testbench's check of TEST's RF-on minus RF-off change against VDET's
-fails by a small margin (1.08 mV against 1 mV), and it is the only check
-of that testbench that fails. The drive window (180 to 198 ns) starts 130 ns
-after the enable, and VDET itself is still settling there by about 1 mV per
-10 ns, so TEST lags it by about the buffer's time constant times that slope.
-In a run with an earlier sizing (crossover at 27 MHz, step error 1.07 mV),
-TEST less VDET averaged over whole strobe periods was 0.63 mV from 180 to
-190 ns and 0.26 mV from 190 to 200 ns, against -0.37 mV (the static offset)
-with RF off. The windows of 18 ns also cover part of a strobe period, which
-added about 0.3 mV there. A drive window that starts later and spans whole
-strobe periods would remove both.
+VDET carries a square wave of about 40 mV peak to peak at the strobe's 100 MHz. In a separate deck
+the same square wave moved TEST's average by 0.02 mV, so the buffer does not rectify it. The
+bench's windows therefore span two whole strobe periods and start 188 ns after the enable. With
+18 ns windows starting 130 ns after the enable, TEST still trailed VDET's settling and the step
+check missed its 1 mV by 0.08 mV.
