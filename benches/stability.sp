@@ -24,14 +24,19 @@ VPAL VDD_PAL 0 {vdd_pa}
 VENL ENL 0 {vdd}
 RSL RFL 0 50
 LBL RFL RFINL 1n
-XDRVL RFINL GL FBL GOL ENL VDDL 0 pa_driver
-XBIASL ENL GOL CASL VDDL VDD_PAL 0 pa_bias
+XREFL ENL IDRVL IBIASL IDETL ICMPL VBGL VDDL 0 pa_ref
+XDRVL RFINL GL FBL GOL ENL IDRVL VDDL 0 pa_driver
+XBIASL ENL IBIASL GOL CASL VDDL VDD_PAL 0 pa_bias
 XOUTL GOL CASL DL 0 pa_out
 XCOILL DL VDD_PAL pa_coil
 CDL DL DLL 100p
 RDL DLL 0 32
 VI GL FBL dc 0 ac 1
 II 0 GL dc 0 ac 0
+
+* driving-point probes at the cascode gate and M1's drain of the whole amplifier
+ICAS 0 xb.xtop.cas dc 0 ac 0
+IVX 0 xb.xtop.xout.x1.x dc 0 ac 0
 
 .control
 op
@@ -73,6 +78,18 @@ while index < length(mu)
 end
 echo "mu_min_ghz = $&mu_min_ghz"
 
+* mu where the stage has gain; the least over the whole sweep sits at its top,
+* where the output network turns reflective
+let mu_band_min = 1e9
+let index = 0
+while index < length(mu)
+  if f[index] >= 0.5e9 and f[index] <= 5e9 and mu[index] < mu_band_min
+    let mu_band_min = mu[index]
+  end
+  let index = index + 1
+end
+echo "mu_band_min = $&mu_band_min"
+
 * Tian: with v and i the gate-side voltage and probe current of each run,
 * T = 1 / (i1 v2 - v1 i2 + i2 + 1) - 1
 let k = ac1.i1 * v2 - ac1.v1 * i2
@@ -90,5 +107,18 @@ else
   let pm = 180 - abs(ph_unity)
 end
 echo "driver_pm_deg = $&pm"
+
+* driving-point impedance at CAS and at M1's drain, with every port terminated
+alter vs2 acmag=0
+alter ii acmag=0
+alter icas acmag=1
+ac dec 40 10e6 20e9
+let cas_re_min_ohm = vecmin(real(v(xb.xtop.cas)))
+echo "cas_re_min_ohm = $&cas_re_min_ohm"
+alter icas acmag=0
+alter ivx acmag=1
+ac dec 40 10e6 20e9
+let vx_re_min_ohm = vecmin(real(v(xb.xtop.xout.x1.x)))
+echo "vx_re_min_ohm = $&vx_re_min_ohm"
 .endc
 .end

@@ -23,13 +23,16 @@ def load(folder, name, columns):
 # p1db
 
 def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
-    t, src, ant, gate, vx, pdc = load(folder, "p1db.dat", ["time", "src", "ant", "gate", "vx", "pdc"])
+    columns = ["time", "src", "ant", "gate", "cas", "drain", "vx", "pdc", "ipa"]
+    t, src, ant, gate, cas, drain, vx, pdc, ipa = load(folder, "p1db.dat", columns)
 
     ends = idle + step * (np.arange(steps) + 1)
     windows = [(end - step / 2, end) for end in ends]
-    source = np.array([measure.fundamental(t, src, freq, *window)[0] for window in windows])
-    antenna = np.array([measure.fundamental(t, ant, freq, *window)[0] for window in windows])
-    drive = np.array([measure.fundamental(t, gate, freq, *window)[0] for window in windows])
+
+    def amplitudes(signal):
+        return np.array([measure.fundamental(t, signal, freq, *window)[0] for window in windows])
+
+    source, antenna, drive, cascode = amplitudes(src), amplitudes(ant), amplitudes(gate), amplitudes(cas)
     power = np.array([measure.window_mean(t, pdc, *window) for window in windows])
 
     # available power of the source behind its 50 ohm, delivered power into the antenna's 50 ohm
@@ -40,9 +43,21 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
     def at_point(values):
         return values[point.lower] + point.fraction * (values[point.lower + 1] - values[point.lower])
 
+    # no step may be read while the bias still moves
     idle_power = measure.window_mean(t, pdc, idle / 2, idle)
     if idle_power <= 0 or np.any(power <= 0):
         raise ValueError("pdc is not positive, so it is not the power drawn from the supplies")
+    earlier = measure.window_mean(t, pdc, idle / 2, 3 * idle / 4)
+    later = measure.window_mean(t, pdc, 3 * idle / 4, idle)
+    if abs(later - earlier) > 0.01 * idle_power:
+        raise ValueError(f"idle power moves from {earlier * 1e3:.2f} to {later * 1e3:.2f} mW before the first step")
+    idle_current = measure.window_mean(t, ipa, idle / 2, idle)
+    if idle_current <= 0:
+        raise ValueError(f"ipa is {idle_current:g} A at idle; it must be the current drawn, positive")
+
+    # compression of the driver (source to gate) and of the stage (gate to antenna) apart
+    driver_gain = 20 * np.log10(drive / source)
+    stage_gain = 20 * np.log10(antenna / drive)
     first = idle + point.lower * step
     return {
         "p1db_dbm": point.pout_dbm,
@@ -50,8 +65,13 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
         "pdc_idle_mw": idle_power * 1e3,
         "pdc_p1db_mw": at_point(power) * 1e3,
         "pdc_mw": max(idle_power, at_point(power)) * 1e3,
+        "iq_ma": idle_current * 1e3,
         "vx_min_v": measure.window_min(t, vx, first, first + 2 * step),
+        "vd_min_v": measure.window_min(t, drain, first, first + 2 * step),
         "driver_swing_v": at_point(drive),
+        "cas_swing_v": at_point(cascode),
+        "driver_comp_db": driver_gain[0] - at_point(driver_gain),
+        "stage_comp_db": stage_gain[0] - at_point(stage_gain),
     }
 
 

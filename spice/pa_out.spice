@@ -6,7 +6,8 @@
 * M1 thin oxide, L 0.15 for gm; 5 um fingers keep gate resistance low
 XM1 X G VSS_PA VSS_PA sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
 + ad=7.25 as=8.7 pd=58 ps=70
-* M2 5 V cascode takes the drain swing; 120 um per slice holds V_X near 0.45 V
+* M2 5 V cascode takes the drain swing; 120 um per slice keeps its V_GS,
+* and so the swing at V_X, small at 36 mA
 XM2 D CAS X VSS_PA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12
 + ad=17.4 as=20.9 pd=140 ps=163
 .ends pa_cell
@@ -24,11 +25,12 @@ X8 G CAS D VSS_PA pa_cell
 X9 G CAS D VSS_PA pa_cell
 X10 G CAS D VSS_PA pa_cell
 
-* C_X tops the drain up to C1 = 1.02 pF: M2 0.50, pad 0.15, tap 0.05, coil 0.05
-* Its 40 ohm series resistor costs 0.05 dB in band and damps the drain above
-* 6 GHz, where the output network is nearly lossless and mu fell to 0.997.
-XCX D CXR sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=3 l=2.4
+* C_X is only a damper. M2, the drawn wiring, the pad and the tap already
+* bring more than the match's C1, so C_X is small, and its 100 ohm keeps the
+* drain lossy above 10 GHz, where the output network is nearly lossless seen
+* from the antenna and mu comes within 1e-4 of 1.
+XCX D CXR sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=2 l=4
 
 * CAS bypass at the cascode. Returned to VSS_PA, so the drain current coupled
 * through M2's C_gd stays off the quiet VSS bonds (mu 0.90 at 2.5 GHz otherwise).

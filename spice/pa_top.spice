@@ -1,9 +1,12 @@
 * pa_top: the transmit PA with its bias, detector, test path and control
 
 .subckt pa_top RFIN RFOUT EN TEST_EN TCK TEST VDD VDD_PA VSS VSS_PA
+* reference
+XREF PA_EN IDRV IBIAS IDET ICMP VBG VDD VSS pa_ref
+
 * signal path
-XDRV RFIN GD GD G PA_EN VDD VSS pa_driver
-XBIAS PA_EN G CAS VDD VDD_PA VSS pa_bias
+XDRV RFIN GD GD G PA_EN IDRV VDD VSS pa_driver
+XBIAS PA_EN IBIAS G CAS VDD VDD_PA VSS pa_bias
 XOUT G CAS D VSS_PA pa_out
 XCOIL D VDD_PA pa_coil
 
@@ -34,7 +37,7 @@ XRDD DD1 VSS sky130_fd_pr__res_generic_po w=10 l=1
 
 * estimated wire and pad loads
 CWRFIN RFIN VSS 100f
-CWD D VSS_PA 200f
+CWD D VSS_PA 150f
 CWG G VSS 50f
 CWGD GD VSS 30f
 CWCAS CAS VSS 30f
