@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff synth match calibrate check-generated bench crossings clean
+.PHONY: all sim test unit signoff signoff-out synth match calibrate check-generated bench crossings layout picture clean
 
 all: synth match check-generated
 
@@ -12,7 +12,7 @@ all: synth match check-generated
 sim:
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
-test: unit synth match check-generated signoff
+test: unit synth match check-generated layout signoff signoff-out
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,9 +20,26 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# drawn output stage alone
+signoff-out: layout
+	$(SIGNOFF) run signoff/pa_out.toml
+
 # generated sources
 synth:
 	sh synth/synth.sh
+
+# drawn cells, from the kit's Magic generators
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/gds/pa_out.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pa_out.tcl < /dev/null
+	test -s build/gds/pa_out.gds
+
+# picture of the drawn stage for the docs
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/pa_out.gds doc/layout_pa_out.png
 
 match:
 	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 32.26 --write benches/match.inc

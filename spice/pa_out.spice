@@ -32,5 +32,7 @@ XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=3 l=2.4
 
 * CAS bypass at the cascode. Returned to VSS_PA, so the drain current coupled
 * through M2's C_gd stays off the quiet VSS bonds (mu 0.90 at 2.5 GHz otherwise).
-XCB CAS VSS_PA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* About 4 ohm in series damps the bypass against the VSS_PA wires.
+XRCB CAS CBT sky130_fd_pr__res_generic_po w=12 l=1
+XCB CBT VSS_PA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends pa_out
