@@ -127,3 +127,30 @@ Clock gate in power-down
    The kit's clock-gate cell draws 1.59 uA at fast with TCK running at 100 MHz and TEST_EN low,
    because its own clock inverters toggle. The whole IP still meets 5 uA (pdown bench, fast), but
    the logic's share of the budget was 1.0 uA.
+
+Layout
+------
+
+Via stacks on narrow risers
+   The first gate risers were 0.3 um wide, and the via2 of the CAS riser's stack came out under
+   its 0.28 um minimum once inset from the via1 below, so Magic dropped it (ten feedback entries
+   when the script ran). The risers are now 0.4 um wide.
+
+First DRC run of pa_out
+   ``signoff run signoff/pa_out.toml --only drc,lvs`` found four kinds of error. The m1 ties from
+   the guard rings to the strap are wider than 3 um and came 0.16 um from the gate bars, under the
+   0.28 um wide-metal spacing (m1.3ab). A 0.26 um via1 on a 0.23 um source or drain strip left m1
+   short of the contact's edge (via.5a in Magic). The CAS bypass MIM sat 1.2 um above the strap,
+   under the 1.34 um MIM to metal3 spacing (capm.11 in Magic). The two via stacks of the damping
+   resistor came 0.38 um apart on met3 (m3.3cd). Fix: the ties stop at the ring, m1 is widened to
+   the via under every via1, the MIM sits 1.6 um above the strap with its bottom plate joined over
+   its whole width, and the lower stack is shorter.
+
+Drain capacitance over C1
+   The extracted stage brings 1.084 pF to D at typical and 1.134 pF at slow, against 0.911 pF and
+   0.964 pF on the schematic (out bench). The match is built on C1 = 1.02 pF of all drain
+   capacitance. Full m2 plates over M2 first put 19 fF between D and X in each slice, and picking
+   the drains and sources up in bands at the ends of the fingers brought it to 14 fF. Most of the
+   rest is the coupling between neighbouring strips of the generator's device, which no wiring
+   change removes. Open: C_X, or the match, must follow the larger capacitance. The configuration's
+   row is the drain current at a fixed gate bias instead (doc/layout.rst).

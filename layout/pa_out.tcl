@@ -1,4 +1,4 @@
-# pa_out layout from the kit's Magic device generators; writes build/gds/pa_out.gds
+# pa_out drawn from the kit's Magic device generators into build/gds/pa_out.gds
 
 # sizes, as in spice/pa_out.spice (w is the total of a device's fingers)
 set slices 10

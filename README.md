@@ -28,7 +28,8 @@ comparator turns it into pass and fail bits for the tester.
 
 Figures from the schematic (transistors, kit models, estimated wire loads; no layout is extracted
 yet), made by `signoff run signoff/pa.toml` through `.ci/run` on a clean clone of commit 11f232f. Rows that are not met
-are listed with their reasons in `signoff/pending`.
+are listed with their reasons in `signoff/pending`. The output stage has since been drawn, and
+`signoff/pa.toml` now simulates its extracted netlist; its own figures are in `doc/layout.rst`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -60,8 +61,10 @@ sets them. The other corners are printed for reference.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at typical (bench `top`), printing its figures |
-| `make test` | unit tests, logic synthesis and the match values rebuilt and compared with the committed ones, then `signoff run signoff/pa.toml` whole |
+| `make test` | unit tests, logic synthesis and the match values rebuilt and compared with the committed ones, the layout drawn, then `signoff run` whole on `signoff/pa.toml` and `signoff/pa_out.toml` |
 | `make bench BENCH=p1db CORNER=slow` | one bench at one corner |
+| `make layout` | draws pa_out in Magic into `build/gds/pa_out.gds` |
+| `make picture` | regenerates `doc/layout_pa_out.png` from that GDS |
 | `make synth` | regenerates `spice/pa_ctrl.spice` from `rtl/pa_ctrl.sv` |
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
@@ -71,9 +74,10 @@ sets them. The other corners are printed for reference.
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, Yosys, the
-SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib (`requirements.txt`). The
-last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`, with its reason.
+SKY130 PDK under `$PDK_ROOT`, Magic, Python 3 with NumPy, pytest and Matplotlib (`requirements.txt`),
+and the `klayout` Python module for the layout picture (`$PYTHON_EXE` on this machine). The last
+line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Layout of the project
 
@@ -82,6 +86,7 @@ that everything that failed is listed in `signoff/pending`, with its reason.
 | `spice/` | one SPICE subcircuit a block, and `pa_ctrl.spice` generated from the RTL |
 | `rtl/`, `synth/` | the control logic and its synthesis to kit cells |
 | `benches/` | ngspice testbenches, the package and board file, the match values |
+| `layout/` | the Magic script that draws pa_out, and the script of its picture |
 | `pa/` | the match calculator, measurement code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
