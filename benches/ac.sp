@@ -6,17 +6,14 @@ VS SRCOC 0 dc 0 ac 1
 RS SRCOC SRC 50
 XANT ANT pa_antenna
 
-* supplies and mode pins through 50 ohm
+* supplies and mode pins
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 {vdd}
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .control
 op

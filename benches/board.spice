@@ -10,8 +10,13 @@
 
 * Every pin is bonded. The output current returns through the four VSS_PA
 * down-bonds only, so their 0.16 nH is part of the series L2.
-.subckt pa_board SRC ANT EN TEST_EN TCK TEST VDD VDD_PA
+.subckt pa_board SRC ANT ENS TES TCKS TEST VDD VDD_PA
 XTOP RFIN RFOUT ENP TEST_ENP TCKP TESTP VDDP VDD_PAP VSSP VSS_PAP pa_top
+
+* logic sources on the board, each through 50 ohm
+RSEN ENS EN 50
+RSTE TES TEST_EN 50
+RSTCK TCKS TCK 50
 
 * bond wires
 LBRFIN SRC BRFIN 1n

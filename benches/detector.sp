@@ -14,13 +14,10 @@ XANT ANT pa_antenna
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 pwl(0 0 2n 0 3n {vdd})
-REN ENS EN 50
 VTE TES 0 pwl(0 0 2n 0 3n {vdd})
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XBOARD SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XBOARD SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(ANT) v(xboard.xtop.vdet) v(xboard.xtop.vref)
 .tran 10p 350n 0 10p

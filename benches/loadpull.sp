@@ -10,7 +10,7 @@ Load-pull of one pa_cell: C_D from Y22, then P1dB into a resonated resistive loa
 .param gain_step={pwr(10, stepdb/20)}
 
 * unit cell, source and cascode gate on bench supplies
-XDUT g cas d 0 pa_cell
+XDUT g cas d 0 x pa_cell
 VCAS cas 0 {vcas}
 
 * Gate bias plus a 1.7 GHz drive whose amplitude rises 1.5 dB a step after the idle time.

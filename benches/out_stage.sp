@@ -1,5 +1,6 @@
 pa_out alone: drain current at the typical gate bias, drain capacitance at I_Q
 
+.include benches/match.inc
 .include spice/pa_coil.spice
 
 .param vdd_pa=3.3 vcas=2.4

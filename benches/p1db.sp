@@ -14,15 +14,12 @@ XANT ANT pa_antenna
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 pwl(0 0 2n 0 3n {vdd})
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(SRCOC) v(ANT) v(xb.xtop.g) v(xb.xtop.cas) v(xb.xtop.d) v(xb.xtop.xout.x1.x) v(VDD) v(VDD_PA)
+.save v(SRCOC) v(ANT) v(xb.xtop.g) v(xb.xtop.cas) v(xb.xtop.d) v(xb.xtop.xout.x1_x) v(VDD) v(VDD_PA)
 + i(VDDB) i(VPAB) l.xb.lbpa#branch
 .tran 10p 280n 0 10p
 
@@ -33,7 +30,7 @@ let ant = v(ant)
 let gate = v(xb.xtop.g)
 let cas = v(xb.xtop.cas)
 let drain = v(xb.xtop.d)
-let vx = v(xb.xtop.xout.x1.x)
+let vx = v(xb.xtop.xout.x1_x)
 * chip current in the VDD_PA bonds, so the board decoupling is left out
 let ipa = l.xb.lbpa#branch
 let pdc = -v(vdd) * i(vddb) - v(vdd_pa) * i(vpab)

@@ -8,15 +8,12 @@ XANT ANT pa_antenna
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 0
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save i(VDDB) i(VPAB) v(xb.xtop.xout.x1.x)
+.save i(VDDB) i(VPAB) v(xb.xtop.xout.x1_x)
 .tran 20p 200n 0 50p
 
 .control
@@ -32,7 +29,7 @@ echo "ipd_vddpa_ua = $&ipd_vddpa_ua"
 echo "ipd_ua = $&ipd_ua"
 
 * M1 is a 1.8 V device: its drain must stay low while the cascode is clamped
-meas tran vx_peak max v(xb.xtop.xout.x1.x) from=100n to=200n
+meas tran vx_peak max v(xb.xtop.xout.x1_x) from=100n to=200n
 echo "vx_max_v = $&vx_peak"
 .endc
 .end

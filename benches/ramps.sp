@@ -12,29 +12,26 @@ XANT ANT pa_antenna
 VDDB VDD 0 dc 0 pwl(0 0 3u 0 4u {vdd})
 VPAB VDD_PA 0 dc {vdd_pa} pwl(0 0 1u {vdd_pa} 7u {vdd_pa} 8u 0 9u 0 10u {vdd_pa})
 VEN ENS 0 dc 0 pwl(0 0 3u 0 4u {vdd} 5u {vdd} 5.001u 0 6u 0 6.001u {vdd})
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(xb.xtop.xout.x1.x) v(xb.xtop.cas)
+.save v(xb.xtop.xout.x1_x) v(xb.xtop.cas)
 
 .control
 op
-let vx_no_vdd_v = v(xb.xtop.xout.x1.x)
+let vx_no_vdd_v = v(xb.xtop.xout.x1_x)
 let cas_no_vdd_v = v(xb.xtop.cas)
 echo "vx_no_vdd_v = $&vx_no_vdd_v"
 echo "cas_no_vdd_v = $&cas_no_vdd_v"
 
 tran 1n 11u 0 2n
-meas tran vx_pa_first max v(xb.xtop.xout.x1.x) from=0 to=3u
-meas tran vx_vdd_ramp max v(xb.xtop.xout.x1.x) from=3u to=5u
-meas tran vx_toggle max v(xb.xtop.xout.x1.x) from=5u to=7u
-meas tran vx_pa_down max v(xb.xtop.xout.x1.x) from=7u to=9u
-meas tran vx_vdd_first max v(xb.xtop.xout.x1.x) from=9u to=11u
+meas tran vx_pa_first max v(xb.xtop.xout.x1_x) from=0 to=3u
+meas tran vx_vdd_ramp max v(xb.xtop.xout.x1_x) from=3u to=5u
+meas tran vx_toggle max v(xb.xtop.xout.x1_x) from=5u to=7u
+meas tran vx_pa_down max v(xb.xtop.xout.x1_x) from=7u to=9u
+meas tran vx_vdd_first max v(xb.xtop.xout.x1_x) from=9u to=11u
 echo "vx_pa_first_v = $&vx_pa_first"
 echo "vx_vdd_ramp_v = $&vx_vdd_ramp"
 echo "vx_toggle_v = $&vx_toggle"

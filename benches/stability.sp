@@ -10,13 +10,10 @@ RS2 ANTOC ANT 50
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 {vdd}
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 * driver alone with its real neighbours, its loop opened at FB by a Tian probe
 VDDL VDDL 0 {vdd}
@@ -36,7 +33,7 @@ II 0 GL dc 0 ac 0
 
 * driving-point probes at the cascode gate and M1's drain of the whole amplifier
 ICAS 0 xb.xtop.cas dc 0 ac 0
-IVX 0 xb.xtop.xout.x1.x dc 0 ac 0
+IVX 0 xb.xtop.xout.x1_x dc 0 ac 0
 
 .control
 op
@@ -118,7 +115,7 @@ echo "cas_re_min_ohm = $&cas_re_min_ohm"
 alter icas acmag=0
 alter ivx acmag=1
 ac dec 40 10e6 20e9
-let vx_re_min_ohm = vecmin(real(v(xb.xtop.xout.x1.x)))
+let vx_re_min_ohm = vecmin(real(v(xb.xtop.xout.x1_x)))
 echo "vx_re_min_ohm = $&vx_re_min_ohm"
 .endc
 .end

@@ -7,16 +7,13 @@ XANT ANT pa_antenna
 
 VDDB VDD 0 pwl(0 0 1u {vdd})
 VPAB VDD_PA 0 pwl(0 0 1u {vdd_pa})
-* EN is tied to the 1.8 V supply on the board
-REN VDD EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+* EN is tied to the 1.8 V supply on the board
+XB SRC ANT VDD TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(VDD) v(VDD_PA) l.xb.lbpa#branch v(xb.xtop.xout.x1.x)
+.save v(VDD) v(VDD_PA) l.xb.lbpa#branch v(xb.xtop.xout.x1_x)
 .tran 0.1n 2u 0 0.5n
 
 .control
@@ -25,7 +22,7 @@ let vdd = v(vdd)
 let vddpa = v(vdd_pa)
 * chip current in the VDD_PA bonds, so the board decoupling's charge is left out
 let ipa = l.xb.lbpa#branch
-let vx = v(xb.xtop.xout.x1.x)
+let vx = v(xb.xtop.xout.x1_x)
 let vx_max_v = vecmax(vx)
 echo "vx_max_v = $&vx_max_v"
 set wr_singlescale

@@ -15,13 +15,10 @@ XANT ANT pa_antenna
 VDDB VDD 0 pwl(0 0 40n {vdd})
 VPAB VDD_PA 0 pwl(0 0 40n {vdd_pa})
 VEN ENS 0 pwl(0 0 49.5n 0 50.5n {vdd})
-REN ENS EN 50
 VTE TES 0 pwl(0 0 49.5n 0 50.5n {vdd})
-RTE TES TEST_EN 50
 VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(ANT) v(TEST) v(VDD) v(xb.xtop.vdet) v(xb.xtop.vref) v(xb.xtop.low) v(xb.xtop.high)
 .tran 20p 595n 0 20p

@@ -9,20 +9,17 @@ XANT ANT pa_antenna
 VDDB VDD 0 {vdd}
 VPAB VDD_PA 0 {vdd_pa}
 VEN ENS 0 pwl(0 0 19.5n 0 20.5n {vdd})
-REN ENS EN 50
 VTE TES 0 0
-RTE TES TEST_EN 50
 VTCK TCKS 0 0
-RTCK TCKS TCK 50
 
-XB SRC ANT EN TEST_EN TCK TEST VDD VDD_PA pa_board
+XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(EN) v(ANT)
+.save v(xb.en) v(ANT)
 .tran 10p 400n 0 10p
 
 .control
 run
-let en = v(en)
+let en = v(xb.en)
 let ant = v(ant)
 set wr_singlescale
 set wr_vecnames

@@ -8,10 +8,10 @@ set m1_nf 10
 set m2_w 120
 set m2_l 0.5
 set m2_nf 12
-set cx_w 11.6
-set cx_l 11.6
-set rx_w 3
-set rx_l 2.4
+set cx_w 6
+set cx_l 6
+set rx_w 2
+set rx_l 4
 set cb_w 32
 set cb_l 32
 set rcb_w 12
@@ -162,6 +162,8 @@ for {set s 0} {$s < $slices} {incr s} {
     rect m2 [expr {$c1 - $m1_half - 0.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] [expr {$m1_f / 2 - 0.1}]
     rect m2 [expr {$c2 - $m2_half - 1.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] $x_high
     rect m2 [expr {$c2 - $m2_half - 0.2}] $x_low [expr {$c2 + $m2_half + 0.2}] $x_high
+    box values [um [expr {$c2 - $m2_half - 1.0}]]um [um 0.5]um [um [expr {$c2 - $m2_half}]]um [um 1.0]um
+    label x[expr {$s + 1}]_x c m2
 
     # M2 sources on even strips to X; drains on odd strips up to m5
     for {set k 0} {$k <= $m2_nf} {incr k} {

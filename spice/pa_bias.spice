@@ -61,7 +61,7 @@ XMCV VG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 * its own V_T (about 1.2 V), so the wake has half the swing to slew. It also
 * holds CAS there while VDD is absent, since EN is then low too, and it is
 * off in transmit because CAS sits less than a V_T above EN. M1's drain
-* stays near 0.3 V in every case.
+* stays under 0.6 V in every case.
 XMPK CAS EN VSS VDD_PA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4
 + ad=5.8 as=8.7 pd=42.9 ps=64.4
 XMCN NR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

@@ -2,7 +2,7 @@
 
 * One slice of the stage. Ten slices in parallel make the output stage, and one
 * slice is what the load-pull bench measures.
-.subckt pa_cell G CAS D VSS_PA
+.subckt pa_cell G CAS D VSS_PA X
 * M1 thin oxide, L 0.15 for gm; 5 um fingers keep gate resistance low
 XM1 X G VSS_PA VSS_PA sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
 + ad=7.25 as=8.7 pd=58 ps=70
@@ -13,17 +13,18 @@ XM2 D CAS X VSS_PA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12
 .ends pa_cell
 
 .subckt pa_out G CAS D VSS_PA
-* ten slices, 36 mA at G near 1.0 V (3.6 mA a slice)
-X1 G CAS D VSS_PA pa_cell
-X2 G CAS D VSS_PA pa_cell
-X3 G CAS D VSS_PA pa_cell
-X4 G CAS D VSS_PA pa_cell
-X5 G CAS D VSS_PA pa_cell
-X6 G CAS D VSS_PA pa_cell
-X7 G CAS D VSS_PA pa_cell
-X8 G CAS D VSS_PA pa_cell
-X9 G CAS D VSS_PA pa_cell
-X10 G CAS D VSS_PA pa_cell
+* ten slices, 36 mA at G near 1.0 V (3.6 mA a slice); each X is named at this
+* level, so that benches reach it on the schematic and the extracted stage alike
+X1 G CAS D VSS_PA X1_X pa_cell
+X2 G CAS D VSS_PA X2_X pa_cell
+X3 G CAS D VSS_PA X3_X pa_cell
+X4 G CAS D VSS_PA X4_X pa_cell
+X5 G CAS D VSS_PA X5_X pa_cell
+X6 G CAS D VSS_PA X6_X pa_cell
+X7 G CAS D VSS_PA X7_X pa_cell
+X8 G CAS D VSS_PA X8_X pa_cell
+X9 G CAS D VSS_PA X9_X pa_cell
+X10 G CAS D VSS_PA X10_X pa_cell
 
 * C_X is only a damper. M2, the drawn wiring, the pad and the tap already
 * bring more than the match's C1, so C_X is small, and its 100 ohm keeps the
