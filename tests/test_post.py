@@ -42,7 +42,8 @@ def amplifier(pin):
     return pin + 20 - 0.5 * np.maximum(pin + 5, 0)
 
 
-def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0):
+def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0, driver_db_per_db=None,
+               idle_drift=0.0, ipa_sign=1.0):
     t = uneven_time(IDLE + STEPS * STEP)
     step = np.clip(np.floor((t - IDLE) / STEP), -1, STEPS - 1).astype(int)
     pin = -20.0 + 2 * step
@@ -50,15 +51,22 @@ def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0):
     on = step >= 0
     source = np.where(on, np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10)), 0.0)
     antenna = np.where(on, np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10)), 0.0)
-    gate = np.where(on, 0.1 + 0.01 * step, 0.0)
+    if driver_db_per_db is None:
+        gate = np.where(on, 0.1 + 0.01 * step, 0.0)
+    else:
+        # the driver's 6 dB, less its own share of the compression
+        gate = 2 * source / 2 * 10 ** (-driver_db_per_db * np.maximum(pin + 5, 0) / 20)
     wave = np.sin(2 * math.pi * FREQ * t)
-    pdc = np.where(on, np.asarray(pdc_steps)[np.maximum(step, 0)], 0.1)
+    pdc = np.where(on, np.asarray(pdc_steps)[np.maximum(step, 0)], 0.1 + idle_drift * t / IDLE)
+    ipa = np.where(on, 0.04, 0.036) * ipa_sign
     swing = np.where(on, np.asarray(vx_swing)[np.maximum(step, 0)], 0.0)
     # deep dips of vx in the steps just before and after the two that bracket P1dB
     dips = sum(0.3 * np.exp(-(((t - IDLE - (k + 0.5) * STEP) / 0.1e-9) ** 2)) for k in (7, 10))
     write_wrdata(Path(folder) / "p1db.dat", {
         "time": t, "src": source * wave, "ant": -antenna * np.cos(2 * math.pi * FREQ * t + 0.4),
-        "gate": 0.9 + gate * wave, "vx": 0.45 + swing * wave - dips, "pdc": pdc_sign * pdc})
+        "gate": 0.9 + gate * wave, "cas": 2.3 + np.where(on, 0.05 + 0.01 * step, 0.0) * wave,
+        "drain": 2.9 - np.where(on, 0.1 * (step + 1), 0.0) * np.cos(2 * math.pi * FREQ * t),
+        "vx": 0.45 + swing * wave - dips, "pdc": pdc_sign * pdc, "ipa": ipa})
 
 
 RISING_PDC = 0.1 + 0.005 * np.arange(STEPS)
@@ -77,6 +85,30 @@ def test_p1db_known_answers(tmp_path, capsys):
     assert figures["pdc_mw"] == pytest.approx(142.5, rel=1e-3)
     assert figures["vx_min_v"] == pytest.approx(0.45 - 0.18, abs=2e-3)
     assert figures["driver_swing_v"] == pytest.approx(0.185, rel=2e-3)
+    assert figures["iq_ma"] == pytest.approx(36.0, rel=1e-3)
+    assert figures["cas_swing_v"] == pytest.approx(0.135, rel=2e-3)
+    assert figures["vd_min_v"] == pytest.approx(2.9 - 1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("driver_db_per_db, driver_comp", [(0.0, 0.0), (0.25, 0.5), (0.4, 0.8)])
+def test_p1db_compression_split_between_driver_and_stage(tmp_path, capsys, driver_db_per_db, driver_comp):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, driver_db_per_db=driver_db_per_db)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(16.0, abs=0.02)
+    assert figures["driver_comp_db"] == pytest.approx(driver_comp, abs=0.02)
+    assert figures["stage_comp_db"] == pytest.approx(1.0 - driver_comp, abs=0.02)
+
+
+def test_p1db_idle_power_still_moving_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, idle_drift=0.01)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code != 0 and figures == {}
+
+
+def test_p1db_negative_supply_current_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, ipa_sign=-1.0)
+    assert run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)[0] != 0
 
 
 def test_p1db_worst_power_and_vx_in_the_other_order(tmp_path, capsys):
