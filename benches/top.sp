@@ -1,12 +1,12 @@
 PA whole circuit in DC test mode: power-up, enable, test drive, RF off, 10 dB low, 6 dB high
 .include benches/board.spice
 
-* RF envelope: test drive -13.8 dBm, off, 10 dB low, 6 dB high (available).
-* The test drive is the level that reads 48 mV at typical, the centre of the
-* comparator's window. RF off is held longest because TEST has the tester's
-* 10 pF to settle.
-VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1291 260n 0.1291 260.2n 0 410n 0
-+ 410.2n 0.04083 500n 0.04083 500.2n 0.2576 590n 0.2576)
+* RF envelope: test drive, off, 10 dB low, 6 dB high. The test drive is the
+* level that puts 6 dBm on the antenna at typical (-15.2 dBm available), the
+* middle of the self-test window of 3 to 9 dBm. RF off is held longest because
+* TEST has the tester's 10 pF to settle.
+VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1100 260n 0.1100 260.2n 0 410n 0
++ 410.2n 0.03478 500n 0.03478 500.2n 0.2195 590n 0.2195)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna

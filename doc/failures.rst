@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and what was done. The
+Each entry is a failure met while building the IP, with its cause and what was done. The
 figures come from single-corner bench runs (``signoff sim signoff/pa.toml BENCH --corner C``, or
 the same deck run directly in ngspice with the kit's models where the entry says so).
 
@@ -38,6 +38,46 @@ I_Q falls at slow
    was tried and did not fit in 1.62 V: its PMOS mirror needed 1.2 V of V_SG, which left MR1 in
    triode and the loop at a false operating point. It was reverted. The P1dB row at slow stays
    open in signoff/pending.
+
+I_Q followed the cascode replica's current error
+   With one reference current for the whole IP (pa_ref, here stood in for by an ideal 20 uA while
+   the bias was reworked), I_Q still read 32.6 mA at tt, 29.6 at slow and 36.7 at fast (dbg runs of
+   the p1db deck's idle, ``signoff sim``). The replica M1B had its gate on VG and carried the CAS
+   stack's current, which comes through three mirrors from VDD_PA. Any error in that current moved
+   M1B's drain, and so V_X, by hundreds of millivolts (0.71 V at slow against VG at 1.00 V), and
+   M1's channel-length modulation turned that into I_Q. Fix: M1B is diode-connected like M1A, so a
+   10 % error in the stack's current moves XB by about 10 mV. The remaining 10 % between the
+   single-finger M1A and M1 is taken up by 400 uA into M1A. I_Q is now 36.1, 35.5 and 37.5 mA at
+   tt, slow and fast (p1db bench).
+
+The bias woke slowly from 20 uA
+   20 uA takes about 15 ns to slew the gates of pa_bias's mirror and 35 ns for the driver's 1 pF of
+   load gates, and the CAS replica's 360 uA took 45 ns to charge CAS from ground. I_Q overshot to
+   48 mA near 40 ns and settled only after 80 ns, which the p1db bench's idle check caught. Fix:
+   ENB kicks each mirror gate through a small MIM (0.1 and 1 pF), CAS is parked at a thick PMOS's
+   V_T instead of ground, and G's feed resistor is 0.5 kohm, so G recovers from the driver's wake
+   step through C_c within about 15 ns. I_Q is within 0.3 % of final 60 ns after EN.
+
+Driver compressed first at fast
+   With the driver at 6.5 mA (a 1/360 mirror of 20 uA), P1dB was 9.3 dBm at fast, and the driver
+   took 0.64 dB of the 1 dB (p1db bench, fast, which now prints each stage's compression). Its
+   peak signal current into R_F and M1's gate came close to its bias. Fix: about 11 mA from 30 uA
+   and a 1/400 mirror. P1dB is 12.5, 12.6 and 11.7 dBm at tt, slow and fast, with the driver's
+   share 0.11 to 0.22 dB, and the active power at tt is 143 mW.
+
+The drawn stage brings more than C1
+   The drawn stage's drain capacitance at 1.7 GHz is 1.08 pF with the first cut's C_X, against
+   0.77 pF left for it in the match's C1 of 1.02 pF (signoff/pa_out.toml bench). Fix: C_X is cut
+   to a 6 um square and serves only as a damper with 100 ohm, and the wire estimate at D in pa_top
+   keeps only the pad. With C_X removed outright, mu fell to 0.99995 at 14 GHz at slow (stability
+   bench), so the damper stays.
+
+CAS clamp and the supply order
+   The first cut clamped CAS to ground in power-down, and with VDD absent nothing held it, so M1's
+   drain crept up through XMPO's leakage. The diode-connected M1B now gives CAS a path to ground
+   whenever the stack carries no current, and a thick PMOS parks CAS near 1.2 V while EN is low,
+   also when VDD is absent. The ramps bench reads M1's drain at 0.38 to 0.50 V from the operating
+   point with VDD absent and at most 1.40 V through every ramp and EN toggle (fast).
 
 Pull-down length out of the model bins
    An nfet_01v8 of L 30 um has no model ("could not find a valid modelname"). The pin pull-downs
