@@ -58,10 +58,13 @@ bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # runs outside CI whose results are recorded in doc/crossings.rst
-crossings:
+CROSSINGS := slow_hot,fast_cold_low,slow_passives_low,fast_passives_high
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml ref det cmp window mux wakeup ac p1db stability detector top ramps \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
+	$(SIGNOFF) sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low --out build/crossings/mim
 	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
-	$(SIGNOFF) sim $(CONFIG) detector --corner slow,fast --samples 0 --out build/crossings/detector
 	$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
 
 clean:
