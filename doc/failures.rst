@@ -127,3 +127,71 @@ Clock gate in power-down
    The kit's clock-gate cell draws 1.59 uA at fast with TCK running at 100 MHz and TEST_EN low,
    because its own clock inverters toggle. The whole IP still meets 5 uA (pdown bench, fast), but
    the logic's share of the budget was 1.0 uA.
+
+Bias reference
+--------------
+
+The entries below come from decks run directly in ngspice with the kit's models while pa_ref was
+sized, except where a ref bench run is named.
+
+Normal-threshold PMOS mirror did not fit at slow
+   A ``pfet_01v8`` of 4/2 um needs 1.37 V of V_SG at 5 uA at slow, which leaves 0.25 V for the
+   NMOS that sinks the mirror's current at 1.62 V. Fix: every PMOS in pa_ref is ``pfet_01v8_lvt``
+   (0.84 V at slow).
+
+Start-up cycled the core
+   A strong injector (a low-VT PMOS with its gate at VSS) drove the amplifier output to 1 V and
+   every current far past its operating point. Once released, the core fell back through the
+   slow PMOS gate node (1.2 pF of 8/2 um copies) into the resistor-only state, and the start-up
+   fired again every 300 ns. Fix: PMOS units of 4/1 um, a weak injector (0.5/2 um), and S held
+   high while EN is low so that the injector starts with EN.
+
+Start-up comparator did not release at fast
+   With CA and CS of equal size and a 1 uA pull-up on S, S sat at 0.85 V at fast and the injector
+   stayed half on, which held VBG at 1.1 V. Fix: CA twice CS and a 0.42/20 um pull-up. A pull-up
+   gated by ENB also kicked S to -0.3 V at EN's rise through its gate capacitance, so its gate is
+   now tied to VSS.
+
+Cascode biases waited for the core
+   The first cascode bias for the NMOS sinks came from a copy of the core's own PMOS gate. At EN
+   the core could not pull that gate down through a cascode that was still off, so the block never
+   started. Fix: both cascode biases come from resistor-fed diodes that are up as soon as EN
+   rises.
+
+Both loops unstable without compensation
+   Tian probes on the amplifier outputs gave -52 deg for the core loop and -10 deg for the
+   n-diffusion loop at tt. The second loop also had a low pole at Y, where a 0.5 um wide
+   ``res_generic_nd`` for RB added its junction capacitance. Fix: RB in ``res_high_po``, RA at
+   0.42 um, and an RC on each amplifier output (0.5 pF with 20 kohm, 1.2 pF with 15 kohm). The
+   margins are now 51.1 deg or more at every corner (``signoff sim signoff/pa.toml ref --corner C``).
+
+Mirror errors from channel-length modulation
+   With plain low-VT copies at L = 1 um, IDET was 6 % below VBG / R_REF at fast, because the copy
+   into the VBG branch sat 0.36 V further from its diode's V_SD than the reference. Copies made
+   with nf = 2 against nf = 1 references were 1 % off as well. Fix: cascoded copies and sinks, and
+   every ratio made by repeating one unit.
+
+VBG branch out of headroom at slow
+   P sits at VBG plus the V_GS of the follower's replica, 1.25 V at slow, which left the cascoded
+   PMOS copy 0.1 V and put VBG 1.5 % below IDET times R_REF there. Fix: VR and VF twice as wide.
+   VBG is now 1.9 % under its typical value at slow, inside 2 %.
+
+Noise analysis without data
+   The ref bench's .save list left the .noise run with nothing to save ("no data saved for Noise
+   analysis"). Fix: ``save all`` just before the noise runs.
+
+Settling after EN misses 30 ns
+   pa_ref settles into 1 % 161 ns after EN at tt, 224 ns at slow and 105 ns at fast (ref bench).
+   The start-up takes 20 to 45 ns to bring Q1 into conduction, then overshoots (VBG near 1 V,
+   discharged by the follower's 5 uA sink), and the n-diffusion loop slews 1.2 pF on a 5 uA tail.
+   Not fixed. The row ref_wake is in signoff/pending.
+
+Offset sets VBG under mismatch
+   The first mismatch run (ref bench, tt, 8 samples) put VBG between 0.48 and 0.73 V. The taps at
+   half of V_EB doubled the amplifier's offset, and 8/1 um inputs over 1/1 um loads left several
+   millivolts of it. Taps at 0.6 of V_EB and 16/1 um inputs over 2/2 um loads narrowed VBG to 0.530
+   to 0.656 V, which is still poor. The mirrors' 5 uA units (4/1 and 2/1 um) now dominate. Not
+   fixed, because larger units need the loops and the start-up to be sized again. The start-up flag
+   first also required VBG, IDET and IDRV within about 15 % of typical, so it read 0 in three of
+   those samples although all of them had started. It now judges the start-up alone (S released,
+   V_A and V_B within 10 mV, outputs on), and the spread is reported in doc/reference.rst.
