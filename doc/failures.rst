@@ -248,10 +248,10 @@ Noise analysis without data
    analysis"). Fix: ``save all`` just before the noise runs.
 
 Settling after EN misses 30 ns
-   pa_ref settles into 1 % 161 ns after EN at tt, 224 ns at slow and 105 ns at fast (ref bench).
-   The start-up takes 20 to 45 ns to bring Q1 into conduction, then overshoots (VBG near 1 V,
-   discharged by the follower's 5 uA sink), and the n-diffusion loop slews 1.2 pF on a 5 uA tail.
-   Not fixed. The row ref_wake is in signoff/pending.
+   pa_ref settles into 1 % 163 ns after EN at tt, 226 ns at slow and 106 ns at fast (ref bench,
+   IDRV at six units). The start-up takes 20 to 45 ns to bring Q1 into conduction, then
+   overshoots (VBG near 1 V, discharged by the follower's 5 uA sink), and the n-diffusion loop
+   slews 1.2 pF on a 5 uA tail. Not fixed. The row ref_wake is in signoff/pending.
 
 Offset sets VBG under mismatch
    The first mismatch run (ref bench, tt, 8 samples) put VBG between 0.48 and 0.73 V. The taps at
@@ -262,3 +262,21 @@ Offset sets VBG under mismatch
    first also required VBG, IDET and IDRV within about 15 % of typical, so it read 0 in three of
    those samples although all of them had started. It now judges the start-up alone (S released,
    V_A and V_B within 10 mV, outputs on), and the spread is reported in doc/reference.rst.
+
+Low-VT PMOS units set the spread under mismatch
+   The ref bench's eight samples at tt give IDRV 20.1 to 36.3 uA, VBG 0.530 to 0.656 V and IDET
+   times R_REF 0.529 to 0.651 V. The kit's threshold mismatch constant for ``pfet_01v8_lvt`` is
+   10.9 mV um, so a 4/1 um unit near weak inversion spreads by about 10 % in current. Strong
+   inversion alone does not help at the areas a fast gate node allows. A source resistor of 0.2 V
+   under every unit, ``nfet_01v8`` sinks, 40/4 um low-VT NMOS amplifier inputs on A and B and a
+   1:24 PNP ratio brought the operating point of the same seeds to a VBG spread 1.7 % wide and IDRV within
+   2.4 % of the mean (a deck run directly in ngspice on ``tt_mm``). That circuit is not in pa_ref yet, because
+   it did not start cleanly (next entry).
+
+Start-up cycled with degenerated units
+   With the core amplifier driving 2 pF of PMOS unit gates and a 0.42/4 um NMOS injector, the
+   injector pulled the gates near ground, the 24-PNP branch charged slowly, and the amplifier's
+   20 uA tail then slewed the gates back at about 7 mV/ns. The core collapsed and the start-up
+   fired again every 120 ns. A 1.8 pF kick capacitor from ENB onto the gates overshot to 0.43 V
+   against an operating point of 0.76 V. Not fixed. It needs a stronger amplifier tail, a kick
+   sized against the gate capacitance at every corner and an injector with a limited current.

@@ -32,7 +32,7 @@ IDRV and IBIAS must not follow the 14 % corner spread of ``res_high_po``. A seco
 onto node Y, which carries an n-diffusion resistor RA (``res_generic_nd``) to VSS and RB to the
 emitter of a spare PNP. RA sets the current. Its tc1 of 1.4e-3 would take 17 % off the current
 between -40 and 85 C, and RB draws current towards the falling emitter voltage to cancel that. The
-loop's output gate (OUT2) drives the IDRV and IBIAS sinks, four units each.
+loop's output gate (OUT2) drives the IDRV sink (six units) and the IBIAS sink (four units).
 
 Every sink and every PMOS copy that sets an output is cascoded. The cascode biases come from two
 resistor-fed diodes, which are up as soon as EN rises and do not wait for the core. With EN low
@@ -78,7 +78,7 @@ Ports
 Port   Kind          At tt       Use
 =====  ============  ==========  =================================================
 EN     input         1.8 V       high is on
-IDRV   current sink  19.3 uA     flat over temperature; pin from 0.4 V to VDD - 0.4 V
+IDRV   current sink  28.9 uA     flat over temperature; pin from 0.4 V to VDD - 0.4 V
 IBIAS  current sink  19.3 uA     as IDRV
 IDET   current sink  10.0 uA     VBG / R_REF, R_REF a 60 kohm ``res_high_po``
 ICMP   current sink  10.0 uA     as IDET
@@ -109,21 +109,25 @@ fails its figures if either answer is off. A ``.noise`` run compares a lone 60 k
 Results
 -------
 
-The figures are from the schematic. Each column is the run ``signoff sim signoff/pa.toml ref
---corner C --samples 0`` at the corner named.
+The figures are from the schematic, with IDRV at six units. The columns are the runs ``signoff sim
+signoff/pa.toml ref --corner tt --samples 8 -j 2 --out build/sim-ref-mm`` (its typical run),
+``signoff sim signoff/pa.toml ref --corner slow --samples 0 --out build/sim-ref-base`` and the same
+at fast (``--out build/sim-ref-fast2``). The temperature runs and the crossings below were made
+when IDRV had four units.
 
 ==================================  =======  =======  =======  ================
 Figure                              tt       slow     fast     Goal
 ==================================  =======  =======  =======  ================
-IDRV, IBIAS (uA)                    19.27    19.28    19.08    within 7 %
+IDRV (uA)                           28.91    28.90    28.61    30, within 5 %
+IBIAS (uA)                          19.27    19.28    19.08    20, within 5 %
 IDET, ICMP (uA)                     9.99     9.09     11.06    VBG / R_REF
 IDET times R_REF (V)                0.5998   0.5991   0.5896   within 2 %
 VBG (V)                             0.6061   0.5944   0.6107   within 2 %
-Whole block with outputs (uA)       122.7    118.0    130.8    about 100
+Whole block with outputs (uA)       132.3    127.6    140.3    about 150
 Power-down (uA)                     0.002    0.002    0.111    0.3 at fast
-Settling into 1 % after EN (ns)     160.7    224.1    104.9    30 at slow
-Phase margin, loop 1 (deg)          66.3     63.0     67.6     45
-Phase margin, loop 2 (deg)          57.7     51.1     55.5     45
+Settling into 1 % after EN (ns)     162.7    226.5    106.1    30 at slow
+Phase margin, loop 1 (deg)          66.3     62.9     67.6     45
+Phase margin, loop 2 (deg)          56.1     49.1     54.4     45
 Start-up flag                       1        1        1        1
 res_high_po noise over ideal R      1.000    1.000    1.000    1
 ==================================  =======  =======  =======  ================
@@ -144,23 +148,60 @@ Run                                          IDRV (uA)    IDET x R     VBG      
 Both crossings start and end at their operating point. At fast process, 1.62 V and -40 C, IDRV is
 5.8 % under typical, and loop 2 has only 1.2 deg to spare.
 
-With mismatch (``signoff sim signoff/pa.toml ref --corner tt --samples 8``), all eight samples
-start on every EN edge and ramp. The loops keep 49.2 deg or more. The accuracy is poor, though.
-VBG spreads from 0.530 to 0.656 V, IDET times R_REF from 0.528 to 0.650 V, and IDRV from 13.2 to
-24.1 uA.
+Mismatch
+--------
+
+The run ``signoff sim signoff/pa.toml ref --corner tt --samples 8 -j 2 --out build/sim-ref-mm`` on
+this circuit, with IDRV at six units, gives the samples below. Every sample starts and every loop
+keeps 46.6 deg or more, but none of the accuracy goals is met. IDRV and IBIAS need 5 %, VBG and
+IDET times R_REF need 2 %.
+
+======  =========  ==========  =======  ==============  ============  =========
+Sample  IDRV (uA)  IBIAS (uA)  VBG (V)  IDET x R (V)    Settle (ns)   PM (deg)
+======  =========  ==========  =======  ==============  ============  =========
+1       36.34      24.64       0.6559   0.5818          159.3         46.7
+2       34.15      22.65       0.6304   0.6490          166.3         59.6
+3       20.07      12.78       0.5297   0.5285          175.7         72.9
+4       36.08      24.19       0.6415   0.6514          167.7         49.7
+5       28.12      18.99       0.6001   0.5368          166.1         52.5
+6       29.84      19.96       0.6216   0.6112          165.7         56.8
+7       30.56      20.59       0.6434   0.6064          151.2         55.7
+8       29.07      19.33       0.5753   0.6398          166.8         56.4
+tt      28.91      19.28       0.6061   0.5998          162.7         56.1
+======  =========  ==========  =======  ==============  ============  =========
+
+The low-VT PMOS is the cause. Its threshold mismatch constant in the kit is 10.9 mV um, against
+3.4 mV um for ``nfet_01v8``. A 4/1 um unit near weak inversion therefore has about 5 mV of
+threshold spread and 10 % of current spread, and the amplifier's 16/1 um inputs add about 4 mV of
+offset, which the core turns into about 6 % of current. Note that IDRV is 28.9 uA at tt, 3.6 %
+under its 30 uA, because each sink unit gives 4.8 uA.
+
+A second circuit was tried on the way and is not in ``spice/pa_ref.spice``. It puts a source
+resistor of 0.2 V under every PMOS and NMOS unit (``res_high_po``, 40 kohm), uses ``nfet_01v8``
+for the sinks, drives the PMOS unit gates straight from the core amplifier, gives that amplifier
+40/4 um low-VT NMOS inputs on A and B (no taps), and raises the PNP ratio to 1:24. We checked its
+operating point over the same eight seeds with a deck run directly in ngspice on the kit's
+``tt_mm`` section. The same deck reproduces the spread of the circuit above exactly (VBG 0.5297 to
+0.6559 V). The second circuit keeps VBG within 0.6059 to 0.6163 V (1.7 % wide), IDET times R_REF
+within 0.5996 to 0.6149 V (2.5 % wide), and IDRV and IBIAS within 2.4 % and 2.6 % of their mean.
+That meets the mismatch goals. Its IDRV was 50 uA rather than 30, because the NMOS unit in the
+current loop ran with too little drain voltage, and this was not yet corrected. The circuit did
+not start cleanly, though. The injector pulled the unit gates to ground, the 24-PNP branch charged
+slowly, and the amplifier then slewed the unit gates (about 2 pF with the kick capacitor) back at about 7 mV/ns, so the core
+collapsed and started again every 120 ns. A kick capacitor from ENB overshot to 0.43 V against an
+operating point of 0.76 V. Settling it needs more amplifier tail current, a kick sized against
+the gate capacitance over the corners, and an injector whose current is limited.
 
 Open items
 ----------
 
-Settling misses 30 ns by a factor of five to seven. The start-up takes 20 to 45 ns to bring Q1 into
-conduction, and it then overshoots, with VBG near 1 V. The follower's 5 uA sink discharges the
-0.5 pF slowly, and loop 2 slews its 1.2 pF on a 5 uA tail. Row ``ref_wake`` is in
-``signoff/pending``.
+Settling misses 30 ns by a factor of five to seven (162.7 ns at tt, 226.5 ns at slow). The
+start-up takes 20 to 45 ns to bring Q1 into conduction, and it then overshoots, with VBG near 1 V.
+The follower's 5 uA sink discharges the 0.5 pF slowly, and loop 2 slews its 1.2 pF on a 5 uA tail.
+Row ``ref_wake`` is in ``signoff/pending``.
 
-The spread under mismatch comes from the small units (5 uA in 4/1 um PMOS and 2/1 um NMOS) and from
-the amplifiers' offset. The core multiplies the offset by about 8. IDET times R_REF differs from
-VBG by up to 11 % within one sample, which points at the mirrors. Larger units would need the loops
-and the start-up to be sized again.
+The accuracy under mismatch is the table above. The degenerated units of the second circuit are
+the way forward, and the start-up has to be designed with them.
 
 IBIAS holds within 1 % at slow and fast, and the reason needs care. The narrow
 ``res_generic_nd`` barely moves at the kit's slow and fast corners, because those corners pair the
@@ -170,4 +211,4 @@ If sheet resistance and CD vary independently on silicon, IBIAS can move by the 
 alone, about 9 %, which is outside the 7 % that I_Q needs. No kit resistor other than
 ``res_xhigh_po`` spreads less than that, so the 7 % is not claimed.
 
-The block draws 118 to 131 uA with its outputs, against about 100 uA.
+With IDRV at 30 uA the block draws about 132 uA with its outputs at tt.
