@@ -4,7 +4,10 @@ Design review
 The plan was reviewed against the specification before any design work, by working concrete cases
 through it with hand calculation. Only faults shown by a failing case were kept. The table keeps
 each finding, what was done about it, and where it is covered now. Findings 9 to 13 came from the first transistor
-runs of the whole amplifier and changed the plan, so they are listed the same way.
+runs of the whole amplifier and changed the plan, so they are listed the same way. Findings 14 to 19
+come from the review of the plan's revision after the first cut (one reference for the IP, the
+window made a copy of the reading), and findings 20 to 22 from a second reading of the plan
+against the specification, whose cases were each run on the blocks as they now stand.
 
 .. list-table::
    :header-rows: 1
@@ -86,15 +89,17 @@ runs of the whole amplifier and changed the plan, so they are listed the same wa
      - Above 6 GHz the output network is almost lossless seen from the antenna, and mu dipped to
        0.997 near 9 GHz (same run).
      - minor
-     - C_X has 40 ohm in series. It costs 0.05 dB in band and damps the drain at high frequency.
-     - stability bench at every corner.
+     - C_X has a resistor in series that damps the drain at high frequency. Once the stage was
+       drawn it brought more than C1 on its own, so C_X is now a 0.07 pF damper with 100 ohm.
+     - stability bench at every corner (row stability).
    * - 12
      - Without its clamp CAS floats up to VDD_PA in power-down and M1's drain reaches 2.7 V,
        above its 1.8 V rating. Power-down current hardly moves, since M1's gate is still clamped
        (pdown deck at tt, slow and fast without the clamp, run directly in ngspice).
      - serious
-     - CAS clamp to VSS in pa_bias. The pdown bench checks V_X in power-down.
-     - pdown bench (vx_max_v). The planted fault tests/faults/no_cas_clamp.patch removes the clamp.
+     - CAS held low in power-down, first by a clamp to VSS, now by a thick PMOS that parks it near
+       its own V_T (finding 22). The pdown bench checks V_X in power-down.
+     - pdown bench (row pdown_vx), ramps bench (row supply_order_vx).
    * - 13
      - A transmission gate puts the tester's 10 pF on VDET in DC test mode. VDET's 15 kohm then
        settles in about 150 ns and the comparator, which reads VDET at the same time, decided
@@ -103,3 +108,75 @@ runs of the whole amplifier and changed the plan, so they are listed the same wa
      - A unity-gain buffer in pa_testmux drives TEST, enabled only in DC test mode. Its loop has a
        phase-margin row of its own.
      - top bench (function rows), mux bench (test_buffer_loop row).
+   * - 14
+     - A one-sided DC step on a replica does not read like an RF swing. A step dV adds
+       K (V_ov dV + dV^2 / 2) of current, an RF swing of V peak adds K V^2 / 4, so at 0.1 V of
+       overdrive the window sat 4 to 6 dB high and the 6 dBm test drive read LOW.
+     - serious
+     - Each window edge is a pair of half-width replicas at bias + dV and bias - dV with their
+       drains joined, so the V_ov term cancels. dV is a resistor ratio of the bandgap voltage.
+     - window bench (rows window_low and window_high, edges in antenna dBm at every corner), top
+       bench 6 dB high must read HIGH.
+   * - 15
+     - V_BE / R does not fit 1.62 V at -40 C. V_EB is 0.84 V at ss and the usual self-biased loop
+       needs 1.89 V.
+     - serious
+     - pa_ref is a current-mode bandgap whose amplifier compares taps of split emitter resistors
+       near 0.45 V, with low-threshold PMOS mirrors.
+     - ref bench at slow (rows ref_start, ref_loop), and at the crossings (doc/crossings.rst).
+   * - 16
+     - The kit's clock-gate cell draws 1.6 to 2.7 uA from its clock pin with TCK at 100 MHz and its
+       gate closed, 1.6 uA of the first cut's 4.15 uA at fast.
+     - serious
+     - TCK first meets a two-input AND gate with TEST_EN, then the clock-gate cell.
+     - pdown bench at fast with TCK running (row power_down).
+   * - 17
+     - pa_ref adds its settling in series with the bias and CAS, and the first cut's chain already
+       took 46.5 ns at slow.
+     - minor
+     - The bias's mirror gates are kicked from ENB through small capacitors, CAS is parked near a
+       thick V_T instead of ground, and pa_ref must settle in 30 ns.
+     - wakeup row at every corner and at the crossings, ref_wake row.
+   * - 18
+     - A start-up that only prevents the zero-current state is not enough for a current-mode
+       bandgap. Below the PNPs' turn-on both branches are equal resistors, so an amplifier offset
+       of the wrong sign lets the core fall back and the start-up fire again.
+     - serious
+     - The start-up stays engaged until the PNP branch itself carries current (a comparator against
+       a spare PNP at one eighth of the current).
+     - ref bench on EN toggles and supply ramps (rows ref_start at every corner and
+       ref_start_mismatch in 8 samples).
+   * - 19
+     - A flat bias current brings K back into the detector as K^1/2 (+1.0 dB at fast-cold, -0.8 dB
+       at slow-hot), on top of about 1 dB of departure from square law.
+     - serious
+     - The detector's overdrive is held by a loop that forces the V_GS difference of a 1:m pair to
+       a fraction of the bandgap voltage.
+     - detector bench at every corner and in 8 samples (detector_error rows), det bench at the
+       crossings.
+   * - 20
+     - The window's upper edge might never be exercised. If the top bench only drove the test level,
+       RF off and 10 dB low, a HIGH comparator stuck at 0 would still give correct frames.
+     - serious
+     - Already handled in the first cut, whose top bench also drives 6 dB high and requires HIGH.
+       The window is now given in antenna power (3 to 9 dBm around a 6 dBm test drive), below the
+       P1dB of at least 10.5 dBm at every corner.
+     - top bench (function rows), window bench (row window_high).
+   * - 21
+     - The CAS decap returned to VSS closes a Colpitts loop through 0.46 nH near 13 GHz, which mu at
+       the outer ports does not show.
+     - serious
+     - Already handled in the first cut (the CAS bypass sits in pa_out on VSS_PA, finding 10). The
+       bypass now has about 4 ohm in series, and the driving-point impedance at CAS and at M1's
+       drain is checked up to 20 GHz.
+     - stability bench (rows cascode_gate_damping and cascode_source_damping).
+   * - 22
+     - M1's drain could rise above its 1.8 V rating with VDD_PA up and VDD absent, since the
+       clamps need VDD. The first cut showed it creeping to 2.32 V within 1 s at typical.
+     - serious
+     - The cascode replica's lower device is diode-connected, which gives CAS a path to ground
+       whenever the stack carries no current, and a thick PMOS parks CAS near its own V_T while EN
+       is low, which it also is without VDD.
+     - ramps bench (row supply_order_vx: the operating point with VDD absent, VDD_PA first, VDD
+       first, both down and up, EN toggles), pdown bench (row pdown_vx).
+
