@@ -42,7 +42,7 @@ picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_out.gds doc/layout_pa_out.png
 
 match:
-	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 32.26 --write benches/match.inc
+	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 30.76 --write benches/match.inc
 
 calibrate:
 	$(PYTHON) -m pa.detector --calibrate

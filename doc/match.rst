@@ -13,8 +13,8 @@ L2 in series, C_a in shunt, C_b in series (it also blocks DC), and L3 in shunt a
 Design point
 ------------
 
-The design point is the maximum-Q_L point of the n_c contour for n_c^2 = Z0 / R_opt = 1.55
-(R_opt = 32.26 ohm for the whole stage). There Q_T = sqrt((n_c - 1) / 2), which is equation (36)
+The design point is the maximum-Q_L point of the n_c contour for n_c^2 = Z0 / R_opt = 1.625
+(R_opt = 30.76 ohm for the whole stage). There Q_T = sqrt((n_c - 1) / 2), which is equation (36)
 of the paper read backwards, and the Chebyshev bandwidth and ripple both go to zero. The band is
 then covered by the effective bandwidth Theta_3(A) / Q_T of the paper's Table 1. In this limit the
 network is maximally flat, and Theta_3(A) is simply the cube root of epsilon_A = sqrt(10^(A/10) - 1)
@@ -22,30 +22,39 @@ network is maximally flat, and Theta_3(A) is simply the cube root of epsilon_A =
 
 The values below were made by::
 
-    python3 -m pa.match --tau-ps 17.66 --r-opt 32.26 --write benches/match.inc
+    python3 -m pa.match --tau-ps 17.66 --r-opt 30.76 --write benches/match.inc
 
 =====================================  ==========  ==========================================
 Quantity                               Value       Note
 =====================================  ==========  ==========================================
-Q_T, Q_L                               0.350       0.452 for Q_L
-n_c, n_c^2                             1.245       1.55
+Q_T, Q_L                               0.371       0.456 for Q_L
+n_c, n_c^2                             1.275       1.625
 Q_T of the cell (omega_0 tau)          0.188       must stay under Q_T, so C1 can be met
-C1, all drain capacitance              1.017 pF    0.547 pF of it is the stage's C_D
-L1, on-chip coil                       8.645 nH    11.52 ohm in series at Q 8
-L2, series                             2.118 nH    1 nH bond, 0.16 nH VSS_PA, 0.958 nH board
-C_a, shunt                             0.817 pF    board
-C_b, series                            3.336 pF    board, DC block
-L3, shunt at the antenna               13.40 nH    board
+C1, all drain capacitance              1.130 pF    the drawn stage, pad, tap and coil
+L1, on-chip coil                       7.780 nH    10.37 ohm in series at Q 8
+L2, series                             2.139 nH    1 nH bond, 0.16 nH VSS_PA, 0.979 nH board
+C_a, shunt                             0.887 pF    board
+C_b, series                            3.225 pF    board, DC block
+L3, shunt at the antenna               12.65 nH    board
 Chebyshev ripple                       0 dB        zero-bandwidth point
-Effective 0.1 dB bandwidth             1.527       0.707 needed for 1.2 to 2.4 GHz
+Effective 0.1 dB bandwidth             1.441       0.707 needed for 1.2 to 2.4 GHz
 Loss of the lossless network in band   0.001 dB    at 1.2 and 2.4 GHz
-Loss with the coils' resistance        0.55 dB     at 1.2 GHz, 0.32 at 1.697, 0.21 at 2.4
+Loss with the coils' resistance        0.59 dB     at 1.2 GHz, 0.33 at 1.697, 0.22 at 2.4
 =====================================  ==========  ==========================================
 
 The loss row takes L1 at Q 8, the board coils at Q 30 and the bond wire with 0.25 ohm, each as a
 series resistance fixed at f0. The element values depend on n_c, f0 and Z0 alone. tau only
 decides whether the point can be built: the stage's own drain capacitance tau / R_opt must not be
 more than C1, and C_X, the pad, the detector tap and the coil make up the difference.
+
+The first design point (R_opt = 32.26 ohm, C1 = 1.017 pF) left 0.77 pF for the stage, but the
+drawn stage brings 0.88 pF at tt and 0.90 pF at slow to D on its own (the out bench of
+``signoff run signoff/pa_out.toml``), with C_X already cut to a small damper. With the pad
+(0.15 pF), the detector tap (0.05 pF) and the coil (0.05 pF) that is 1.13 pF. So we moved along
+the paper's design rule rather than away from it: C1 = Q_T n_c^2 / (omega_0 Z0) at the
+maximum-Q_L point grows with n_c, and n_c = 1.275 gives C1 = 1.13 pF, at R_opt = 30.76 ohm. That is
+5 % under the load-pull's current-limited optimum, about 0.2 dB of P1dB, which the corners can
+spare.
 
 benches/match.inc carries the values into the benches as ``.param`` lines (L1_H, R1_OHM,
 L2_BOARD_H, L2_BOARD_R, CA_F, CB_F, L3_H, L3_R, C1_F). It is generated, so it is rewritten by the
