@@ -26,10 +26,10 @@ X8 G CAS D VSS_PA X8_X pa_cell
 X9 G CAS D VSS_PA X9_X pa_cell
 X10 G CAS D VSS_PA X10_X pa_cell
 
-* C_X is only a damper. M2, the drawn wiring, the pad and the tap already
-* bring more than the match's C1, so C_X is small, and its 100 ohm keeps the
-* drain lossy above 10 GHz, where the output network is nearly lossless seen
-* from the antenna and mu comes within 1e-4 of 1.
+* C_X is only a damper. The match's C1 is what M2, the drawn wiring, the pad,
+* the tap and the coil bring anyway, so C_X is small, and its 100 ohm keeps
+* the drain lossy above 10 GHz, where the output network is nearly lossless
+* seen from the antenna and mu comes within 1e-4 of 1.
 XCX D CXR sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=2 l=4
 
