@@ -247,11 +247,88 @@ Noise analysis without data
    The ref bench's .save list left the .noise run with nothing to save ("no data saved for Noise
    analysis"). Fix: ``save all`` just before the noise runs.
 
-Settling after EN misses 30 ns
-   pa_ref settles into 1 % 163 ns after EN at tt, 226 ns at slow and 106 ns at fast (ref bench,
-   IDRV at six units). The start-up takes 20 to 45 ns to bring Q1 into conduction, then
-   overshoots (VBG near 1 V, discharged by the follower's 5 uA sink), and the n-diffusion loop
-   slews 1.2 pF on a 5 uA tail. Not fixed. The row ref_wake is in signoff/pending.
+Settling after EN missed 30 ns
+   The first pa_ref settled into 1 % 163 ns after EN at tt, 226 ns at slow and 106 ns at fast (ref
+   bench, IDRV at six units). The start-up took 20 to 45 ns to bring Q1 into conduction, the core
+   then overshot, and the core loop crossed over at only a few MHz because of its 244 kohm
+   branches. Partly fixed by the redesign at 20 uA a branch (Bias reference, section Design). The
+   entries below are the failures met on the way.
+
+PMOS cascode bias held the core off for 25 ns
+   With the core at 20 uA a unit, the cascode gates of the PMOS copies (about 0.3 pF) were pulled
+   down through a 270 kohm resistor. Kicked to near its operating point, OUT1 then waited 25 ns at
+   slow until PCAS came down before any current flowed. Fix: a 3x shorter resistor, a wider
+   diode, and MIM kicks from ENB onto PCAS and from EN onto VCN.
+
+Loop 2 crossed over on its zero resistor
+   With the same 6.9 kohm zero resistor as loop 1, loop 2 had a flat gain of about 3 above its
+   zero, because Y's resistance gives it about five times the gain after the amplifier. It crossed
+   over at 150 MHz with 3 deg at tt (Tian probe, a deck run directly in ngspice). A four times larger
+   capacitor did not help. Fix: a 2.8 kohm zero, and 4/1 um inputs in loop 2's amplifier, which
+   lower its gm so that 0.39 pF is enough, and the output slews faster.
+
+Systematic offset moved VBG at fast
+   With low-VT 4/2 um loads, the core amplifier's mirror node sat far from OUT1, and its DC loop
+   gain is only about 20 at fast. A and B differed by 5.7 mV there and VBG was 4 % above typical.
+   Fix: loads of nfet_01v8 at the current density of the sinks OUT1 drives, so the mirror node sits
+   at OUT1's level. VBG is now within 1.6 % of typical at slow and fast.
+
+Small PNPs left VBG rising with temperature
+   R1/R0 = 10 was set for the large PNP. The small PNP at about 8 uA has a V_EB near 0.8 V with a
+   much smaller slope, and VBG rose by 0.29 mV/K at tt with R1/R0 = 8.3 (a deck run directly in
+   ngspice). Fix: R1/R0 = 5.5, which gives 0.6126, 0.6132 and 0.6175 V at -40, 27 and 85 C.
+
+Start-up switch between the two loops locked up
+   A transmission gate from OUT1 to OUT2 while S was high was meant to bring loop 2 up with loop 1.
+   At tt and slow the block stuck with both core nodes at 0.31 V. Y had risen through RB from E3
+   above Q, so loop 2's amplifier pulled both gates down against the injector. Removed.
+
+Kicks scale with VDD, gates the other way
+   The MIM kicks onto the compensation nodes deliver a step proportional to VDD, while the
+   operating point of OUT1 and OUT2 is highest at slow (0.78 V at 1.62 V) and lowest at fast
+   (0.69 V at 1.98 V). A kick that lands loop 2 close at slow overshoots IDRV by 2.4 times at fast,
+   and one sized for fast leaves loop 2 slewing for 35 ns at slow. Not fixed. It sets the
+   remaining settling time at slow.
+
+Power-down leakage from the faster copies
+   The 8/0.5 um low-VT copies that have no cascode (amplifier tails, PQ, PS) let 1.03 uA through
+   in power-down at fast and 85 C (ref bench), against 0.3 uA. Fix: their sources hang from a
+   node that a 40/0.5 um pfet_01v8, off while EN is low, connects to VDD. Power-down is now
+   0.29 uA at fast.
+
+Offset failed the start-up flag under mismatch
+   With 16/1 um inputs on the core amplifier, sample 2 of the mismatch run settled with A 12.6 mV
+   below B, which the ref bench's start-up check (10 mV) reads as not at the bandgap's operating
+   point. The 61 kohm taps leave the offset's share unchanged, while the new loads and units moved
+   it. Fix: 32/1 um inputs, which bring the worst of the eight samples to 9.5 mV at some cost in
+   phase margin.
+
+Start-up hung after a slow supply ramp under mismatch
+   Running the eight mismatch samples at slow (ref bench, outside the tt rows) showed three that
+   did not come back after the 1 us supply ramp with EN high. S stayed high, A and B sat at 0.33
+   and 0.37 V with the PNPs off, and the core amplifier held OUT1 at 0.70 V against the injector.
+   A ramp brings no kick, and the mirror's mismatch at low current put TB above TA. Fix: a second,
+   strong injector armed by an RC delay while S is high.
+
+Start-up aids on the tap and the bias line cost settling
+   Pulling TB down while S was high also cured the hang, but it held the amplifier against the
+   loop until S fell, and the settling at fast grew from about 36 to 71 ns after EN (a deck run directly in
+   ngspice). Gated by the delay instead, the gate charge of the device on TB still moved the tap
+   by a fraction of a millivolt while the delay node rose. Taking the delay's current from the
+   cascode bias resistor moved VCN and added 20 ns at slow, and a delay of 70 ns put the second
+   injector's switching inside the settling at fast. Fix: the second injector on OUT1, gated by
+   SB next to OUT1, its own supply switch for the delay, and a delay of about 150 ns.
+
+Loop copy off its operating point at slow with mismatch
+   In one or two of the mismatch samples at slow, the operating point of the ref bench's second
+   copy (both loops opened by Tian probes) converged with S high, so the bench printed no phase
+   margin for loop 2. The transient of the same sample started and settled. Not fixed, because
+   the rows run mismatch at tt only.
+
+IDET times R_REF lower at fast
+   IDET times R_REF is 3.1 % under typical at fast, outside the 2 % goal, while VBG is within
+   1.2 %. IDET is 4.7 % below the VBG branch's current there. Raising PCAS to give the diode's
+   cascode more room did not change it. Not fixed.
 
 Offset sets VBG under mismatch
    The first mismatch run (ref bench, tt, 8 samples) put VBG between 0.48 and 0.73 V. The taps at
