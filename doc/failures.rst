@@ -308,7 +308,8 @@ Start-up hung after a slow supply ramp under mismatch
    did not come back after the 1 us supply ramp with EN high. S stayed high, A and B sat at 0.33
    and 0.37 V with the PNPs off, and the core amplifier held OUT1 at 0.70 V against the injector.
    A ramp brings no kick, and the mirror's mismatch at low current put TB above TA. Fix: a second,
-   strong injector armed by an RC delay while S is high.
+   strong injector armed by an RC delay while S is high. The three samples then start and
+   settle in 48 to 79 ns (the same decks run directly in ngspice).
 
 Start-up aids on the tap and the bias line cost settling
    Pulling TB down while S was high also cured the hang, but it held the amplifier against the
@@ -324,6 +325,14 @@ Loop copy off its operating point at slow with mismatch
    copy (both loops opened by Tian probes) converged with S high, so the bench printed no phase
    margin for loop 2. The transient of the same sample started and settled. Not fixed, because
    the rows run mismatch at tt only.
+
+Kicks lost when EN rises slowly
+   The whole amplifier's wake-up at slow stayed at 131.7 ns although pa_ref settles in 41 ns in
+   its own testbench. Saving pa_ref's nodes in the wake-up deck (run directly in ngspice) showed
+   VBG near 0 V until about 75 ns after the sequencer raised EN, which took about 10 ns to rise. The
+   pull-downs on ENB drained the kicks through the zero resistors before ENB fell. A buffered copy
+   of EN that rises after ENB keeps the kick, but with the present kick sizes the core then
+   overshoots to two to five times its current and settles in 50 to 60 ns. Not fixed.
 
 IDET times R_REF lower at fast
    IDET times R_REF is 3.1 % under typical at fast, outside the 2 % goal, while VBG is within

@@ -160,18 +160,22 @@ res_high_po noise over ideal R      1.000    1.000    1.000    1
 ==================================  =======  =======  =======  ================
 
 Over temperature at tt (``signoff sim signoff/pa.toml ref --corner tt --at temp=-40,85 --samples 0
--j 3 --out build/sim-ref-ftemp``), VBG is @TEMPVBG@ V at -40, 27 and 85 C. IDET times R_REF is
-@TEMPDETR@ V, and IDRV is @TEMPDRV@ uA.
+-j 3 --out build/sim-ref-ftemp``), VBG is 0.6101, 0.6057 and 0.6020 V at -40, 27 and 85 C. IDET times R_REF is
+0.6013, 0.5928 and 0.5827 V, and IDRV is 30.81, 29.98 and 29.46 uA. Loop 1 keeps 50.2 deg at
+-40 C, and settling is 32.9 and 42.3 ns.
 
-The crossings:
+The crossings are the same run with ``--corner slow --at temp=85 --out build/sim-ref-fx1`` and
+``--corner fast --at vdd=1.62 --at temp=-40 --out build/sim-ref-fx2``:
 
-=====================================================  ==========  ===========  ========  ===========  ==========
-Run                                                    IDRV (uA)   IDET x R     VBG       Settle (ns)  Least PM
-=====================================================  ==========  ===========  ========  ===========  ==========
-``--corner slow --at temp=85 --out build/sim-ref-fx1``   @X1@
-``--corner fast --at vdd=1.62 --at temp=-40``            @X2@
-``--out build/sim-ref-fx2``
-=====================================================  ==========  ===========  ========  ===========  ==========
+=================================  ==========  ===========  ========  ===========  ==========
+Crossing                           IDRV (uA)   IDET x R     VBG       Settle (ns)  Least PM
+=================================  ==========  ===========  ========  ===========  ==========
+slow process, 1.62 V, 85 C         28.83       0.5823 V     0.5892 V  41.6         64.0 deg
+fast process, 1.62 V, -40 C        29.24       0.5984 V     0.6030 V  36.4         52.8 deg
+=================================  ==========  ===========  ========  ===========  ==========
+
+Both crossings start and end at their operating point. At slow process and 85 C, VBG is 2.7 %
+under typical, outside its 2 %.
 
 Mismatch
 --------
@@ -219,6 +223,19 @@ after the start-up releases, to 2.0 times its final IDET at tt and 2.5 times at 
 0.98 V at tt and 1.15 V at fast (a deck run directly in ngspice with the users' loads), which
 misses the goal of 10 % overshoot. A kick that scales with a gate voltage rather than VDD, and a
 start-up release that hands over to the amplifier with less excess, are the next steps.
+
+The whole amplifier's wake-up (``make layout``, then ``signoff sim signoff/pa.toml wakeup --corner
+tt,slow,fast -j 3 --out build/sim-ref-wake``) is 48.8 ns at tt, 131.7 ns at slow and 30.4 ns at
+fast, against 100 ns. The first cut gave 119 and 162 ns at tt and slow. At slow the output stays
+more than 60 dB down until 110 ns after EN. Saving pa_ref's nodes in that deck shows VBG near 0 V
+until about 75 ns after the sequencer raises EN, for the reason below.
+
+The kicks are taken from EN, which the testbench drives through 50 ohm with 1 ns edges. Inside
+the amplifier EN comes from the sequencer and takes about 10 ns to rise at slow, and while ENB is
+still high the pull-downs drain most of the kick. Kicking from a buffered copy of EN that rises
+after ENB (a deck run directly in ngspice) restored the kick, but the core then overshot and
+settled 40 to 60 ns after EN with the users' loads, so the kick sizes have to be tuned again
+with it.
 
 IDET times R_REF is 3.1 % under typical at fast, outside its 2 %, while VBG is within 1.2 %. IDET
 there is about 5 % below the current in the VBG branch, and the cause has not been found.
