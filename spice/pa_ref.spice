@@ -33,10 +33,18 @@ XLN OUT DP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 * bench can put a Tian probe in each; pa_ref ties them.
 .subckt pa_ref_body EN IDRV IBIAS IDET ICMP VBG OUT1 OUT1G OUT2 OUT2G VDD VSS
 * enable
-XEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+XEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XEI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Kick drive. ENK rises only after ENB has fallen and let go of the power-down
+* pull-downs, and with a sharp edge of its own, so that no kick is drained
+* away while EN's slow edge arrives from the logic.
+XEK1 ENK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEK2 ENK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode biases
 * Resistor-fed, and kicked from EN and ENB, so that they are up within a few
@@ -50,7 +58,7 @@ XKP PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRKP PCAS KPS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XKPK ENB PCAS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XKNK EN VCN sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XKNK ENK VCN sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XKPE KPS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -105,7 +113,7 @@ XA1 TA TB OUT1 T1 VDD VSS pa_ref_amp
 * operating point, so the injector has little left to do.
 XRZ1 OUT1 OUT1Z VSS sky130_fd_pr__res_high_po w=1.41 l=10
 XC1 OUT1Z VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XK1 EN OUT1Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XK1 ENK OUT1Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bandgap voltage
 * Two units into four 60 kohm in parallel, the geometry of the users' R_REF.
@@ -168,7 +176,7 @@ XA2 Q Y OUT2 T2 VDD VSS pa_ref_amp2
 * 0.39 pF with a 2.8 kohm zero, kicked from EN like loop 1
 XRZ2 OUT2 OUT2Z VSS sky130_fd_pr__res_high_po w=1.41 l=12
 XC2 OUT2Z VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XK2 EN OUT2Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XK2 ENK OUT2Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 X2Y1 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 X2Y2 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
