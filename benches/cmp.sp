@@ -1,47 +1,60 @@
-* pa_cmp: window thresholds, decision time and supply current at a 100 MHz strobe
+* pa_cmp: window edges, hysteresis, decision time and supply current at a 100 MHz strobe
 
 * supplies and logic inputs, 1 ns edges
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VEN ENS 0 PWL(0 0 10n 0 11n {vdd} 2820n {vdd} 2821n 0)
+VEN ENS 0 PWL(0 0 10n 0 11n {vdd} 8620n {vdd} 8621n 0)
 REN ENS EN 50
 VSTB STBS 0 PULSE(0 {vdd} 5n 1n 1n 4n 10n)
 RSTB STBS STROBE 50
 
-* reading and common mode
-* Fixed readings 0, 20, 28, 90, 100 and 150 mV, 40 ns each from 20 ns, at the
-* detector's own common mode (VDD - 0.9 V), at 0.6 V and at VDD - 0.7 V, then
-* at each common mode a ramp from 10 to 40 mV and one from 80 to 115 mV at
-* 0.1 mV/ns, one strobe a millivolt.
+* reading r and common mode
+* The window outputs stand at VLO = CM - 20 mV and VHI = CM - 60 mV, and VDET = CM - r.
+* Fixed readings 0, 14, 26, 54, 66 and 100 mV, 40 ns each from 20 ns, at VDD - 0.9 V,
+* at 0.6 V and at VDD - 0.7 V. Then at each common mode r ramps up through each edge
+* and back, 0.2 mV a strobe over 12 mV, so the edges and their hysteresis are read to
+* about 0.2 mV.
 .param cm_mid = {vdd - 0.9}
 .param cm_low = 0.6
 .param cm_high = {vdd - 0.7}
 VR R 0 PWL(
-+ 0n 0m 20n 0m 21n 0m 60n 0m 61n 20m 100n 20m 101n 28m 140n 28m 141n 90m
-+ 180n 90m 181n 100m 220n 100m 221n 150m 260n 150m 261n 0m 300n 0m 301n 20m
-+ 340n 20m 341n 28m 380n 28m 381n 90m 420n 90m 421n 100m 460n 100m 461n 150m
-+ 500n 150m 501n 0m 540n 0m 541n 20m 580n 20m 581n 28m 620n 28m 621n 90m
-+ 660n 90m 661n 100m 700n 100m 701n 150m 740n 150m 741n 10m 760n 10m
-+ 1060n 40m 1061n 80m 1080n 80m 1430n 115m 1431n 10m 1450n 10m 1750n 40m
-+ 1751n 80m 1770n 80m 2120n 115m 2121n 10m 2140n 10m 2440n 40m 2441n 80m
-+ 2460n 80m 2810n 115m)
++ 0n 0m 20n 0m 21n 0m 60n 0m 61n 14m 100n 14m 101n 26m 140n 26m 141n 54m
++ 180n 54m 181n 66m 220n 66m 221n 100m 260n 100m 261n 0m 300n 0m 301n 14m
++ 340n 14m 341n 26m 380n 26m 381n 54m 420n 54m 421n 66m 460n 66m 461n 100m
++ 500n 100m 501n 0m 540n 0m 541n 14m 580n 14m 581n 26m 620n 26m 621n 54m
++ 660n 54m 661n 66m 700n 66m 701n 100m 740n 100m
++ 741n 14m 760n 14m 1360n 26m 1960n 14m 1961n 54m 1980n 54m 2580n 66m 3180n 54m
++ 3181n 14m 3200n 14m 3800n 26m 4400n 14m 4401n 54m 4420n 54m 5020n 66m 5620n 54m
++ 5621n 14m 5640n 14m 6240n 26m 6840n 14m 6841n 54m 6860n 54m 7460n 66m 8060n 54m)
 VCM CM 0 PWL(0n {cm_mid} 260n {cm_mid} 261n {cm_low} 500n {cm_low}
-+ 501n {cm_high} 740n {cm_high} 741n {cm_mid} 1430n {cm_mid} 1431n {cm_low}
-+ 2120n {cm_low} 2121n {cm_high})
++ 501n {cm_high} 740n {cm_high} 741n {cm_mid} 3180n {cm_mid} 3181n {cm_low}
++ 5620n {cm_low} 5621n {cm_high})
 
-* detector outputs, 10 kohm behind its 0.2 pF filter capacitors
-BREF SREF 0 V = v(CM) + v(R)/2
-BDET SDET 0 V = v(CM) - v(R)/2
-RREF SREF VREF 10k
-RDET SDET VDET 10k
-CREF VREF 0 0.2p
-CDET VDET 0 0.2p
+* detector outputs, each behind an output network like the detector's (load 9 kohm, 0.1 pF,
+* then 7 kohm and 46 fF); held low in power-down as the detector holds them
+BDET SDET 0 V = (v(CM) - v(R))*(v(EN) > 0.9)
+BLO SLO 0 V = (v(CM) - 0.02)*(v(EN) > 0.9)
+BHI SHI 0 V = (v(CM) - 0.06)*(v(EN) > 0.9)
+RDET1 SDET XDET 9k
+RLO1 SLO XLO 9k
+RHI1 SHI XHI 9k
+CDET1 XDET 0 0.1p
+CLO1 XLO 0 0.1p
+CHI1 XHI 0 0.1p
+RDET2 XDET VDET 7k
+RLO2 XLO VLO 7k
+RHI2 XHI VHI 7k
+CDET2 VDET 0 46f
+CLO2 VLO 0 46f
+CHI2 VHI 0 46f
 
-XCMP VDET VREF STROBE EN LOW HIGH VDD VSS pa_cmp
+XCMP VDET VLO VHI STROBE EN LOW HIGH VDD VSS pa_cmp
+
+* the logic's input pins
 CLOW LOW 0 5f
 CHIGH HIGH 0 5f
 
-.tran 0.05n 2930n
+.tran 0.05n 8730n
 .save v(VDD) v(R) v(CM) v(STROBE) v(LOW) v(HIGH) v(EN) i(VDD)
 
 .control
@@ -99,54 +112,64 @@ while k < 8
   let k = k + 1
 end
 
-* thresholds from the ramps, reading when the output changes
-let tlow_mid = -1
-let thigh_mid = -1
-let tlow_lo = -1
-let thigh_lo = -1
-let tlow_hi = -1
-let thigh_hi = -1
-meas tran tlow_mid when v(LOW)=half fall=1 td=760n
-meas tran thigh_mid when v(HIGH)=half rise=1 td=1080n
-meas tran tlow_lo when v(LOW)=half fall=1 td=1450n
-meas tran thigh_lo when v(HIGH)=half rise=1 td=1770n
-meas tran tlow_hi when v(LOW)=half fall=1 td=2140n
-meas tran thigh_hi when v(HIGH)=half rise=1 td=2460n
-if tlow_mid lt 760n or tlow_mid gt 1060n or thigh_mid lt 1080n or thigh_mid gt 1430n
-  let wrong = wrong + 1
-  echo "no threshold found at the middle common mode"
+* edges from the ramps: reading where each output changes, going up and coming down
+compose rampstart values 760n 3200n 5640n
+let edge_low = vector(3)
+let edge_high = vector(3)
+let hyst_worst = 0
+let k = 0
+while k < 3
+  let t0 = rampstart[$&k]
+  let t1 = t0 + 600n
+  let t2 = t0 + 1220n
+  let t3 = t0 + 1820n
+  let tlu = -1
+  let tld = -1
+  let thu = -1
+  let thd = -1
+  meas tran tlu when v(LOW)=half fall=1 td=$&t0
+  meas tran tld when v(LOW)=half rise=1 td=$&t1
+  meas tran thu when v(HIGH)=half rise=1 td=$&t2
+  meas tran thd when v(HIGH)=half fall=1 td=$&t3
+  if tlu lt t0 or tlu gt t1 or tld lt t1 or tld gt t0 + 1200n
+    let wrong = wrong + 1
+    echo "no low edge found on ramp $&k"
+  end
+  if thu lt t2 or thu gt t3 or thd lt t3 or thd gt t0 + 2420n
+    let wrong = wrong + 1
+    echo "no high edge found on ramp $&k"
+  end
+  meas tran rlu find v(R) at=tlu
+  meas tran rld find v(R) at=tld
+  meas tran rhu find v(R) at=thu
+  meas tran rhd find v(R) at=thd
+  let edge_low[k] = (rlu + rld)/2
+  let edge_high[k] = (rhu + rhd)/2
+  let hyst = max(abs(rlu - rld), abs(rhu - rhd))
+  if hyst gt hyst_worst
+    let hyst_worst = hyst
+  end
+  let k = k + 1
 end
-if tlow_lo lt 1450n or tlow_lo gt 1750n or thigh_lo lt 1770n or thigh_lo gt 2120n
-  let wrong = wrong + 1
-  echo "no threshold found at the low common mode"
-end
-if tlow_hi lt 2140n or tlow_hi gt 2440n or thigh_hi lt 2460n or thigh_hi gt 2810n
-  let wrong = wrong + 1
-  echo "no threshold found at the high common mode"
-end
-meas tran rlow_mid find v(R) at=tlow_mid
-meas tran rhigh_mid find v(R) at=thigh_mid
-meas tran rlow_lo find v(R) at=tlow_lo
-meas tran rhigh_lo find v(R) at=thigh_lo
-meas tran rlow_hi find v(R) at=tlow_hi
-meas tran rhigh_hi find v(R) at=thigh_hi
 
 * supply current, strobing at every reading, then powered down
 meas tran iavg avg i(VDD) from=20n to=740n
-meas tran ipd avg i(VDD) from=2870n to=2920n
-meas tran low_off find v(LOW) at=2920n
-meas tran high_off find v(HIGH) at=2920n
+meas tran ipd avg i(VDD) from=8660n to=8720n
+meas tran low_off find v(LOW) at=8720n
+meas tran high_off find v(HIGH) at=8720n
 if low_off gt 0.1 or high_off gt 0.1
   let wrong = wrong + 1
   echo "outputs not low in power-down"
 end
 
-let thr_low_mv = rlow_mid*1000
-let thr_high_mv = rhigh_mid*1000
-let thr_low_cm_lo_mv = rlow_lo*1000
-let thr_high_cm_lo_mv = rhigh_lo*1000
-let thr_low_cm_hi_mv = rlow_hi*1000
-let thr_high_cm_hi_mv = rhigh_hi*1000
+* edges as the reading at which each output changes (ideally 20 and 60 mV)
+let thr_low_mv = edge_low[0]*1000
+let thr_high_mv = edge_high[0]*1000
+let thr_low_cm_lo_mv = edge_low[1]*1000
+let thr_high_cm_lo_mv = edge_high[1]*1000
+let thr_low_cm_hi_mv = edge_low[2]*1000
+let thr_high_cm_hi_mv = edge_high[2]*1000
+let hyst_mv = hyst_worst*1000
 let decide_ns = decide_worst*1e9
 let i_cmp_ua = -iavg*1e6
 let i_cmp_pd_ua = -ipd*1e6
@@ -157,6 +180,7 @@ echo "thr_low_cm_lo_mv = $&thr_low_cm_lo_mv"
 echo "thr_high_cm_lo_mv = $&thr_high_cm_lo_mv"
 echo "thr_low_cm_hi_mv = $&thr_low_cm_hi_mv"
 echo "thr_high_cm_hi_mv = $&thr_high_cm_hi_mv"
+echo "hyst_mv = $&hyst_mv"
 echo "decide_ns = $&decide_ns"
 echo "i_cmp_ua = $&i_cmp_ua"
 echo "i_cmp_pd_ua = $&i_cmp_pd_ua"

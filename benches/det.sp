@@ -11,6 +11,16 @@ Vdd vdd 0 {vdd}
 Ven en_src 0 PWL(0 {vdd} {tend} {vdd} {tend+1n} 0)
 Ren en_src en 50
 
+* stand-in for the reference: VBG through 10 kohm, and IDET = VBG / 60 kohm of res_high_po,
+* mirrored into the pin so that it follows the resistor corner; both off in power-down
+Vbg vbg_src 0 PWL(0 0.6 {tend} 0.6 {tend+1n} 0)
+Rbg vbg_src vbg 10k
+Cbg vbg 0 0.5p
+Ebg vbg_copy 0 vbg 0 1
+Vrref vbg_copy rref 0
+Xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=258.9
+Fidet idet 0 Vrref 1
+
 * drain: DC at vdd_pa, amplitude descending from the 10 dBm level so the first step shows the settling
 * drain amplitude for P dBm at the antenna is vd0*10^(P/20)
 Vamp amp 0 PWL(0 0 {t1} 0
@@ -27,15 +37,29 @@ Rdrv dsrc d 32
 * antenna voltage that the drain amplitude stands for, so pa.detector can read this run
 Bant ant 0 V=v(amp)/vd0*sqrt(0.1)*sin(2*3.141592653589793*f0*time)
 
-Xdet d en vdet vref vdd 0 pa_det
+Xdet d en idet vdet vref vlo vhi vdd 0 pa_det
 
-* comparator input as load
+* comparator inputs as load: 20 kohm, 50 fF and a latch input gate, two on each output
+* (the gate counted at about 20 fF, its mean over a strobe period); the test mux's input
+* on VDET and wires on VREF
+Rcd1 vdet cd1 20k
+Rcd2 vdet cd2 20k
+Rcl1 vlo cl1 20k
+Rcl2 vlo cl2 20k
+Rch1 vhi ch1 20k
+Rch2 vhi ch2 20k
+Ccd1 cd1 0 70f
+Ccd2 cd2 0 70f
+Ccl1 cl1 0 70f
+Ccl2 cl2 0 70f
+Cch1 ch1 0 70f
+Cch2 ch2 0 70f
 Cldd vdet 0 20f
 Clr vref 0 20f
 
 .tran 5p {tend+tpd} 0 5p
 .csparam t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7} tend={tend} tpd={tpd}
-.save v(vdet) v(vref) v(xdet.g) v(xdet.gr) i(vdd) v(amp) v(ant)
+.save v(vdet) v(vref) v(vlo) v(vhi) v(xdet.xcore.g) v(xdet.b) v(idet) i(vdd) v(amp) v(ant)
 
 .control
 run
@@ -94,12 +118,16 @@ let law = max(law, abs(e0))
 let start = t1 - span
 meas tran vdet_idle avg v(vdet) from=$&start to=$&t1
 meas tran vref_idle avg v(vref) from=$&start to=$&t1
+meas tran vlo_idle avg v(vlo) from=$&start to=$&t1
+meas tran vhi_idle avg v(vhi) from=$&start to=$&t1
+meas tran bias_idle avg v(xdet.b) from=$&start to=$&t1
+meas tran idet_pin avg v(idet) from=$&start to=$&t1
 meas tran idd_on avg idd from=$&start to=$&t1
 let start = t2 - span
 meas tran vdet_10 avg v(vdet) from=$&start to=$&t2
 meas tran ripple pp r from=$&start to=$&t2
-meas tran vg_max max v(xdet.g) from=$&t1 to=$&tend
-meas tran vg_min min v(xdet.g) from=$&t1 to=$&tend
+meas tran vg_max max v(xdet.xcore.g) from=$&t1 to=$&tend
+meas tran vg_min min v(xdet.xcore.g) from=$&t1 to=$&tend
 
 * settling of the first step, cycle by cycle, into 2 % of its reading
 let period = 1/1.7e9
@@ -131,6 +159,8 @@ let r6_mv = r6*1000
 let r8_mv = r8*1000
 let r10_mv = r10*1000
 let ripple_mv = ripple*1000
+let edge_low_mv = (vdet_idle - vlo_idle)*1000
+let edge_high_mv = (vdet_idle - vhi_idle)*1000
 let settle_ns = settle*1e9
 let idd_ua = idd_on*1e6
 let ipd_ua = idd_off*1e6
@@ -147,6 +177,10 @@ echo "law_err_10dbm_db = $&e10"
 echo "vdet_idle_v = $&vdet_idle"
 echo "vref_idle_v = $&vref_idle"
 echo "vdet_10dbm_v = $&vdet_10"
+echo "edge_low_mv = $&edge_low_mv"
+echo "edge_high_mv = $&edge_high_mv"
+echo "bias_v = $&bias_idle"
+echo "idet_pin_v = $&idet_pin"
 echo "ripple_mv = $&ripple_mv"
 echo "vg_max_v = $&vg_max"
 echo "vg_min_v = $&vg_min"

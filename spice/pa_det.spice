@@ -1,49 +1,109 @@
-* pa_det: square-law envelope detector on the drain, with a matched replica for VREF
+* pa_det: square-law envelope detector on the drain, with a matched replica for VREF and the window copies
 
-.subckt pa_det D EN VDET VREF VDD VSS
+* Detector core, to be drawn. Every matched NMOS is built from one 2/2 um finger, so the
+* detector, its replica, the window copies and the loop's reference device share one V_T.
+.subckt pa_det_core D B VH VDET VREF VSS
 
-* enable
-XMenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* overdrive bias, about 20 uA into a diode matched to the detector
-XMsw BSUP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRb BSUP B VSS sky130_fd_pr__res_high_po w=0.35 l=47
-XMb B B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbpd B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* tap on D, about 0.48 of the drain swing at G, 42 fF on D
-XCs D G sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-XCsh G VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
-XRg B G VSS sky130_fd_pr__res_high_po w=0.35 l=103
+* tap on D, 0.32 of the drain swing at G, 45 fF on D
+XCs D G sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCsh G VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XRg B G VSS sky130_fd_pr__res_high_po w=0.35 l=14
 
 * dummy tap, so the replica gate sees the same capacitance and bias pole
-XCsr VSS GR sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-XCshr GR VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
-XRgr B GR VSS sky130_fd_pr__res_high_po w=0.35 l=103
+XCsr VSS GR sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCshr GR VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XRgr B GR VSS sky130_fd_pr__res_high_po w=0.35 l=14
 
-* shared header for both loads
-XMhd VH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* detector and replica, ABBA with dummies
+XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* detector and replica, identical units to be placed ABBA with dummies
-* L 1 um keeps the device near square law, W 2 um keeps C_gs small against the tap
-XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode loads in an isolated p-well, body tied to source
+XMld VH VH X X sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* diode loads, same unit, body tied to source in an isolated p-well to keep the common mode up at slow
-XMld VH VH X X sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* averaging at the drains, then one RC section each for the 1.7 GHz ripple
-XCx X VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XCy Y VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XRfd X VDET VSS sky130_fd_pr__res_high_po w=0.35 l=14
-XRfr Y VREF VSS sky130_fd_pr__res_high_po w=0.35 l=14
+* averaging, then one RC section each for the 1.7 GHz ripple
+XCx X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCy Y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRfd X VDET VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRfr Y VREF VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XCfd VDET VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 XCfr VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+.ends pa_det_core
+
+* Window copies. Each edge is a pair of half-width copies of the detector at B + dV and
+* B - dV with drains joined, so the pair draws what the detector draws at sqrt(2) dV peak.
+.subckt pa_det_window HP LP LM HM VH VLO VHI VSS
+* low edge pair and its load
+XMlp XL LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlm XL LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMll VH VH XL XL sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* high edge pair and its load
+XMhp XH HP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhm XH HM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlh VH VH XH XH sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* same filters as the detector, so kickback and settling match
+XCxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCxh XH VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRfl XL VLO VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRfh XH VHI VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCfl VLO VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCfh VHI VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+.ends pa_det_window
+
+.subckt pa_det D EN IDET VDET VREF VLO VHI VDD VSS
+
+* enable
+XMenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply switch for the low-VT mirrors, which leak at ff and 85 C with only their gates pulled up
+XMsw VDDI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+
+* IDET mirror, 10 uA in, 5 uA to the top of the string and 5 uA to the sink mirror
+* Low-VT PMOS keep the IDET pin above 0.4 V at ss, -40 C and 1.62 V.
+XMp0 IDET IDET VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=18.3 ps=27.5
+XMp1 HP IDET VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.3
+XMp2 NS IDET VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.3
+XMoffp IDET EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* sink at the bottom of the string, 0.9 of the top current
+* The tenth left over runs into the m-fold device, so the loop can't rest at zero current.
+XMn0 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn1 HM NS VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XMoffn NS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* one string from HP down to HM, 5 uA, every step a resistor ratio of VBG
+* B is the detector bias, B - GB the loop's forced V_GS difference, B +- dV the window taps
+XRs1 HP LP VSS sky130_fd_pr__res_high_po w=1.41 l=68.5
+XRs2 LP B VSS sky130_fd_pr__res_high_po w=1.41 l=71.5
+XRs3 B LM VSS sky130_fd_pr__res_high_po w=1.41 l=71.5
+XRs4 LM GB VSS sky130_fd_pr__res_high_po w=1.41 l=31.4
+XRs5 GB HM VSS sky130_fd_pr__res_high_po w=1.41 l=40.1
+
+* overdrive loop: Ma (one finger) at B and Mb (four fingers) at GB carry the same current,
+* so their V_GS difference, held at B - GB, sets the overdrive of every finger at B.
+* The bypass on B keeps the RF that the gate resistors bring back off the replica.
+XMa LD B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+XMl0 LD LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMl1 GB LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMoffl LD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCb B VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMoffb B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* shared header for every load, so all outputs see the same drop
+XMhd VH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
+
+Xcore D B VH VDET VREF VSS pa_det_core
+Xwin HP LP LM HM VH VLO VHI VSS pa_det_window
 
 * outputs held low in power-down
 XMpdd VDET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpdr VREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdl VLO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdh VHI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends pa_det
