@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff signoff-out synth match calibrate check-generated bench crossings layout picture clean
+.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture clean
 
 all: synth match check-generated
 
@@ -12,7 +12,7 @@ all: synth match check-generated
 sim:
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
-test: unit synth match check-generated layout signoff signoff-out
+test: unit synth match check-generated layout signoff signoff-out signoff-det
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +23,10 @@ signoff:
 # drawn output stage alone
 signoff-out: layout
 	$(SIGNOFF) run signoff/pa_out.toml
+
+# drawn detector core alone
+signoff-det: layout
+	$(SIGNOFF) run signoff/pa_det.toml
 
 # generated sources
 synth:
@@ -35,11 +39,15 @@ layout:
 	rm -f build/gds/pa_out.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pa_out.tcl < /dev/null
 	test -s build/gds/pa_out.gds
+	rm -f build/gds/pa_det_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pa_det_core.tcl < /dev/null
+	test -s build/gds/pa_det_core.gds
 
-# picture of the drawn stage for the docs
+# pictures of the drawn cells for the docs
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_out.gds doc/layout_pa_out.png
+	$(PYTHON_EXE) layout/plot.py build/gds/pa_det_core.gds doc/layout_pa_det_core.png 1400 340
 
 match:
 	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 30.76 --write benches/match.inc

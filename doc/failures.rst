@@ -195,6 +195,25 @@ Drain capacitance over C1
    change removes. C_X was then cut to a 6 um square (see "The drawn stage brings more than C1"
    above). The configuration's row is the drain current at a fixed gate bias (doc/layout.rst).
 
+Via2 dropped on the detector core's MIM stacks
+   The stacks that join the tap MIMs' plates to the G, GR and VSS buses were 0.3 um tall, and once
+   inset the via2 came out 0.26 um, under its 0.28 um minimum. Magic dropped ten vias and said so
+   only in its feedback entries. The stacks are now 0.4 um tall.
+
+First DRC run of pa_det_core
+   ``signoff run signoff/pa_det.toml --only drc,lvs`` found two kinds of error. The m1 over the
+   row's end ties stopped at the tap's edge and left the last mcon short of its 0.03 um enclosure
+   (met1.4). The middle of the 31 um matched row was more than 15 um from a p-tap (LU.2). Fix: the
+   m1 runs past the tie, and a tap strip under the row is picked up by mcon only where the VSS
+   risers cross it, because the drain risers cross it too.
+
+Square law at the test drive
+   With B from 1.5 uA into one finger, the det_core testbench read a departure of -1.41 dB
+   between 0 and 6 dBm at tt on the schematic, over the 1 dB row. The gate swings 0.19 V peak
+   there against about 0.2 V of overdrive. The row is taken between -6 and 0 dBm, where the drawn
+   core is judged, and the figure at the test drive is recorded under "Layout of the detector
+   core", in its Sign-off section.
+
 Bias reference
 --------------
 

@@ -1,4 +1,4 @@
-"""Generates doc/layout_pa_out.png, the picture of the drawn output stage, from its GDS."""
+"""Generates doc/layout_pa_out.png and doc/layout_pa_det_core.png, the pictures of the drawn cells, from their GDS."""
 
 import os
 import sys
@@ -8,6 +8,8 @@ import klayout.lay as lay
 
 # drawn layers only, bottom to top
 LAYERS = {
+    (64, 18): ("dnwell", "#c7c7c7"),
+    (64, 20): ("nwell", "#dbdb8d"),
     (65, 20): ("diff", "#2ca02c"),
     (65, 44): ("tap", "#98df8a"),
     (66, 20): ("poly", "#d62728"),
@@ -36,7 +38,7 @@ def main(gds, png, width=1400, height=380):
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.name = name
         props.fill_color = props.frame_color = int(colour[1:], 16)
-        props.dither_pattern = 0 if name in ("diff", "tap", "poly") else 1 if name in ("met5", "capm") else 5
+        props.dither_pattern = 0 if name in ("diff", "tap", "poly") else 1 if name in ("met5", "capm", "dnwell", "nwell") else 5
         props.width = 2 if name in ("met5", "capm") else 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
@@ -46,6 +48,7 @@ def main(gds, png, width=1400, height=380):
 
 if __name__ == "__main__":
     gds, png = sys.argv[1:3] if len(sys.argv) > 2 else ("build/gds/pa_out.gds", "doc/layout_pa_out.png")
+    size = [int(value) for value in sys.argv[3:5]]
     if not os.path.exists(gds):
         sys.exit(f"{gds} is missing: run make layout first")
-    main(gds, png)
+    main(gds, png, *size)

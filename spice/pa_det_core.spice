@@ -1,0 +1,53 @@
+* pa_det_core: drawn part of the detector, the detector and replica with their taps and filters, and the window copies
+
+* Every matched NMOS is built from one 2/2 um finger, so the detector, its replica, the window
+* copies and the loop's reference device share one V_T.
+.subckt pa_det_core D B VH HP LP LM HM VDET VREF VLO VHI VSS
+
+* tap on D, about 0.36 of the drain swing at G, 45 fF on D
+XCs D G sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCsh G VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XRg B G VSS sky130_fd_pr__res_high_po w=0.35 l=14
+
+* dummy tap, so the replica gate sees the same capacitance and bias pole
+XCsr VSS GR sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCshr GR VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XRgr B GR VSS sky130_fd_pr__res_high_po w=0.35 l=14
+
+* detector and replica, ABBA with dummies
+XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* diode loads in an isolated p-well, body tied to source
+XMld VH VH X X sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* averaging, then one RC section each for the 1.7 GHz ripple
+XCx X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCy Y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRfd X VDET VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRfr Y VREF VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCfd VDET VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCfr VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+
+* Window copies. Each edge is a pair of half-width copies of the detector at B + dV and
+* B - dV with drains joined, so the pair draws what the detector draws at sqrt(2) dV peak.
+
+* low edge pair and its load
+XMlp XL LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlm XL LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMll VH VH XL XL sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* high edge pair and its load
+XMhp XH HP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhm XH HM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlh VH VH XH XH sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* same filters as the detector, so kickback and settling match
+XCxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCxh XH VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRfl XL VLO VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRfh XH VHI VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCfl VLO VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCfh VHI VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+.ends pa_det_core
