@@ -1,6 +1,7 @@
 * Package and board of the PA: bond wires, board supplies, output network, tester load
 
 .include spice/pa_top.spice
+.include spice/pa_det.spice
 .include benches/match.inc
 
 * VSS_PA down-bonds and the board coils' Q (match.inc holds their R at Q 30),

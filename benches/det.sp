@@ -1,5 +1,8 @@
 * det: pa_det alone, drain amplitude stepped through 0 to 10 dBm antenna power at 1.7 GHz
 
+* pa_det is the wrapper around the drawn pa_det_core, not a cell of the library
+.include spice/pa_det.spice
+
 .param f0=1.7e9
 .param vd0=0.2625
 .param tidle=40n tstep=25n tpd=100n

@@ -1,5 +1,8 @@
 * window: pa_det and pa_cmp together, drain amplitude ramped across each window edge at 1.7 GHz
 
+* pa_det is the wrapper around the drawn pa_det_core, not a cell of the library
+.include spice/pa_det.spice
+
 .param f0=1.7e9
 .param vd0=0.2625
 

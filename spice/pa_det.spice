@@ -1,58 +1,5 @@
 * pa_det: square-law envelope detector on the drain, with a matched replica for VREF and the window copies
 
-* Detector core, to be drawn. Every matched NMOS is built from one 2/2 um finger, so the
-* detector, its replica, the window copies and the loop's reference device share one V_T.
-.subckt pa_det_core D B VH VDET VREF VSS
-
-* tap on D, 0.32 of the drain swing at G, 45 fF on D
-XCs D G sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCsh G VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-XRg B G VSS sky130_fd_pr__res_high_po w=0.35 l=14
-
-* dummy tap, so the replica gate sees the same capacitance and bias pole
-XCsr VSS GR sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCshr GR VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-XRgr B GR VSS sky130_fd_pr__res_high_po w=0.35 l=14
-
-* detector and replica, ABBA with dummies
-XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* diode loads in an isolated p-well, body tied to source
-XMld VH VH X X sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* averaging, then one RC section each for the 1.7 GHz ripple
-XCx X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCy Y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XRfd X VDET VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XRfr Y VREF VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XCfd VDET VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCfr VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-.ends pa_det_core
-
-* Window copies. Each edge is a pair of half-width copies of the detector at B + dV and
-* B - dV with drains joined, so the pair draws what the detector draws at sqrt(2) dV peak.
-.subckt pa_det_window HP LP LM HM VH VLO VHI VSS
-* low edge pair and its load
-XMlp XL LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlm XL LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMll VH VH XL XL sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* high edge pair and its load
-XMhp XH HP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhm XH HM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlh VH VH XH XH sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* same filters as the detector, so kickback and settling match
-XCxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCxh XH VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XRfl XL VLO VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XRfh XH VHI VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XCfl VLO VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCfh VHI VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-.ends pa_det_window
-
 .subckt pa_det D EN IDET VDET VREF VLO VHI VDD VSS
 
 * enable
@@ -83,22 +30,32 @@ XRs3 B LM VSS sky130_fd_pr__res_high_po w=1.41 l=71.5
 XRs4 LM GB VSS sky130_fd_pr__res_high_po w=1.41 l=31.4
 XRs5 GB HM VSS sky130_fd_pr__res_high_po w=1.41 l=40.1
 
-* overdrive loop: Ma (one finger) at B and Mb (four fingers) at GB carry the same current,
+* overdrive loop: Ma (four fingers) at B and Mb (sixteen) at GB carry the same current,
 * so their V_GS difference, held at B - GB, sets the overdrive of every finger at B.
+* Four fingers rather than one make the loop's net conductance at GB four times larger,
+* so B settles within about 100 ns of a wake instead of drifting for 500..
 * The bypass on B keeps the RF that the gate resistors bring back off the replica.
-XMa LD B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XMl0 LD LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMl1 GB LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMa LD B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+XMb GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
+XMl0 LD LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=36.6 ps=54.9
+XMl1 GB LD VDDI VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=36.6 ps=54.9
 XMoffl LD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCb B VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* Kick on wake. Only the string's spare 0.5 uA charges B from ground, which
+* took 500 ns, so ENK throws B above its level through a MIM and Mb pulls it
+* down to the loop's point within tens of nanoseconds. ENK rises after ENB has
+* let go of B's power-down clamp.
+XMekn ENK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMekp ENK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCkb ENK B sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XMoffb B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * shared header for every load, so all outputs see the same drop
 XMhd VH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
 
-Xcore D B VH VDET VREF VSS pa_det_core
-Xwin HP LP LM HM VH VLO VHI VSS pa_det_window
+* drawn core: detector, replica, window copies, taps and filters
+Xcore D B VH HP LP LM HM VDET VREF VLO VHI VSS pa_det_core
 
 * outputs held low in power-down
 XMpdd VDET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

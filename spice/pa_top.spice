@@ -11,8 +11,10 @@ XOUT G CAS D VSS_PA pa_out
 XCOIL D VDD_PA pa_coil
 
 * detector, window comparator and test path
-XDET D PA_EN VDET VREF VDD VSS pa_det
-XCMP VDET VREF STROBE PA_EN LOW HIGH VDD VSS pa_cmp
+* The window edges come from the detector's own replica pairs, which take
+* IDET (VBG / R), so pa_ref's VBG and ICMP outputs are spare here.
+XDET D PA_EN IDET VDET VREF VLO VHI VDD VSS pa_det
+XCMP VDET VLO VHI STROBE PA_EN LOW HIGH VDD VSS pa_cmp
 XMUX ASEL DSEL DATA VDET TEST VDD VSS pa_testmux
 XCTRL EN TEST_EN TCK LOW HIGH PA_EN STROBE ASEL DSEL DATA VDD VSS pa_ctrl
 
@@ -43,5 +45,7 @@ CWGD GD VSS 30f
 CWCAS CAS VSS 30f
 CWVDET VDET VSS 20f
 CWVREF VREF VSS 20f
+CWVLO VLO VSS 20f
+CWVHI VHI VSS 20f
 CWTEST TEST VSS 150f
 .ends pa_top
