@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -118,9 +119,13 @@ def calibrate(data, schedule):
     """Write detector_cal.py from a typical run, simulating one when no record is named."""
     if data is None:
         command = ["signoff", "sim", "signoff/pa.toml", "detector", "--corner", "tt", "--samples", "0"]
+        started = time.time()
         done = subprocess.run(command, cwd=ROOT)
-        if done.returncode != 0:
-            raise ValueError(f"{' '.join(command)} exited with {done.returncode}")
+        # The run exits 1 when the old constant misses a row, which is why we calibrate,
+        # so only a record written by this very run is taken.
+        fresh = TYPICAL_RUN.is_file() and TYPICAL_RUN.stat().st_mtime >= started
+        if done.returncode not in (0, 1) or not fresh:
+            raise ValueError(f"{' '.join(command)} exited with {done.returncode} and wrote no new {TYPICAL_RUN.name}")
         data, origin = TYPICAL_RUN, " ".join(command)
     else:
         origin = f"the record {data}"
