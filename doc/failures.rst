@@ -52,6 +52,12 @@ A tight relative tolerance stalled the power-down bench
    finished after 400 s on one thread (more than 20 minutes inside signoff), against 34 s with the
    simulator's default. The option was dropped.
 
+Window bench too slow
+   The first window bench ramped at 0.1 dB a strobe with a 5 ps step and ran for 10 minutes at tt.
+   It now ramps at 0.2 dB a strobe with a 10 ps step and takes each edge as the mean of the level
+   going up and coming down, so the 0.24 dB of lag cancels. It runs in 2.5 minutes, and the edges
+   moved by 0.1 dB.
+
 P1dB steps started before the stage was awake
    With 20 ns of idle the first steps fell inside the wake-up, and the first step read 0 dB gain.
    The deck now idles 60 ns.
@@ -87,20 +93,78 @@ Detector error at slow
    The detector's bias current comes from VDD through a resistor. It is 26 % low at slow and 30 %
    high at fast, and the reading follows the overdrive, so the error with the typical constant
    reached 1.99 dB at slow (det bench, detector alone). An lvt threshold reference stopped the
-   simulator at ss ("Pclm not positive" for w 4, l 1) and was dropped. Open.
+   simulator at ss ("Pclm not positive" for w 4, l 1) and was dropped. Fix: the overdrive is now
+   held by a loop on a resistor ratio of VBG (doc/detector.rst), and the error with the typical
+   constant is 0.90 dB at slow and 0.85 dB at fast (det bench).
 
 Detector offset under mismatch
-   The detector and replica devices are 2/1 um, so their mismatch leaves up to 14 mV of reading
-   with RF off (top bench, tt, 8 samples). The tester subtracts the RF-off reading, but the
-   comparator does not, so the offset moves the window directly. Larger devices drawn as a common
-   centroid are planned with the layout.
+   The detector and replica devices were 2/1 um, so their mismatch left up to 14 mV of reading
+   with RF off (top bench, tt, 8 samples). Fix: every matched device is now 4/2 um (two 2/2
+   fingers), and the RF-off reading is at most 2.9 mV in 8 samples (det bench, tt).
+
+Normal-VT IDET mirror out of headroom
+   A normal-VT PMOS diode of 32/4 um carrying IDET put the pin at 0.30 V at slow, under the 0.4 V
+   that pa_ref's sink needs (a private deck, slow). Fix: low-VT PMOS, which put it at 0.73 V (det
+   bench, slow).
+
+Tap too strong
+   With a tap ratio of 0.40 the gate swing at 10 dBm was 1.4 times the overdrive, the gate was cut
+   off for part of each cycle, and the law error reached 1.2 dB at tt (det bench). Fix: tap ratio
+   0.32.
+
+Gate bias too slow
+   The gate took its bias through 100 kohm. Its capacitance is nonlinear, so each change of RF
+   level moved the gate's mean by up to 2 mV, which then relaxed with a 20 ns time constant and
+   read as signal. The reading at 0 dBm came out 16 % higher than after the fix, and the law
+   error was 1.07 dB against 0.85 dB (det bench, tt). Fix: 15 kohm, with 0.5 pF on B so that the RF which
+   comes back through the resistor does not reach the replica.
+
+Detector output slowed by the comparator's filters
+   With the comparator's kickback filters as load (four times 20 kohm and 50 fF on each output),
+   VDET settles within 2 % in 15 ns at tt against the plan's 10 ns (det bench). Taking the
+   capacitors out or shrinking them brings the kickback offsets back (see Comparator below), and
+   smaller drain capacitors did not help because the filters dominate. Open, accepted: self-test
+   decides a steady level.
 
 Comparator
 ----------
 
 Thresholds move with the corner
-   Each threshold is a resistor string carrying a current set by VDD less V_GS across a resistor,
-   so it is -18 % at slow and +19 % at fast (cmp bench). Open.
+   Each threshold was a resistor string carrying a current set by VDD less V_GS across a resistor,
+   so it was -18 % at slow and +19 % at fast (cmp bench). Fix: the thresholds are now the
+   detector's own copies in pa_det, driven to the window edges by a resistor ratio of VBG.
+
+Kickback offset from unequal inputs
+   With the window outputs in place of the threshold strings, VDET fed two latches and VLO and VHI
+   one each, and the latches' common-mode kickback turned into 5 to 6 mV of offset. LOW changed at
+   14.5 mV instead of 20 mV and HIGH below 54 mV instead of 60 mV (cmp bench, tt). Fix: a dummy
+   latch on VLO and VHI, so that each output drives two latch inputs. The edges then read 20.0 and
+   60.0 mV.
+
+Kickback offset from the test mux's load
+   With 20 kohm and no capacitor before each latch input, the 20 fF that stands for the test mux
+   and its wire on VDET moved the low window edge by 1.0 dB (a copy of the window bench, tt).
+   Fix: 50 fF at every latch input, after which it moves the edge by under 0.01 dB.
+
+Power-down leakage at fast
+   With three latches the comparator drew 1.22 uA in power-down at fast (cmp bench), and an
+   operating point in power-down put 0.25 uA in the detector's header. The kit's PMOS at 0.15 um leaks about 50 nA per um at ff and 85 C, against
+   about 5 pA at 0.25 um. Fix: every normal-VT PMOS that is off in power-down is 0.25 um long, and
+   the low-VT mirrors in the detector sit behind their own supply switch. The two blocks now draw
+   0.10 uA together (det and cmp benches, fast).
+
+Window misread under mismatch
+   In eight mismatch samples the low edge spreads from 0.6 to 6.1 dBm and the high edge from
+   7.0 to 10.4 dBm over tt and the two crossings, against 3 and 9 dBm. At the slow-hot crossing
+   one sample read the 6 dBm test drive as HIGH and at the fast-cold crossing another read it as
+   LOW (window bench with --samples 8). The low edge reads only 12.6 mV, against about 4 to 5 mV
+   of latch offset. Open (doc/comparator.rst).
+
+Slow decision after the leakage fix
+   With every PMOS of the latch at 0.25 um the decision took 5.9 ns at slow and the hysteresis
+   at VDD - 0.7 V reached 4.1 mV (cmp bench, slow). Fix: the cross-coupled PMOS, whose sources
+   are held at VSS in power-down, are back at 0.15 um, and the tail and the clock buffer's PMOS
+   are twice as wide. The decision then took 4.4 ns and the hysteresis 0.3 mV.
 
 Latch hysteresis and kickback
    The SR latch loaded the StrongARM outputs unequally depending on its state, which gave several
