@@ -57,3 +57,50 @@ Load-pull at slow
 
 The unit cell's load-pull at tt and at slow is in doc/match.rst. C_D moves by 1 % between them, so
 C1 and the match were fixed from the typical run.
+
+MIM spread at the band edges
+----------------------------
+
+Typical devices with the passives at each end of their spread. The kit moves the MIM and the
+resistors together, so these corners carry the resistor spread as well::
+
+    signoff sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low
+
+=========================  ===============  =========  ===============
+Figure                     passives high    tt         passives low
+=========================  ===============  =========  ===============
+Gain at 1.2 GHz, dB        22.75            see README 20.37
+Gain at 2.4 GHz, dB        21.11            see README 19.19
+Gain ripple, dB            1.64                        1.18
+S11, greatest, dB          -10.66                      -10.24
+=========================  ===============  =========  ===============
+
+The band edges move together by about 2 dB, so the spread shifts the gain rather than tilting
+it, and the ripple stays under 2 dB at both ends. The corners of ``signoff/pa.toml`` carry the
+same spread (passives high at slow, low at fast), and the ac bench prints gain_1g2_db and
+gain_2g4_db there.
+
+Block benches at the crossings
+------------------------------
+
+``signoff/crossings.toml`` adds the crossing corners (slow devices hot, fast devices cold at the
+low supplies, and the passives against the devices) to the PA's configuration, and
+``make crossings`` runs each block's bench and the whole-amplifier benches there. That target was
+not run to the end for this revision, so the crossings are not yet closed. The block runs made
+while the blocks were designed, at slow and 85 C and at fast, 1.62 V and -40 C, were:
+
+=============================================  ==============  ==================
+Figure                                         slow, 85 C      fast, 1.62 V, -40 C
+=============================================  ==============  ==================
+pa_ref settling into 1 %, ns                   41.6            36.4
+pa_ref least loop phase margin, deg            64.0            52.8
+Window lower edge, dBm (window bench)          2.50            3.80
+Window upper edge, dBm (window bench)          8.50            9.40
+Detector error with the typical constant, dB   0.77            0.57
+=============================================  ==============  ==================
+
+The pa_ref figures are from ``signoff sim signoff/pa.toml ref --corner slow --at temp=85`` and
+``--corner fast --at vdd=1.62 --at temp=-40``, before its kicks were moved to a buffered enable.
+The window and detector figures are from the window and det benches with the same options, with
+the detector's loop at its first strength. In 8 mismatch samples at these two crossings one sample
+each misread the test drive (window bench); that case is listed in signoff/pending.

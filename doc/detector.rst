@@ -125,9 +125,11 @@ VDD    supply     1.8 V
 VSS    ground
 =====  =========  ==========================================================
 
-The file holds three subcircuits. ``pa_det_core`` is the part to be drawn (tap and dummy tap,
-detector and replica, their loads and filters), ``pa_det_window`` holds the window copies, and
-``pa_det`` adds the mirrors, the loop, the string and the switches, which stay schematic.
+The matched part is drawn as one cell, ``pa_det_core`` (spice/pa_det_core.spice: tap and dummy
+tap, detector and replica, the window copies, their loads and filters; doc/layout.rst).
+``pa_det`` (spice/pa_det.spice) wraps it with the mirrors, the loop, the string, the wake kick on
+B and the switches, which stay schematic. Because pa_det is a level above a drawn cell, it is not
+a cell of the library and the benches include its file.
 
 Calibration
 -----------

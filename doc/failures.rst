@@ -232,6 +232,35 @@ Clock gate in power-down
    because its own clock inverters toggle. The whole IP still meets 5 uA (pdown bench, fast), but
    the logic's share of the budget was 1.0 uA.
 
+Whole amplifier
+---------------
+
+Detector bias drifted for 500 ns after a wake
+   The block benches of the detector start it already enabled, so its wake was first seen in the
+   top bench, where EN rises at 50 ns. Only the string's spare 0.5 uA charged B from ground, and
+   B was still at 0.31 V 190 ns after EN against about 0.8 V, so the comparator decided on a
+   detector that was not biased. Fix: a MIM from a buffered enable throws B above its level on
+   wake, and the overdrive loop's devices are four times wider, so the loop pulls B back within
+   about 100 ns at tt (dbg runs of the top deck). At slow and fast B still moves by 40 to 80 mV
+   between 200 and 600 ns, which follows pa_ref's IDET there and is not traced further.
+
+pa_ref's kicks were drained by its own pull-downs
+   The enable that pa_ref sees comes from the logic through a kit buffer loaded by every block's
+   enable and kick capacitors, and rises over several nanoseconds. The kick capacitors hung on EN,
+   so most of their charge went out through the power-down pull-downs, which ENB released only
+   later, and the whole amplifier woke in 132 ns at slow. Fix: the kicks are driven by a local
+   inverter pair from ENB, so they land after the pull-downs have let go. Wake-up is now 35, 47 and
+   14 ns at tt, slow and fast (wakeup bench), although pa_ref alone still needs 55 to 68 ns to
+   settle into 1 %.
+
+Test drive reads LOW at fast
+   The test drive is the input level that gives 6 dBm at typical. At fast (85 C, ff, passives low)
+   the gain at 1.7 GHz is about 4 dB lower, so the same drive gives 2.2 dBm, under the window's
+   3 dBm edge, and self-test reports LOW (top bench, fast). The window itself holds its edges
+   within 1 dB over the corners. Open: the gain must be held over temperature (for example a
+   driver and stage bias that rise with temperature as mobility falls) before a fixed test drive
+   can pass at every corner.
+
 Layout
 ------
 

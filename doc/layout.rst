@@ -80,23 +80,21 @@ Drain capacitance
 -----------------
 
 The same bench biases the stage at 36 mA at each corner and reads the capacitance at D at
-1.7 GHz, with C_X included. The layout adds about 0.17 pF.
+1.7 GHz, with C_X included. C_X is now a 6 um square damper with 100 ohm (it was 11.6 um with
+40 ohm), because the stage brought more than the match's first C1 on its own.
 
 ==========  ==============  ==============
 Corner      Extracted (pF)  Schematic (pF)
 ==========  ==============  ==============
-tt          1.084           0.911
-slow        1.134           0.964
-fast        1.017           0.841
+tt          0.877           0.714
+slow        0.903           0.743
+fast        0.832           0.666
 ==========  ==============  ==============
 
-Of the wiring at D, 141 fF goes to X, 65 fF to CAS, 51 fF to VSS_PA and 14 fF to C_X's
-resistor node (``signoff extract signoff/pa_out.toml``). The match is built on C1 = 1.02 pF of
-all drain capacitance, of which the pad, the detector tap and the coil take 0.25 pF, so the
-stage may bring 0.77 pF. The schematic is already over that, and the drawn stage is over C1 on
-its own at typical and slow. We first wanted this as the configuration's row, bounded by C1,
-but it fails there, so it is not a row. It stays open until C_X is made smaller or the match is
-sized again for the larger capacitance.
+The extracted figures are from ``signoff run signoff/pa_out.toml`` and the schematic ones from
+``signoff sim signoff/pa_out.toml out --corner tt,slow,fast --schematic``. With the pad
+(0.15 pF), the detector tap (0.05 pF) and the coil (0.05 pF) the drain carries about 1.13 pF, and
+the match is now sized for exactly that C1 (doc/match.rst).
 
 Whole amplifier
 ---------------

@@ -6,7 +6,8 @@ antenna behind a 1 nH bond wire, wakes within 100 ns, and has a DC-readable test
 production tester.
 
 A resistive-feedback driver on the 1.8 V rail takes the 50 ohm source and drives a thin-oxide
-common-source device under a 5 V cascode on the 3.3 V rail. The drain sees a third-order Chebyshev
+common-source device under a 5 V cascode on the 3.3 V rail. One current-mode bandgap (pa_ref) sets
+the driver's current, the output stage's quiescent current and the detector's bias. The drain sees a third-order Chebyshev
 band-pass match with a capacitive Norton transformation, sized by the Q_T/Q_L method, whose first
 series inductor includes the bond wire. A replica bias sets the quiescent current and the cascode
 gate. A square-law detector, referenced to a matched replica, reads the drain swing, and a window
@@ -61,13 +62,14 @@ sets them. The other corners are printed for reference.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at typical (bench `top`), printing its figures |
-| `make test` | unit tests, logic synthesis and the match values rebuilt and compared with the committed ones, the layout drawn, then `signoff run` whole on `signoff/pa.toml` and `signoff/pa_out.toml` |
+| `make test` | unit tests, logic synthesis and the match values rebuilt and compared with the committed ones, the layout drawn, then `signoff run` whole on `signoff/pa.toml`, `signoff/pa_out.toml` and `signoff/pa_det.toml` |
 | `make bench BENCH=p1db CORNER=slow` | one bench at one corner |
-| `make layout` | draws pa_out in Magic into `build/gds/pa_out.gds` |
-| `make picture` | regenerates `doc/layout_pa_out.png` from that GDS |
+| `make layout` | draws pa_out and pa_det_core in Magic into `build/gds/` |
+| `make picture` | regenerates `doc/layout_pa_out.png` and `doc/layout_pa_det_core.png` from the GDS |
 | `make synth` | regenerates `spice/pa_ctrl.spice` from `rtl/pa_ctrl.sv` |
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
+| `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI (doc/crossings.rst) |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
 
@@ -86,7 +88,7 @@ everything that failed is listed in `signoff/pending`, with its reason.
 | `spice/` | one SPICE subcircuit a block, and `pa_ctrl.spice` generated from the RTL |
 | `rtl/`, `synth/` | the control logic and its synthesis to kit cells |
 | `benches/` | ngspice testbenches, the package and board file, the match values |
-| `layout/` | the Magic script that draws pa_out, and the script of its picture |
+| `layout/` | the Magic scripts that draw pa_out and the detector core, and the script of their pictures |
 | `pa/` | the match calculator, measurement code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
