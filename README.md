@@ -27,35 +27,31 @@ comparator turns it into pass and fail bits for the tester.
 
 ## Results
 
-Figures from the schematic (transistors, kit models, estimated wire loads; no layout is extracted
-yet), made by `signoff run signoff/pa.toml` through `.ci/run` on a clean clone of commit 11f232f. Rows that are not met
-are listed with their reasons in `signoff/pending`. The output stage has since been drawn, and
-`signoff/pa.toml` now simulates its extracted netlist; its own figures are in `doc/layout.rst`.
+Figures on transistors with the output stage and the detector core drawn and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads. The ac, wakeup,
+pdown and detector figures and the top bench at tt are from `signoff run signoff/pa.toml` on the
+working tree of this revision; the p1db figures are from
+`signoff sim signoff/pa.toml p1db --corner tt,slow,fast` after its idle was lengthened to 160 ns.
+The whole run, and `.ci/run` on a clean clone, were not completed for this revision, so a row not
+in this table has no figure of this revision. Rows that are not met are listed with their reasons
+in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| P1dB at 1.7 GHz (dBm) | at least 10 | 10.37 | 5.20 | 13.49 | no, at slow |
-| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 19.41 | 17.95 | 17.30 | yes |
-| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.79 | 2.22 | 1.05 | no, at slow |
-| Wake-up (ns) | at most 100 | 26.8 | 46.5 | 17.7 | yes |
-| Power-down current, both supplies (uA) | at most 5, fast | 0.73 | 0.56 | 4.15 | yes |
-| Active DC power (mW) | at most 160, tt | 131.1 | 64.3 | 219.7 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.56 | 1.96 | 1.53 | yes |
-| Detector error, 8 mismatch samples at tt (dB) | at most 2 | 0.65 worst | | | yes |
-| Whole circuit does its job | 1 | 1 | 0 | 0 | no, at slow and fast |
-| Whole circuit, 8 mismatch samples at tt | 1 | 1 in all | | | yes |
-| mu, least from 10 MHz to 20 GHz | at least 1 | 1.0006 | 1.0006 | 1.0006 | yes |
-| Driver loop phase margin (deg) | at least 45 | 129.9 | 128.4 | 137.5 | yes |
-| Start-up to I_Q within 5 % (ns) | at most 1000 | 85.4 | 90.9 | 81.7 | yes |
-| Test-pin buffer phase margin (deg) | at least 45 | 78.2 | 82.9 | 69.9 | yes |
-| M1 drain in power-down (V) | at most 1.8 | 0.12 | 0.02 | 0.16 | yes |
-| M1 drain during the supply ramp (V) | at most 1.8 | 0.95 | 0.80 | 1.06 | yes |
-| S11, greatest (dB), stretch | at most -8 | -11.98 | -12.00 | -13.27 | on the schematic |
-| Model against transistors, P1dB flatness | | | | | model not built |
-| Sequencer bench, reset test, flow | | | | | sequencer not built |
+| P1dB at 1.7 GHz (dBm) | at least 10 | 12.24 | 12.36 | 11.16 | yes |
+| Quiescent current (mA), own row | 32.4 to 39.6 | 36.10 | 34.95 | 36.96 | yes |
+| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 20.20 | 21.83 | 16.73 | yes |
+| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.41 | 1.73 | 0.90 | yes |
+| Wake-up (ns) | at most 100 | 36.2 | 47.3 | 13.7 | yes |
+| Power-down current, both supplies (uA) | at most 5, fast | | | 1.57 | yes |
+| Active DC power (mW) | at most 160, tt | 143.8 | 126.7 | 154.5 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.40 | 0.71 | yes |
+| Whole circuit does its job | 1 | 1 | | 0 | no, at fast |
+| S11, greatest (dB), stretch | at most -8 | -10.56 | -10.05 | -12.93 | on the drawn core |
 
 Power-down current is judged at fast only and active power at typical only, as the specification
-sets them. The other corners are printed for reference.
+sets them. The other corners are printed for reference. The drawn cells' own configurations,
+`signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS (doc/layout.rst).
 
 ## Commands
 
