@@ -99,22 +99,21 @@ the match is now sized for exactly that C1 (doc/match.rst).
 Whole amplifier
 ---------------
 
-``signoff/pa.toml`` gives pa_out its layout, so the benches of the whole amplifier simulate the
-extracted stage. The ac bench at typical, against the schematic:
+``signoff/pa.toml`` gives pa_out and pa_det_core their layouts, so the benches of the whole
+amplifier simulate the extracted cells. The ac bench at typical, against the schematic:
 
 ==================================  =========  =========
 Figure                              Extracted  Schematic
 ==================================  =========  =========
-Least gain, 1.2 to 2.4 GHz (dB)     18.87      19.41
-Greatest gain (dB)                  20.81      21.20
-Gain ripple (dB)                    1.94       1.79
-S11, greatest (dB)                  -11.83     -11.91
+Least gain, 1.2 to 2.4 GHz (dB)     20.20      20.59
+Greatest gain (dB)                  21.60      21.93
+Gain ripple (dB)                    1.41       1.33
+S11, greatest (dB)                  -10.56     -10.59
 ==================================  =========  =========
 
-The extracted column is from ``signoff sim signoff/pa.toml ac --corner tt -j 2 --out build/sim-lay``
-and the schematic column from the same with ``--schematic``. pa_top still carries its estimated
-200 fF wire load at D on top of the extracted stage. The extra drain capacitance lowers the top of
-the band most, and the ripple comes 0.06 dB under the specification's 2 dB at typical.
+The extracted column is from ``signoff run signoff/pa.toml`` and the schematic column from
+``signoff sim signoff/pa.toml ac --corner tt --schematic``, both with the match sized for the
+drawn stage's C1 of 1.13 pF.
 
 Planted fault
 -------------
