@@ -250,3 +250,16 @@ that resistor and a 5 um wide one (``ref_rnd_narrow_kohm``, ``ref_rnd_wide_kohm`
 If sheet resistance and CD vary independently on silicon, IBIAS can move by the sheet's share
 alone, about 9 %, which is outside the 7 % that I_Q needs. No kit resistor other than
 ``res_xhigh_po`` spreads less than that, so the 7 % is not claimed.
+
+Kicks from a buffered enable
+----------------------------
+
+In the whole amplifier the enable reaches pa_ref from the logic's buffer, which also drives every
+other block's enable and kick capacitors, so its edge takes several nanoseconds. The kick
+capacitors on EN then lost most of their charge through the power-down pull-downs, which ENB
+released only later, and the amplifier woke in 132 ns at slow. The kicks are now driven by a local
+inverter pair from ENB (ENK), which rises only after the pull-downs have let go, and the enable
+inverters are 0.3 um long for leakage. With that the whole amplifier wakes in 36, 47 and 14 ns at
+tt, slow and fast (wakeup bench in ``signoff run signoff/pa.toml``). The block alone settles into
+1 % in 55, 63 and 68 ns at tt, slow and fast, and its loops keep 52, 61 and 51 deg
+(``signoff sim signoff/pa.toml ref --corner tt,slow,fast --samples 0``), so ref_wake stays open.
