@@ -46,7 +46,7 @@ in `signoff/pending`.
 | Power-down current, both supplies (uA) | at most 5, fast | | | 1.57 | yes |
 | Active DC power (mW) | at most 160, tt | 143.8 | 126.7 | 154.5 | yes |
 | Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.40 | 0.71 | yes |
-| Whole circuit does its job | 1 | 1 | | 0 | no, at fast |
+| Whole circuit does its job | 1 | 1 | 1 | 0 | no, at fast |
 | S11, greatest (dB), stretch | at most -8 | -10.56 | -10.05 | -12.93 | on the drawn core |
 
 Power-down current is judged at fast only and active power at typical only, as the specification
