@@ -30,51 +30,7 @@ set strap_high -1.9
 set load_y -11.0
 set out build/gds/pa_det_core.gds
 
-proc um {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-# via stack from one metal up to another over a box, each cut array inset from the one below
-proc stack {x1 y1 x2 y2 from to} {
-    set inset {via1 0.0 via2 0.02 via3 0.04 via4 0.2}
-    if {$from == 1} {
-        rect m1 $x1 [expr {$y1 - 0.06}] $x2 [expr {$y2 + 0.06}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set via via$level
-        set d [dict get $inset $via]
-        rect $via [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
-    }
-    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
-        rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    getcell $cell {*}$orient child 0 0 parent [um $x]um [um $y]um
-}
-
-proc label_port {name layer x1 y1 x2 y2 index} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    label $name c $layer
-    port make $index
-}
-
-proc device {cell kind params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
-    select top cell
-    set width [magic::i2u [box width]]
-    select clear
-    return [expr {$width / 2.0}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # One unit finger serves every matched NMOS, so the three groups must keep one finger size.
 set unit_w [expr {double($det_w) / $det_nf}]
@@ -84,7 +40,7 @@ foreach {w nf l} [list $win_w $win_nf $win_l $load_w $load_nf $load_l] {
     }
 }
 set unit_l $det_l
-set half [device pa_det_core_unit sky130_fd_pr__nfet_01v8 [list w $unit_w l $unit_l nf 1 guard 0 topc 1 botc 0]]
+set half [lindex [device pa_det_core_unit sky130_fd_pr__nfet_01v8 [list w $unit_w l $unit_l nf 1 guard 0 topc 1 botc 0]] 0]
 set res [string map {. p} [format %.2f $res_w]]
 device pa_det_core_rg sky130_fd_pr__res_high_po_$res [list l $rg_l guard 0]
 device pa_det_core_rf sky130_fd_pr__res_high_po_$res [list l $rf_l guard 0]
@@ -147,20 +103,20 @@ for {set i 0} {$i < $count} {incr i} {
 
     rect m1 [expr {$xs - 0.13}] [expr {$strap_low + 0.1}] [expr {$xs + 0.13}] $diff_high
     lappend vss_risers $xs
-    stack [expr {$xs - 0.13}] [expr {$strap_low + 0.2}] [expr {$xs + 0.13}] [expr {$strap_high - 0.2}] 1 2
+    stack_landed [expr {$xs - 0.13}] [expr {$strap_low + 0.2}] [expr {$xs + 0.13}] [expr {$strap_high - 0.2}] 1 2
     if {$kind eq "dummy"} {
         rect m1 [expr {$x + $unit_l / 2 - 0.4}] [expr {$diff_high - 0.2}] [expr {$xd + 0.13}] $bar_high
         rect m1 [expr {$xd - 0.13}] [expr {$strap_low + 0.1}] [expr {$xd + 0.13}] $diff_high
         lappend vss_risers $xd
-        stack [expr {$xd - 0.13}] [expr {$strap_low + 0.2}] [expr {$xd + 0.13}] [expr {$strap_high - 0.2}] 1 2
+        stack_landed [expr {$xd - 0.13}] [expr {$strap_low + 0.2}] [expr {$xd + 0.13}] [expr {$strap_high - 0.2}] 1 2
         continue
     }
     set yg [dict get $bus_y [dict get $gate $kind]]
     rect m1 [expr {$x - 0.2}] $bar_low [expr {$x + 0.2}] [expr {$yg + $bus}]
-    stack [expr {$x - 0.13}] [expr {$yg + 0.12}] [expr {$x + 0.13}] [expr {$yg + 0.38}] 1 2
+    stack_landed [expr {$x - 0.13}] [expr {$yg + 0.12}] [expr {$x + 0.13}] [expr {$yg + 0.38}] 1 2
     set yd [dict get $bus_y [dict get $drain $kind]]
     rect m1 [expr {$xd - 0.13}] $yd [expr {$xd + 0.13}] $diff_high
-    stack [expr {$xd - 0.13}] [expr {$yd + 0.12}] [expr {$xd + 0.13}] [expr {$yd + 0.38}] 1 2
+    stack_landed [expr {$xd - 0.13}] [expr {$yd + 0.12}] [expr {$xd + 0.13}] [expr {$yd + 0.38}] 1 2
 }
 set row_end [expr {($count - 1) * $pitch}]
 
@@ -178,7 +134,7 @@ foreach x [list [expr {-$half - 0.95}] [expr {$row_end + $half + 0.45}]] {
     sky130::subconn_draw
     paint mcon
     rect m1 $x [expr {$strap_low + 0.1}] [expr {$x + 0.5}] [expr {$diff_high + 0.1}]
-    stack [expr {$x + 0.12}] [expr {$strap_low + 0.2}] [expr {$x + 0.38}] [expr {$strap_high - 0.2}] 1 2
+    stack_landed [expr {$x + 0.12}] [expr {$strap_low + 0.2}] [expr {$x + 0.38}] [expr {$strap_high - 0.2}] 1 2
 }
 
 # Diode loads: one isolated p-well a load, each with a dummy finger either side tied to the
@@ -213,7 +169,7 @@ for {set k 0} {$k < $pockets} {incr k} {
         }
         set yd [dict get $bus_y $net]
         rect m1 [expr {$xs - 0.13}] $load_diff_low [expr {$xs + 0.13}] [expr {$yd + $bus}]
-        stack [expr {$xs - 0.13}] [expr {$yd + 0.12}] [expr {$xs + 0.13}] [expr {$yd + 0.38}] 1 2
+        stack_landed [expr {$xs - 0.13}] [expr {$yd + 0.12}] [expr {$xs + 0.13}] [expr {$yd + 0.38}] 1 2
         lappend vh_risers $xd
     }
     if {$k > 0} {
@@ -236,7 +192,7 @@ set ring [expr {$well_low - 0.03}]
 foreach xd $vh_risers {
     rect m1 [expr {$xd - 0.13}] $vh_y [expr {$xd + 0.13}] $load_diff_low
     rect mcon [expr {$xd - 0.085}] [expr {$ring - 0.085}] [expr {$xd + 0.085}] [expr {$ring + 0.085}]
-    stack [expr {$xd - 0.13}] [expr {$vh_y + 0.12}] [expr {$xd + 0.13}] [expr {$vh_y + 0.38}] 1 2
+    stack_landed [expr {$xd - 0.13}] [expr {$vh_y + 0.12}] [expr {$xd + 0.13}] [expr {$vh_y + 0.38}] 1 2
 }
 rect m2 -1.5 $vh_y [expr {[lindex $vh_risers end] + 0.5}] [expr {$vh_y + $bus}]
 
@@ -255,14 +211,14 @@ foreach {name w l bottom top} [list shunt $shunt_w $shunt_l VSS GR tap $tap_w $t
     set strip_left [expr {$c + $w / 2 + 0.3}]
     set yb [expr {$bottom eq "VSS" ? $strap_low : [dict get $bus_y $bottom]}]
     rect m3 $strip_left [expr {$yb + 0.05}] [expr {$strip_left + 0.6}] $cap_y
-    stack $strip_left [expr {$yb + 0.05}] [expr {$strip_left + 0.6}] [expr {$yb + 0.45}] 2 3
+    stack_landed $strip_left [expr {$yb + 0.05}] [expr {$strip_left + 0.6}] [expr {$yb + 0.45}] 2 3
     set xt [expr {$c - $cap_shift}]
     if {$top eq "D"} {
         set d_plate [list [expr {$xt - 1.0}] [expr {$y - 1.0}] [expr {$xt + 1.0}] [expr {$y + 1.0}]]
     } else {
         set yt [expr {$top eq "VSS" ? $strap_low : [dict get $bus_y $top]}]
         rect m4 [expr {$xt - 0.3}] [expr {$yt + 0.05}] [expr {$xt + 0.3}] [expr {$cap_y + 1.0}]
-        stack [expr {$xt - 0.3}] [expr {$yt + 0.05}] [expr {$xt + 0.3}] [expr {$yt + 0.45}] 2 4
+        stack_landed [expr {$xt - 0.3}] [expr {$yt + 0.05}] [expr {$xt + 0.3}] [expr {$yt + 0.45}] 2 4
     }
     set right [expr {$c - [plate $w] - 2.5}]
 }
@@ -275,7 +231,7 @@ foreach net {G GR} {
     place pa_det_core_rg $rg_x $y 90
     set inner [expr {$rg_x + $rg_l / 2.0 + $contact_in}]
     rect m1 $inner [expr {$y - 0.2}] [expr {$rg_x + $rg_l / 2.0 + $contact_out}] [expr {$y + 0.2}]
-    stack [expr {$inner + 0.5}] [expr {$y - 0.13}] [expr {$inner + 1.5}] [expr {$y + 0.13}] 1 2
+    stack_landed [expr {$inner + 0.5}] [expr {$y - 0.13}] [expr {$inner + 1.5}] [expr {$y + 0.13}] 1 2
     rect m1 [expr {$rg_x - $rg_l / 2.0 - $contact_out}] [expr {$y - 0.2}] [expr {$rg_x - $rg_l / 2.0 - $contact_in}] [expr {$y + 0.2}]
 }
 set b_x [expr {$rg_x - $rg_l / 2.0 - $contact_out}]
@@ -295,13 +251,13 @@ foreach {net output} $outputs {
 
     # averaging cap, top plate to the bus through a m4 riser
     rect m2 -1.5 $yb [expr {$column + 0.6}] [expr {$yb + $bus}]
-    stack $column [expr {$yb + 0.05}] [expr {$column + 0.6}] [expr {$yb + 0.45}] 2 4
+    stack_landed $column [expr {$yb + 0.05}] [expr {$column + 0.6}] [expr {$yb + 0.45}] 2 4
     set c [expr {$column + 1.8 + [plate $avg_w]}]
     place pa_det_core_avg $c $avg_y
     rect m4 $column $yb [expr {$column + 0.6}] [expr {$avg_y + 0.5}]
     rect m4 $column [expr {$avg_y - 0.5}] [expr {$c - $cap_shift - $avg_w / 2 + 0.5}] [expr {$avg_y + 0.5}]
     set edge [expr {$c + [plate $avg_w]}]
-    stack [expr {$edge - 1.4}] [expr {$avg_y - $avg_l / 2 + 0.5}] [expr {$edge - 0.3}] [expr {$avg_y + $avg_l / 2 - 0.5}] 2 3
+    stack_landed [expr {$edge - 1.4}] [expr {$avg_y - $avg_l / 2 + 0.5}] [expr {$edge - 0.3}] [expr {$avg_y + $avg_l / 2 - 0.5}] 2 3
 
     # filter resistor up from the bus, its top stacked to m4 through a hole in the plane
     set rx [expr {$edge + 1.2}]
@@ -310,13 +266,13 @@ foreach {net output} $outputs {
     place pa_det_core_rf $rx $ry
     rect m1 [expr {$rx - 0.2}] [expr {$ry - $rf_l / 2.0 - $contact_out}] [expr {$rx + 0.2}] [expr {$ry - $rf_l / 2.0 - $contact_in}]
     rect m2 [expr {$column + 0.6}] $yb [expr {$rx + 0.5}] [expr {$yb + $bus}]
-    stack [expr {$rx - 0.13}] [expr {$yb + 0.12}] [expr {$rx + 0.13}] [expr {$yb + 0.38}] 1 2
+    stack_landed [expr {$rx - 0.13}] [expr {$yb + 0.12}] [expr {$rx + 0.13}] [expr {$yb + 0.38}] 1 2
     set top_low [expr {$ry + $rf_l / 2.0 + $contact_in}]
     set top_high [expr {$ry + $rf_l / 2.0 + $contact_out}]
     box values [um [expr {$rx - 0.8}]]um [um [expr {$top_low - 0.6}]]um [um [expr {$rx + 0.8}]]um [um [expr {$top_high + 0.6}]]um
     erase m2
     rect m1 [expr {$rx - 0.2}] $top_low [expr {$rx + 0.2}] $top_high
-    stack [expr {$rx - 0.2}] [expr {$top_low + 0.3}] [expr {$rx + 0.2}] [expr {$top_high - 0.3}] 1 4
+    stack_landed [expr {$rx - 0.2}] [expr {$top_low + 0.3}] [expr {$rx + 0.2}] [expr {$top_high - 0.3}] 1 4
 
     # filter cap above, mirrored so that its top plate faces the resistor
     set f $c
@@ -325,7 +281,7 @@ foreach {net output} $outputs {
     rect m4 [expr {$rx - 0.3}] [expr {$top_low + 0.3}] [expr {$rx + 0.3}] [expr {$filter_y + 0.5}]
     rect m4 $f_edge [expr {$filter_y - 0.5}] [expr {$rx + 0.3}] [expr {$filter_y + 0.5}]
     set f_left [expr {$f - [plate $filter_w]}]
-    stack [expr {$f_left + 0.3}] [expr {$filter_y - $filter_l / 2 + 0.5}] [expr {$f_left + 1.4}] [expr {$filter_y + $filter_l / 2 - 0.5}] 2 3
+    stack_landed [expr {$f_left + 0.3}] [expr {$filter_y - $filter_l / 2 + 0.5}] [expr {$f_left + 1.4}] [expr {$filter_y + $filter_l / 2 - 0.5}] 2 3
     dict set output_plate $output [list [expr {$f + $cap_shift - 1.0}] [expr {$filter_y - 1.0}] [expr {$f + $cap_shift + 1.0}] [expr {$filter_y + 1.0}]]
 
     set column [expr {$rx + 2.0}]
