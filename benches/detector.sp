@@ -23,7 +23,7 @@ VTCK TCKS 0 0
 XBOARD SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(ANT) v(xboard.xtop.vdet) v(xboard.xtop.vref)
-.tran 10p 500n 0 10p
+.tran 20p 500n 0 20p
 
 .control
 run

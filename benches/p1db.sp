@@ -21,7 +21,7 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(SRCOC) v(ANT) v(xb.xtop.g) v(xb.xtop.cas) v(xb.xtop.d) v(xb.xtop.xout.x1_x) v(VDD) v(VDD_PA)
 + i(VDDB) i(VPAB) l.xb.lbpa#branch
-.tran 10p 340n 0 10p
+.tran 20p 340n 0 20p
 
 .control
 run

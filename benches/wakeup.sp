@@ -15,7 +15,7 @@ VTCK TCKS 0 0
 XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(xb.en) v(ANT)
-.tran 10p 400n 0 10p
+.tran 20p 400n 0 20p
 
 .control
 run
