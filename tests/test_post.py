@@ -100,15 +100,12 @@ def test_p1db_compression_split_between_driver_and_stage(tmp_path, capsys, drive
     assert figures["stage_comp_db"] == pytest.approx(1.0 - driver_comp, abs=0.02)
 
 
-def test_p1db_idle_power_still_moving_fails(tmp_path, capsys):
-    write_p1db(tmp_path, RISING_PDC, VX_SWING, idle_drift=0.01)
+# idle power still moving, supply current or power of the wrong sign, no compression
+@pytest.mark.parametrize("fault", [{"idle_drift": 0.01}, {"ipa_sign": -1.0}, {"pdc_sign": -1.0}, {"compressed": False}])
+def test_p1db_bad_record_fails(tmp_path, capsys, fault):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, **fault)
     code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
     assert code != 0 and figures == {}
-
-
-def test_p1db_negative_supply_current_fails(tmp_path, capsys):
-    write_p1db(tmp_path, RISING_PDC, VX_SWING, ipa_sign=-1.0)
-    assert run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)[0] != 0
 
 
 def test_p1db_worst_power_and_vx_in_the_other_order(tmp_path, capsys):
@@ -129,17 +126,6 @@ def test_p1db_idle_power_as_the_larger(tmp_path, capsys):
     assert code == 0
     assert figures["pdc_p1db_mw"] == pytest.approx(87.5, rel=1e-3)
     assert figures["pdc_mw"] == pytest.approx(100.0, rel=1e-3)
-
-
-def test_p1db_without_compression_fails(tmp_path, capsys):
-    write_p1db(tmp_path, RISING_PDC, VX_SWING, compressed=False)
-    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
-    assert code != 0 and figures == {}
-
-
-def test_p1db_negative_power_fails(tmp_path, capsys):
-    write_p1db(tmp_path, RISING_PDC, VX_SWING, pdc_sign=-1.0)
-    assert run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)[0] != 0
 
 
 def test_p1db_run_shorter_than_the_steps_fails(tmp_path, capsys):
