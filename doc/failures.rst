@@ -257,9 +257,24 @@ Test drive reads LOW at fast
    The test drive is the input level that gives 6 dBm at typical. At fast (85 C, ff, passives low)
    the gain at 1.7 GHz is about 4 dB lower, so the same drive gives 2.2 dBm, under the window's
    3 dBm edge, and self-test reports LOW (top bench, fast). The window itself holds its edges
-   within 1 dB over the corners. Open: the gain must be held over temperature (for example a
-   driver and stage bias that rise with temperature as mobility falls) before a fixed test drive
-   can pass at every corner.
+   within 1 dB over the corners. The driver now holds its gain over the corners (next entry), and
+   the gain at 1.7 GHz is 22.34, 23.03 and 20.41 dB at tt, slow and fast (ac bench). Open: the
+   test drive must be set again for these figures.
+
+Driver gain fell at fast
+   The driver's gain at 1.8 GHz, v(G) over v(RFIN), was 7.20 dB at tt and 4.64 dB at fast (a
+   probing copy of the ac deck, also run at single-factor corners). The ff model nearly doubles
+   g_ds of the 0.15 um gain device (3.9 to 6.9 mS), poly R_F falls by 9 %, and C_c's MIM follows
+   the cap corner while the output stage's gate does not. Fix: the gain device is 192/0.18 um,
+   R_F is n-diffusion and C_c is 56 um square. The driver gives 8.34, 8.56 and 8.03 dB at tt,
+   slow and fast, and the whole amplifier's 1.7 GHz gain spans 2.6 dB instead of 5.6 (ac bench).
+
+A driver current rising with temperature recovered little
+   To offset g_m's fall at 85 C, the mirror's reference diode was scaled per corner in a private
+   configuration, as a PTAT IDRV would scale it (+19 % at 85 C, -22 % at -40 C). The gain spread
+   at 1.7 GHz fell only from 2.81 to 2.48 dB (ac bench, tt, slow and fast), because g_ds rises
+   with the current too. The driver would have run at 7.4 mA at slow, near where it once
+   compressed first, so IDRV stays flat and pa_ref is unchanged.
 
 Layout
 ------
