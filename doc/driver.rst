@@ -95,12 +95,15 @@ Wake-up, ns (wakeup)                          at most 100      18.7    49.1    1
 Power-down current, uA (pdown)                at most 5, fast  0.011   0.011   1.57
 Start-up, ns (startup)                        at most 1000     110.7   117.2   109.8
 M1's drain over the supply orders, V (ramps)  at most 1.8      1.27    1.07    1.39
+Antenna power at the test drive, dBm (top)    3 to 9           6.92    7.59    5.04
+Whole circuit does its job (top)              1                1       1       1
 ============================================  ===============  ======  ======  ======
 
 The gain at 1.7 GHz now spans 2.6 dB, from 20.41 dB at fast to 23.03 dB at slow, where it spanned
-5.6 dB before. Typical rose by 1.1 dB, so the test drive has to be set again. For example, a drive
-that gives 6 dBm at 21.7 dB, halfway between the fast and slow gains, puts every corner within
-1.4 dB of 6 dBm. A drive that gives 6 dBm at typical puts fast at 4.1 dBm and slow at 6.7 dBm.
+5.6 dB before. Typical rose by 1.1 dB. At the top bench's test drive (-15.2 dBm available) the
+antenna gets 6.9, 7.6 and 5.0 dBm at tt, slow and fast, inside the 3 to 9 dBm window, and self-test
+reports a pass at all three corners. Lowering the drive by about 0.3 dB would centre fast and slow
+on 6 dBm, each within 1.3 dB of it.
 
 Fast still sits 1.9 dB under typical, and about 1.65 dB of that is the output stage's own gain,
 which falls with temperature and with the ff process. The driver would have to gain at fast to

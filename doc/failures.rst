@@ -257,9 +257,8 @@ Test drive reads LOW at fast
    The test drive is the input level that gives 6 dBm at typical. At fast (85 C, ff, passives low)
    the gain at 1.7 GHz is about 4 dB lower, so the same drive gives 2.2 dBm, under the window's
    3 dBm edge, and self-test reports LOW (top bench, fast). The window itself holds its edges
-   within 1 dB over the corners. The driver now holds its gain over the corners (next entry), and
-   the gain at 1.7 GHz is 22.34, 23.03 and 20.41 dB at tt, slow and fast (ac bench). Open: the
-   test drive must be set again for these figures.
+   within 1 dB over the corners. Fix: the driver now holds its gain (next entry). The same drive
+   gives 6.9, 7.6 and 5.0 dBm at tt, slow and fast, and self-test passes at all three (top bench).
 
 Driver gain fell at fast
    The driver's gain at 1.8 GHz, v(G) over v(RFIN), was 7.20 dB at tt and 4.64 dB at fast (a
