@@ -66,9 +66,10 @@ First cut      7.20  8.07  4.64  6.84  7.92   6.46  7.43  6.54      7.69
 This revision  8.34  8.56  8.03  7.81  9.09   8.50  7.93  7.96      8.56
 =============  ====  ====  ====  ====  =====  ====  ====  ========  =========
 
-g_m's fall at 85 C now costs 0.53 dB, the largest of the driver's single factors. We did not make
-IDRV rise with temperature. Scaling the mirror's reference diode per corner, as a PTAT current would
-scale it, lowered the spread only from 2.81 to 2.48 dB, because g_ds rises with the current too.
+g_m's fall at 85 C now costs 0.53 dB, the largest drop among the driver's single factors. We did
+not make IDRV rise with temperature. On an intermediate version (R_F at 4 um width), scaling the
+mirror's reference diode per corner as a PTAT current would scale it lowered the spread only from
+2.81 to 2.48 dB, because g_ds rises with the current too.
 The driver would also run at 7.4 mA at slow, close to the 6.5 mA at which it once compressed before
 the output stage. IDRV therefore stays flat, and pa_ref is unchanged.
 

@@ -269,8 +269,9 @@ Driver gain fell at fast
    slow and fast, and the whole amplifier's 1.7 GHz gain spans 2.6 dB instead of 5.6 (ac bench).
 
 A driver current rising with temperature recovered little
-   To offset g_m's fall at 85 C, the mirror's reference diode was scaled per corner in a private
-   configuration, as a PTAT IDRV would scale it (+19 % at 85 C, -22 % at -40 C). The gain spread
+   To offset g_m's fall at 85 C, the mirror's reference diode of an intermediate driver was scaled
+   per corner in a private configuration, as a PTAT IDRV would scale it (+19 % at 85 C, -22 % at
+   -40 C). The gain spread
    at 1.7 GHz fell only from 2.81 to 2.48 dB (ac bench, tt, slow and fast), because g_ds rises
    with the current too. The driver would have run at 7.4 mA at slow, near where it once
    compressed first, so IDRV stays flat and pa_ref is unchanged.
