@@ -106,6 +106,12 @@ antenna gets 6.9, 7.6 and 5.0 dBm at tt, slow and fast, inside the 3 to 9 dBm wi
 reports a pass at all three corners. Lowering the drive by about 0.3 dB would centre fast and slow
 on 6 dBm, each within 1.3 dB of it.
 
+With mismatch at typical (top bench, 8 samples), samples 1 and 3 to 7 pass. Sample 2 puts 6.9 dBm
+on the antenna, like the nominal run, but its detector reads 22.6 mV against 27.2 mV and the
+comparator reports LOW. That is the window's spread under mismatch, not the gain. Sample 8's
+transient stopped at 101 ns on a time step too small at pa_ref's ENB node, so it has no result,
+although the deck printed function_ok = 1 (Design failures, "Top bench passes an aborted run").
+
 Fast still sits 1.9 dB under typical, and about 1.65 dB of that is the output stage's own gain,
 which falls with temperature and with the ff process. The driver would have to gain at fast to
 make up for it, and a change of its current alone does not do that.

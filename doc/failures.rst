@@ -120,6 +120,13 @@ The high case of the top bench sat on the HIGH threshold
    that reads 48 mV at typical (-13.8 dBm available, 6.5 dBm out), which centres the window, and
    all eight samples pass.
 
+Top bench passes an aborted run
+   In mismatch sample 8 at tt the top bench's transient stopped at 101 ns (time step too small at
+   pa_ref's ENB node), every measurement failed, and the deck still printed function_ok = 1 (top
+   bench, 8 samples). Its checks compare vectors that were never made, and a missing vector does
+   not count as a failure. Open: the deck must count a failed measurement as a failure, and the
+   time step failure itself is not traced yet.
+
 Match and detector
 ------------------
 
