@@ -62,6 +62,7 @@ CR2 OUTR 0 159.155p
 
 .control
 run
+let tran_end = time[length(time) - 1]
 
 * power-down, ASEL low
 meas tran ipd avg i(vddm) from=80n to=99n
@@ -156,7 +157,10 @@ let loop_dc = ac2.loop_dc
 let cin_ff = ac3.cin_ff
 
 * verdict, with the known answers checked first
-let fails = 0
+let fails = 1
+if tran_end ge 1599n
+  let fails = 0
+end
 if abs(ref_settle_ns - 46.05) > 1
   let fails = fails + 1
 end

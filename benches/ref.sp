@@ -86,6 +86,7 @@ CR2 OUTR 0 159.155p
 
 .control
 run
+let tran_end = time[length(time) - 1]
 
 * outputs in uA and V, and the operating point from 500 to 599 ns
 let drv = i(vmdrv)*1e6
@@ -165,9 +166,11 @@ end
 if endfast gt endworst
   let endworst = endfast
 end
-let start_ok = 1
-if endworst gt 0.01
-  let start_ok = 0
+* start_ok is set only on evidence, so that a missing reading (a run that
+* stopped early) leaves it at 0
+let start_ok = 0
+if endworst le 0.01 and tran_end ge 3499n
+  let start_ok = 1
 end
 * and that operating point is the bandgap's, not a stuck one: start-up
 * released, core branches balanced, outputs on. Accuracy is judged by the

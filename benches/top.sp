@@ -63,7 +63,13 @@ meas tran vdet_off avg v(xb.xtop.vdet) from=388n to=408n
 meas tran vant_rms rms v(ant) from=213.294n to=258n
 let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
 
-let fails = 0
+* A run that stopped early counts as a failure, since every reading after
+* the stop would be missing rather than wrong.
+let fails = 1
+let t_end = time[length(time) - 1]
+if t_end ge 594n
+  let fails = 0
+end
 if test_pd > 0.1
   let fails = fails + 1
 end

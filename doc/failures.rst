@@ -124,8 +124,9 @@ Top bench passes an aborted run
    In mismatch sample 8 at tt the top bench's transient stopped at 101 ns (time step too small at
    pa_ref's ENB node), every measurement failed, and the deck still printed function_ok = 1 (top
    bench, 8 samples). Its checks compare vectors that were never made, and a missing vector does
-   not count as a failure. Open: the deck must count a failed measurement as a failure, and the
-   time step failure itself is not traced yet.
+   not count as a failure. Fix: the top, ref and mux decks now start their verdict at a failure
+   and clear it only when the transient reached its stop time, so a run that stops early can no
+   longer print a pass. The sign-off itself also fails a run whose log shows the abort.
 
 Match and detector
 ------------------
