@@ -126,7 +126,7 @@ Top bench passes an aborted run
    bench, 8 samples). Its checks compare vectors that were never made, and a missing vector does
    not count as a failure. Fix: the top, ref and mux decks now start their verdict at a failure
    and clear it only when the transient reached its stop time, so a run that stops early can no
-   longer print a pass. The sign-off itself also fails a run whose log shows the abort.
+   longer print a pass.
 
 Match and detector
 ------------------
