@@ -5,7 +5,8 @@
 
 .param f0=1.7e9
 .param vd0=0.2625
-.param tidle=40n tstep=25n tpd=100n
+* 60 ns a step, because the preamplifier gates behind the comparator filters slow VDET down
+.param tidle=40n tstep=60n tpd=100n
 .param t1={tidle} t2={tidle+tstep} t3={tidle+2*tstep} t4={tidle+3*tstep}
 .param t5={tidle+4*tstep} t6={tidle+5*tstep} t7={tidle+6*tstep} tend={tidle+7*tstep}
 
@@ -42,21 +43,21 @@ Bant ant 0 V=v(amp)/vd0*sqrt(0.1)*sin(2*3.141592653589793*f0*time)
 
 Xdet d en idet vdet vref vlo vhi vdd 0 pa_det
 
-* comparator inputs as load: 20 kohm, 50 fF and a latch input gate, two on each output
-* (the gate counted at about 20 fF, its mean over a strobe period); the test mux's input
-* on VDET and wires on VREF
+* comparator inputs as load: 20 kohm, 50 fF and a preamplifier input gate, two on each
+* output (the gate counted at 0.3 pF, its C_gg at tt); the test mux's input on VDET and
+* wires on VREF
 Rcd1 vdet cd1 20k
 Rcd2 vdet cd2 20k
 Rcl1 vlo cl1 20k
 Rcl2 vlo cl2 20k
 Rch1 vhi ch1 20k
 Rch2 vhi ch2 20k
-Ccd1 cd1 0 70f
-Ccd2 cd2 0 70f
-Ccl1 cl1 0 70f
-Ccl2 cl2 0 70f
-Cch1 ch1 0 70f
-Cch2 ch2 0 70f
+Ccd1 cd1 0 350f
+Ccd2 cd2 0 350f
+Ccl1 cl1 0 350f
+Ccl2 cl2 0 350f
+Cch1 ch1 0 350f
+Cch2 ch2 0 350f
 Cldd vdet 0 20f
 Clr vref 0 20f
 
@@ -138,7 +139,7 @@ let final = readings[1]
 let band = 0.02*r10
 let settle = 0
 let stop = t1
-repeat 42
+repeat 100
   let start = stop
   let stop = start + period
   meas tran cycle avg r from=$&start to=$&stop

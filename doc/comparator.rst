@@ -9,39 +9,63 @@ one. The window itself is set in the detector, so the comparator needs no refere
 VBG nor a current from pa_ref.
 
 The self-test window runs from 3 to 9 dBm at the antenna around the 6 dBm test drive. At tt
-these edges are VDET 12.6 mV and 46 mV below its RF-off level (det bench, tt).
+these edges are VDET 11.5 mV and 43.7 mV below its RF-off level (det bench, tt).
 
-Latches
--------
+Preamplifiers and latches
+-------------------------
 
-Each edge has a StrongARM latch with low-VT PMOS inputs (8/0.5 um, about 3 mV offset sigma),
-followed by inverters and a NAND latch, as in the first cut. PMOS inputs suit the detector, whose
-outputs sit a diode drop below VDD (0.72 V at slow to 1.20 V at fast with RF off). The inverters
-give ON and OP the same load whatever the latch holds. Every normal-VT PMOS that is off in
-power-down is 0.25 um long, because at 0.15 um the kit's PMOS leaks about 50 nA per um at ff and
-85 C, and the first version drew 1.2 uA in power-down there. The longer tail and clock buffer are
-twice as wide as in the first cut, so that the decision at slow stays under 5 ns.
+Each edge has a static preamplifier ahead of a StrongARM latch. The preamplifier is a low-VT
+PMOS pair (120/1 um a side, body on the common source) with 60 kohm loads to VSS and a 20 uA
+tail. Its gain is 8.1 at tt, 6.6 at slow and 8.9 at fast (operating point of pa_cmp in a
+private deck, all inputs at VDD - 0.9 V). The latch's own offset, which exceeded 6 mV at five
+of fourteen edges in seven samples of the cmp bench, therefore comes to about 1 mV or less at
+the input. What is left is the pair's own offset, about 1.4 mV sigma by the kit's matching
+constant for low-VT PMOS (10.9 mV um). Normal-VT PMOS would match about twice as well for the same
+area, but they need about 1 V of V_SG, which leaves the tail nothing at the detector's 0.72 V
+common mode at slow (see doc/failures.rst).
 
-EN gates the strobe and forces both outputs low through their output NOR gates, so the cell
-draws only leakage in power-down.
+The tails mirror one low-VT diode that carries about 10 uA, VDD less its V_SG across 110 kohm of
+res_high_po. The loads are the same resistor type, so the gain follows only the diode's V_SG
+and the temperature. The low-VT devices sit behind their own supply switch (VDDI), because with
+only their gates pulled up they leak at ff and 85 C. In power-down the switch is open, the
+diode's gate (PB) is pulled to VDD and the bias resistor is cut. The cmp bench then reads 0.09
+to 0.13 uA, against 0.022 uA for the bare latches. Part of it is likely the diode's drain, which
+PB pulls above the floating VDDI well. With the bodies on VDD it fell to 0.06 uA, but the
+preamplifiers then ran at 29 uA and the comparator stuck at the lower common modes (see
+doc/failures.rst), so the bodies stay on VDDI.
+
+The latches are the first cut's, with low-VT PMOS inputs (8/0.5 um), followed by inverters and
+a NAND latch. Their inputs now sit at the preamplifiers' output common mode, 0.39 V at slow to
+0.76 V at fast, where they decide faster than at the detector's level. The inverters give ON
+and OP the same load whatever the latch holds. Every normal-VT PMOS that is off in power-down is 0.25 um
+long, because at 0.15 um the kit's PMOS leaks about 50 nA per um at ff and 85 C, and the first
+version drew 1.2 uA in power-down there. The longer tail and clock buffer are twice as wide as in
+the first cut, so that the decision at slow stays under 5 ns.
+
+EN gates the strobe and forces both outputs low through their output NOR gates.
 
 Kickback
 --------
 
-Every latch input sits behind 20 kohm and 50 fF. The latches kick their inputs hard at each
-strobe, mostly in common mode, and the common mode turns into an offset wherever the two inputs
-see different networks. VDET feeds two latches while VLO and VHI feed one each, and that alone
-put both edges 5 to 6 mV low in the cmp bench. A third, dummy latch therefore compares VLO with
-VHI, so that each detector output drives two latch inputs. Its inputs sit on the same side as the
-shared latch's would (the dummy decides 0, as HIGH does near the low edge and LOW near the high
-edge). The capacitors make the kicks small enough that the rest of each network matters little.
-In a copy of the window bench at tt (strobe at 99.7 MHz, so that it does not lock to the RF), the
-20 fF that stands for the test mux and its wire on VDET moved the low edge by 1.0 dB with no
-capacitor, by 0.2 dB with 25 fF and by under 0.01 dB with 50 fF.
+The latches kick their inputs hard at each strobe, mostly in common mode, and the common mode
+turns into an offset wherever the two inputs see different networks. In the first cut the
+latches sat right on the detector outputs, behind 20 kohm and 50 fF each. VDET fed two latches
+while VLO and VHI fed one each, and that alone put both edges 5 to 6 mV low in the cmp bench. A
+third, dummy latch therefore compares VLO with VHI, so that each detector output drives two
+inputs. In a copy of the window bench at tt (strobe at 99.7 MHz, so that it does not lock to the
+RF), the 20 fF that stands for the test mux and its wire on VDET moved the low edge by 1.0 dB
+with no capacitor, by 0.2 dB with 25 fF and by under 0.01 dB with 50 fF.
 
-The price is settling. The four filters add about 0.2 pF to each detector output, and VDET
-settles in 15 ns instead of 7 ns (doc/detector.rst). The inputs decide a steady level in self-test,
-so this costs nothing there.
+The preamplifiers now take the kicks on their outputs, and only what couples back through the
+input pair's C_gd reaches the detector. We kept the rest as it was. Every preamplifier input
+sits behind 20 kohm and 50 fF, and the dummy is a preamplifier and a latch, so each detector
+output still drives two matched inputs. VLO is always on the pair's first input and VHI on its
+second, as in the shared preamplifiers.
+
+The price is settling. Each preamplifier input gate is about 0.3 pF (C_gg at tt), which with
+the 20 kohm in front of it makes a 7 ns pole on each input, and the detector output carries two
+of them. The inputs decide a steady level in self-test, and VDET, VLO and VHI see the same
+networks, so the common-mode part of the settling cancels.
 
 Ports
 -----
@@ -75,71 +99,103 @@ Figure              tt      slow    fast
 ==================  ======  ======  ======
 thr_low_mv          20.00   20.00   20.00
 thr_high_mv         60.00   60.00   60.00
-hyst_mv             0.27    0.34    2.95
-decide_ns           1.51    4.45    1.05
-i_cmp_ua            75.8    58.5    99.2
-i_cmp_pd_ua         0.022   0.022   0.022
+hyst_mv             1.07    1.11    1.05
+decide_ns           1.13    1.76    0.89
+i_cmp_ua            149.0   106.0   201.4
+i_cmp_pd_ua         0.108   0.086   0.126
 cmp_ok              1       1       1
 ==================  ======  ======  ======
 
-The edges are the same at all three common modes to 0.1 mV. The 2.95 mV of hysteresis at fast is
-at the 0.6 V common mode, where the detector never sits at fast (VDET is 1.15 to 1.20 V there).
-At the other two it is 0.14 mV.
+The edges are the same at all three common modes to 0.01 mV. The hysteresis is now mostly the
+inputs' lag. The 0.3 pF of each preamplifier gate, behind the 20 kohm and the testbench's output
+network, delays each crossing by two to three strobes (about 0.5 mV of ramp), while the mean of
+the two crossings stays on the edge. The decision is faster than with the bare
+latches (1.76 ns at slow, 4.45 ns before), because the latch inputs sit lower. The preamplifiers
+add about 70 uA at tt (10 uA of bias and 20 uA for each of three tails) and 100 uA at fast.
 
-With mismatch (``signoff sim signoff/pa.toml cmp --corner tt --samples 8``) the testbench's
-fixed readings sit only 6 mV from each edge, so cmp_ok is 0 in six of the eight samples. At
-VDD - 0.9 V twelve of the sixteen edges fell within the ramps, between -5.5 and +5.8 mV of the
-nominal one (3.3 mV rms), and the other four lay further out. The latches' offset is therefore
-nearer 4 to 5 mV sigma than the planned 3 mV. The hysteresis stays under 0.3 mV wherever an
-edge was found.
+With the bare latches and mismatch (``signoff sim signoff/pa.toml cmp --corner tt --samples
+8``, the first seven samples), the testbench's fixed readings, which sit only 6 mV from each
+edge, failed in most samples. At VDD - 0.9 V five of the fourteen edges fell outside the
+ramps, and the others lay between 2.3 mV below and 4.9 mV above the nominal edge. The cmp bench
+was not run with mismatch on this revision, and the window samples below measure the
+comparator's share directly.
 
 Window
 ------
 
-pa_det and pa_cmp together, from ``signoff sim signoff/pa.toml window --corner C`` (crossings
-with ``--corner slow --at temp=85`` and ``--corner fast --at vdd=1.62 --at temp=-40``). The drain
-is driven at 1.7 GHz through 32 ohm, vd0 = 0.2625 V peak standing for 0 dBm at the antenna. The
+pa_det and pa_cmp together, from ``signoff sim signoff/pa.toml window --corner C``. The drain is
+driven at 1.7 GHz through 32 ohm, vd0 = 0.2625 V peak standing for 0 dBm at the antenna. The
 testbench reads the bits at RF off and at the 6 dBm test drive, then ramps the drive from 0 to
 6 dBm and back and from 6 to 12 dBm and back at 0.2 dB a strobe. Each edge is the mean of the
 level at which its bit changes going up and coming down, so the delay of the detector and the
-strobe cancels. Half the difference (the lag) is 0.13 to 0.26 dB in these runs.
+strobe cancels. Half the difference (the lag) is 0.53 to 0.55 dB in these runs, against 0.13 to
+0.26 dB with the bare latches, because of the preamplifier gates.
 
-=======================  ======  ======  ======  ========  =========
-Figure                   tt      slow    fast    slow hot  fast cold
-=======================  ======  ======  ======  ========  =========
-window_low_dbm           3.20    2.30    3.80    2.50      3.80
-window_high_dbm          8.90    8.50    9.30    8.50      9.40
-low edge against tt, dB  0       -0.90   +0.60   -0.70     +0.60
-high edge against tt, dB 0       -0.40   +0.40   -0.40     +0.50
-reading_test_mv          24.7    28.3    21.9    27.8      23.2
-window_ok                1       1       1       1         1
-=======================  ======  ======  ======  ========  =========
+=======================  ======  ======  ======
+Figure                   tt      slow    fast
+=======================  ======  ======  ======
+window_low_dbm           3.00    2.40    3.40
+window_high_dbm          9.00    8.60    9.40
+low edge against tt, dB  0       -0.60   +0.40
+high edge against tt, dB 0       -0.40   +0.40
+reading_test_mv          22.9    26.4    20.5
+window_ok                1       1       1
+=======================  ======  ======  ======
 
-Both edges stay within 1 dB of typical at every corner and crossing, the low edge with 0.1 dB to
-spare at slow. The edges are read to about 0.1 dB. Of the -0.9 dB at slow, about 0.3 dB is the tap,
-whose MIM capacitors grow by 11.5 % at the high capacitor corner while the gate capacitance does
-not, and 0.14 dB the string current (the mirrors' channel-length modulation). The upper edge
-stays below 9.4 dBm, under the 10.5 dBm P1dB that the amplifier has everywhere by design.
+Both edges stay within 0.6 dB of typical at every corner. The edges are read to about 0.1 dB.
+In the first cut's runs, the tap's MIM capacitors, which grow by 11.5 % at the high capacitor
+corner while the gate capacitance does not, took about 0.3 dB off the low edge at slow, and the
+string current (the mirrors' channel-length modulation) 0.14 dB. The upper edge stays below
+9.4 dBm, under the 10.5 dBm P1dB that the amplifier has everywhere by design. The crossings
+(slow at 85 C, fast at 1.62 V and -40 C) were not run on this revision. With the first taps
+and the bare latches they moved the edges by -0.7 to +0.6 dB against tt.
 
-With mismatch the window spreads far more than over the corners, and the 3 dB between each edge
-and the test drive is not always enough. Eight samples each, from ``signoff sim
-signoff/pa.toml window --corner tt --samples 8`` and the same at the two crossings:
+Mismatch
+--------
 
-==========  ===============  ===============  =====================================
-Run         Low edge, dBm    High edge, dBm   Test drive
-==========  ===============  ===============  =====================================
-tt          1.4 to 5.5       6.5 to 9.9       read as a pass in all eight
-slow hot    0.6 to 4.9       8.3 to 9.7       sample 5 reads HIGH (high edge under 6 dBm)
-fast cold   2.0 to 6.1       7.0 to 10.4      sample 8 reads LOW (low edge at 6.07 dBm)
-==========  ===============  ===============  =====================================
+With mismatch the window spreads far more than over the corners. The eight samples of
+``signoff sim signoff/pa.toml window --corner tt --samples 8`` were run with the bodies of the
+preamplifiers' bias diode and tails on VDD instead of VDDI (29 uA tails, gain about 10.8), the
+variant under the stuck comparator in doc/failures.rst. The window bench starts enabled, and
+the comparator decided correctly there. The last column is explained below.
 
-At the low edge the reading is only 12.6 mV, so the latches' 4 to 5 mV of offset and the
-detector's and the copies' own (about 2 mV) move the edge by more than 1 dB. Sample 5 puts the
-high edge 2.4 dB low at every corner, more than the latch offsets seen in the cmp bench explain,
-and has not been traced yet. This is open. A larger reading at the edges, a comparator with
-less offset (a larger input pair, or offset storage in the reset phase) and a look at sample 5
-are the next steps. The top bench's mismatch row, which drives the same levels through the
-whole amplifier, must be expected to fail in some samples until then.
+======  =============  ==============  ===============  =========  ===================
+Sample  Low edge, dBm  High edge, dBm  Reading at test  window_ok  Detector alone,
+                                       drive, mV                   low edge, dBm
+======  =============  ==============  ===============  =========  ===================
+1       1.80           8.60            23.94            1          1.94
+2       2.20           9.20            23.45            1          2.27
+3       3.10           8.90            23.14            1          3.48
+4       1.20           9.40            22.90            1          2.14
+5       3.10           9.20            23.24            1          2.57
+6       3.40           9.00            22.95            1          3.65
+7       2.90           8.60            23.29            1          3.34
+8       5.00           9.70            23.46            1          4.70
+======  =============  ==============  ===============  =========  ===================
+
+Every sample reads the test drive as a pass and RF off as LOW. The high edge now stays within
+8.6 to 9.7 dBm, against 6.5 to 9.9 dBm with the bare latches, so sample 5's high edge, which sat
+2.4 dB low, was the HIGH latch's own offset. The low edge still spreads from 1.2 to 5.0 dBm
+(1.4 to 5.5 dBm before), and samples 1, 4 and 8 lie outside 2 to 4 dBm.
+
+To split the spread between the blocks, the last column takes the detector and its window
+copies alone. It is VDET - VLO with RF off from ``signoff sim signoff/pa.toml det --corner tt
+--samples 8``, turned into dBm by the square law against the same sample's reading at the test
+drive in the window bench. The detector comes first in both testbenches, so we take it that
+each sample draws the same mismatch for it in both. The same calculation on the typical runs
+gives 3.01 dBm against the window bench's 3.00 dBm.
+
+The detector alone spreads from 1.9 to 4.7 dBm, about 0.9 dB or 2.6 mV sigma at the 11.5 mV
+that the low edge reads. The comparator adds between -0.9 and +0.5 dB to it (about 0.45 dB, or
+1.2 mV, rms), where the bare latches showed up to 5 mV in the cmp bench and more than 6 mV at
+five of fourteen edges. Most of what is left is therefore in the drawn core. Its detector,
+replica, loads and window copies are 2/2 um fingers, 1.7 mV of V_T sigma each with the kit's
+3.36 mV um for nfet_01v8. At the low edge the detector pair, the two loads and the two copies
+add up to about 2.4 mV. To keep the low edge within 1 dB in every sample, that must come under
+about 1 mV, which takes about six times the matched area in pa_det_core, with the loop and
+string currents scaled so that V_ov stays at 0.256 V. The preamplifier's pair would then have
+to grow as well, or store its offset during reset. The top bench's mismatch row was not run on
+this revision.
 
 Test multiplexer
 ----------------

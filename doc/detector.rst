@@ -60,17 +60,18 @@ Bias string and window copies
 IDET (10 uA, VBG / R_REF) enters a low-VT PMOS diode. Low VT keeps the pin at 0.73 V at slow,
 above the 0.4 V that pa_ref needs. Two 1:2 copies give 5 uA each. One feeds the top of a single
 res_high_po string, and the other, through an NMOS mirror, sinks 0.9 of it at the bottom. From the
-top, the string's taps are (operating point at tt):
+top, the string's taps are (at tt, B from an operating point and the steps from the resistor
+ratios):
 
 ====  =========  ================================================
 Tap   At tt      Use
 ====  =========  ================================================
-HP    B + 165 mV  gate of the high edge's upper copy
-LP    B + 84 mV   gate of the low edge's upper copy
+HP    B + 157 mV  gate of the high edge's upper copy
+LP    B + 78 mV   gate of the low edge's upper copy
 B     0.806 V     detector and replica bias, gate of Ma
-LM    B - 84 mV   gate of the low edge's lower copy
+LM    B - 78 mV   gate of the low edge's lower copy
 GB    B - 122 mV  Mb, the loop's four-finger device
-HM    B - 165 mV  gate of the high edge's lower copy
+HM    B - 157 mV  gate of the high edge's lower copy
 ====  =========  ================================================
 
 Only gates hang on the taps above GB, so one current flows through all of them and B + dV and
@@ -84,9 +85,11 @@ at B + dV and B - dV and drains joined into a load like the detector's, with the
 pair draws K/2 (V_ov^2 + dV^2) in a detector's width, and the detector draws K/2 (V_ov^2 +
 V_pk^2 / 2), so the pair's output equals VDET at V_pk = sqrt(2) dV whatever K and V_ov are. The
 linear term K V_ov dV cancels within the pair, which is why a single step can't be used. The
-outputs VLO and VHI are compared with VDET in pa_cmp. dV is 84 mV for the low edge (3 dBm) and
-165 mV for the high edge (9 dBm), a little under sqrt(2) apart in amplitude because the detector
-compresses near 9 dBm.
+outputs VLO and VHI are compared with VDET in pa_cmp. dV is 78 mV for the low edge (3 dBm) and
+157 mV for the high edge (9 dBm), a little under sqrt(2) apart in amplitude because the detector
+compresses near 9 dBm. The first values, 84 and 165 mV, put the edges at 3.70 and 9.50 dBm on the
+drawn core (window bench, tt), where the reading at the test drive was 23.0 mV against the
+24.7 mV of the earlier window table, so both taps were brought in by the resistor lengths.
 
 The window copies live in pa_det because they hang on the same string as B, so B + dV and B - dV
 are exact to resistor matching. Taken to pa_cmp they would need a second string whose midpoint
@@ -98,11 +101,12 @@ Filters and power-down
 ----------------------
 
 Each drain node has 77 fF of MIM and the load's own gate capacitance, then 6 kohm and 46 fF. VDET
-then drives the comparator's four kickback filters (20 kohm and 50 fF before each latch input).
-With that load the reading settles within 2 % in 15 ns, which is over the 10 ns that the plan
-budgets. With only 20 fF on its outputs the detector settles in 7.1 ns (same deck with the comparator's
-filters taken out, tt). The comparator's filter
-capacitance is what we trade for kickback (doc/comparator.rst).
+then drives two of the comparator's kickback filters, 20 kohm and 50 fF before each
+preamplifier input, whose gate adds about 0.3 pF. With that load the reading settles within 2 %
+in 48 ns at tt (det bench, whose steps are now 60 ns long). With the bare latches' gates it was
+15 ns, and with only 20 fF on the outputs 7.1 ns, against the 10 ns that the plan budgets. The
+comparator's input capacitance is what we trade for its offset and kickback
+(doc/comparator.rst).
 
 With EN low the mirrors' supply switch, the header and the IDET diode are off, B is pulled to VSS
 and all four outputs are held low. The low-VT mirrors sit behind their own supply switch, since
@@ -165,6 +169,11 @@ Ripple on r, mV pp         18.5    16.2    22.3    13.8      26.9
 VDD current, uA            99.7    111.2   96.2    76.0      132.5
 Power-down current, uA     0.045   0.002   0.085   0.059     0.013
 =========================  ======  ======  ======  ========  ========
+
+The table is from the first taps and the latches' load. On this revision only the typical run
+was repeated, with the preamplifiers' load and 60 ns steps: r at 6 dBm 23.5 mV, law error with
+its own constant 0.49 dB, settling 47.6 ns, VDD current 135 uA and 0.041 uA in power-down (det
+bench, tt). VDET - VLO and VDET - VHI with RF off are 11.5 and 43.7 mV there.
 
 The reading at 6 dBm stays within 0.61 dB of typical at every corner and crossing, against 1 dB.
 The error with the typical constant is worst at slow (0.90 dB, reading high at 0 dBm), against

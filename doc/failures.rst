@@ -164,7 +164,9 @@ Detector output slowed by the comparator's filters
    VDET settles within 2 % in 15 ns at tt against the plan's 10 ns (det bench). Taking the
    capacitors out or shrinking them brings the kickback offsets back (see Comparator below), and
    smaller drain capacitors did not help because the filters dominate. Open, accepted: self-test
-   decides a steady level.
+   decides a steady level. With the comparator's preamplifier gates (about 0.3 pF each) behind
+   the filters it is 48 ns (det bench, tt, with 60 ns steps, since 25 ns steps no longer
+   settled).
 
 Comparator
 ----------
@@ -194,11 +196,36 @@ Power-down leakage at fast
    0.10 uA together (det and cmp benches, fast).
 
 Window misread under mismatch
-   In eight mismatch samples the low edge spreads from 0.6 to 6.1 dBm and the high edge from
+   In eight mismatch samples the low edge spread from 0.6 to 6.1 dBm and the high edge from
    7.0 to 10.4 dBm over tt and the two crossings, against 3 and 9 dBm. At the slow-hot crossing
    one sample read the 6 dBm test drive as HIGH and at the fast-cold crossing another read it as
-   LOW (window bench with --samples 8). The low edge reads only 12.6 mV, against about 4 to 5 mV
-   of latch offset. Open (doc/comparator.rst).
+   LOW (window bench with --samples 8). The low edge reads only 12.6 mV. In the first seven
+   samples of the cmp bench at tt, 5 of the 14 edges at VDD - 0.9 V lay outside its +-6 mV ramps
+   and the others 2.3 mV below to 4.9 mV above their nominal level. Fix: a static preamplifier
+   with a gain of about 8 ahead of every latch (doc/comparator.rst). The part that is left comes
+   from the detector and its window copies, and is open.
+
+Window edges high on the drawn core
+   On the extracted detector core the window bench read the edges at 3.70 and 9.50 dBm at tt,
+   against 3.20 and 8.90 dBm in the comparator's notes, and the reading at the test drive was
+   23.0 mV against 24.7 mV. With the corners' spread the low edge would pass 4 dBm at fast. Fix:
+   the string's window taps are brought in from 84 to 78 mV and from 165 to 157 mV, which puts
+   the edges at 3.00 and 9.00 dBm (window bench, tt).
+
+Normal-VT preamplifier input without headroom
+   The first preamplifier had a normal-VT PMOS pair (80/1 um) and a normal-VT bias diode. At
+   VDD - 0.9 V on its inputs the diode took 1.15 V of V_SG at tt, the tail kept 0.10 V and the
+   gain was 3.8, and at slow the preamplifier was off, with a gain of 0.06 (operating point of
+   pa_cmp in a private deck). Fix: a low-VT pair, diode and tails, the last two behind a supply
+   switch.
+
+Comparator stuck with the preamplifier bodies on VDD
+   With the bodies of the low-VT bias diode and tails moved from VDDI to VDD, the power-down
+   current fell from 0.11 to 0.06 uA at tt, but each tail carried 29 uA instead of 20 uA
+   (operating point in a private deck) and the preamplifier outputs sat at 0.86 V. The cmp bench then held
+   LOW and HIGH at their first decision at the 0.6 V and VDD - 0.9 V common modes, at tt and at
+   slow, and decided correctly only at VDD - 0.7 V. The cause was not traced. The bodies are back
+   on VDDI, where the cmp bench passes at all three corners.
 
 Slow decision after the leakage fix
    With every PMOS of the latch at 0.25 um the decision took 5.9 ns at slow and the hysteresis

@@ -1,8 +1,8 @@
 * pa_cmp: window comparator, VDET against the detector's two window outputs
 
 * StrongARM latch with an SR latch. OUT is high when INP was below INN at the
-* last falling CKB, and low while EN is low. PMOS inputs because the detector
-* outputs sit a diode drop below VDD. Every normal-VT PMOS that is off in power-down
+* last falling CKB, and low while EN is low. Low-VT PMOS inputs, which decide fast at
+* the preamplifier's 0.4 to 0.8 V output level. Every normal-VT PMOS that is off in power-down
 * is 0.25 um long, since at 0.15 um each one leaks about 50 nA/um at ff and 85 C; the
 * tail and the clock buffer are wider for it.
 .subckt pa_cmp_latch INP INN CKB ENB OUT VDD VSS
@@ -83,6 +83,26 @@ XO4 OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pa_cmp_latch
 
+* Static preamplifier. IN1 higher pulls O1 lower. Its gain of about 8 divides the latch's
+* offset, and it keeps the latch's kicks off the detector outputs.
+.subckt pa_cmp_pre IN1 IN2 PB O1 O2 VDDI VSS
+* tail, twice the bias diode
+XT S PB VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2
++ ad=2.32 as=4.64 pd=8.58 ps=17.2
+
+* Input pair, 120/1 for about 1.4 mV offset sigma, in moderate inversion at 10 uA. Normal VT
+* would match better, but its 1 V of V_SG leaves no room for the tail at the detector's
+* 0.72 V common mode at slow. Body on the source, to keep the body effect out.
+XI1 O1 IN1 S S sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=8
++ ad=17.4 as=21.8 pd=62.3 ps=77.9
+XI2 O2 IN2 S S sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=8
++ ad=17.4 as=21.8 pd=62.3 ps=77.9
+
+* loads, 60 kohm
+XR1 O1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=258
+XR2 O2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=258
+.ends pa_cmp_pre
+
 .subckt pa_cmp VDET VLO VHI STROBE EN LOW HIGH VDD VSS
 * enable
 XEN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -100,7 +120,21 @@ XAN3 CKB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 XAN4 CKB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* kickback filters, 20 kohm and 50 fF in front of every latch input
+* preamplifier bias, about 10 uA from VDDI less a low-VT V_SG across 110 kohm
+* The gain follows it, since the loads are the same resistor type. The low-VT devices sit
+* behind their own supply switch, because with only their gates pulled up they leak at ff
+* and 85 C. PB is pulled to VDD and NB cut while EN is low.
+XSW VDDI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2
++ ad=1.16 as=2.32 pd=4.58 ps=9.16
+XBD PB PB VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.6 ps=16.6
+XBR PB NB VSS sky130_fd_pr__res_high_po w=0.35 l=103
+XBS NB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBU PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kickback filters, 20 kohm and 50 fF in front of every preamplifier input
 XRDL VDET DL VSS sky130_fd_pr__res_high_po w=1.41 l=86
 XRDH VDET DH VSS sky130_fd_pr__res_high_po w=1.41 l=86
 XRL VLO TL VSS sky130_fd_pr__res_high_po w=1.41 l=86
@@ -114,11 +148,16 @@ XCTH TH VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCTLD TLD VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCTHD THD VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* LOW when VDET is above VLO, HIGH when VDET is below VHI
-XLOW TL DL CKB ENB LOW VDD VSS pa_cmp_latch
-XHIGH DH TH CKB ENB HIGH VDD VSS pa_cmp_latch
+* preamplifiers, VLO always on IN1 and VHI always on IN2
+XPL TL DL PB AL BL VDDI VSS pa_cmp_pre
+XPH DH TH PB AH BH VDDI VSS pa_cmp_pre
+XPD TLD THD PB AD BD VDDI VSS pa_cmp_pre
 
-* VDET feeds two latches, so VLO and VHI each feed a second one too. The dummy's kickback
-* then matches, input for input, what VDET gets from the latch it does not share.
-XDUM TLD THD CKB ENB DUMMY VDD VSS pa_cmp_latch
+* LOW when VDET is above VLO, HIGH when VDET is below VHI
+XLOW BL AL CKB ENB LOW VDD VSS pa_cmp_latch
+XHIGH BH AH CKB ENB HIGH VDD VSS pa_cmp_latch
+
+* VDET feeds two preamplifiers, so VLO and VHI each feed a second one too, and each
+* preamplifier output carries one latch.
+XDUM BD AD CKB ENB DUMMY VDD VSS pa_cmp_latch
 .ends pa_cmp

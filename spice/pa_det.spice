@@ -24,11 +24,12 @@ XMoffn NS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 
 * one string from HP down to HM, 5 uA, every step a resistor ratio of VBG
 * B is the detector bias, B - GB the loop's forced V_GS difference, B +- dV the window taps
-XRs1 HP LP VSS sky130_fd_pr__res_high_po w=1.41 l=68.5
-XRs2 LP B VSS sky130_fd_pr__res_high_po w=1.41 l=71.5
-XRs3 B LM VSS sky130_fd_pr__res_high_po w=1.41 l=71.5
-XRs4 LM GB VSS sky130_fd_pr__res_high_po w=1.41 l=31.4
-XRs5 GB HM VSS sky130_fd_pr__res_high_po w=1.41 l=40.1
+* (78 and 157 mV, set for the drawn core's reading)
+XRs1 HP LP VSS sky130_fd_pr__res_high_po w=1.41 l=66.5
+XRs2 LP B VSS sky130_fd_pr__res_high_po w=1.41 l=66.7
+XRs3 B LM VSS sky130_fd_pr__res_high_po w=1.41 l=66.7
+XRs4 LM GB VSS sky130_fd_pr__res_high_po w=1.41 l=36.2
+XRs5 GB HM VSS sky130_fd_pr__res_high_po w=1.41 l=32.7
 
 * overdrive loop: Ma (four fingers) at B and Mb (sixteen) at GB carry the same current,
 * so their V_GS difference, held at B - GB, sets the overdrive of every finger at B.
