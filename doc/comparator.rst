@@ -116,9 +116,11 @@ add about 70 uA at tt (10 uA of bias and 20 uA for each of three tails) and 100 
 With the bare latches and mismatch (``signoff sim signoff/pa.toml cmp --corner tt --samples
 8``, the first seven samples), the testbench's fixed readings, which sit only 6 mV from each
 edge, failed in most samples. At VDD - 0.9 V five of the fourteen edges fell outside the
-ramps, and the others lay between 2.3 mV below and 4.9 mV above the nominal edge. The cmp bench
-was not run with mismatch on this revision, and the window samples below measure the
-comparator's share directly.
+ramps, and the others lay between 2.3 mV below and 4.9 mV above the nominal edge. With the
+preamplifiers, the first two samples (``signoff sim signoff/pa.toml cmp --corner tt --samples
+2``) pass every fixed reading (cmp_ok 1). Their edges lie 0.6 mV above and 1.4 mV below the low
+edge and 0.0 and 1.8 mV above the high edge, the same at all three common modes to 0.2 mV. The
+other six samples were not run. The window samples below give the comparator's share directly.
 
 Window
 ------
@@ -176,7 +178,10 @@ Sample  Low edge, dBm  High edge, dBm  Reading at test  window_ok  Detector alon
 Every sample reads the test drive as a pass and RF off as LOW. The high edge now stays within
 8.6 to 9.7 dBm, against 6.5 to 9.9 dBm with the bare latches, so sample 5's high edge, which sat
 2.4 dB low, was the HIGH latch's own offset. The low edge still spreads from 1.2 to 5.0 dBm
-(1.4 to 5.5 dBm before), and samples 1, 4 and 8 lie outside 2 to 4 dBm.
+(1.4 to 5.5 dBm before), and samples 1, 4 and 8 lie outside 2 to 4 dBm. On the
+final netlist (``signoff sim signoff/pa.toml window --corner tt --samples 2``) samples 1 and 2
+read 1.60 and 8.60 dBm and 2.40 and 9.40 dBm, both with window_ok 1, so the body connection
+moves each edge by up to 0.2 dB.
 
 To split the spread between the blocks, the last column takes the detector and its window
 copies alone. It is VDET - VLO with RF off from ``signoff sim signoff/pa.toml det --corner tt
