@@ -59,13 +59,18 @@ CHIGH HIGH 0 5f
 
 .control
 run
+let tran_end = time[length(time) - 1]
 meas tran vdd_now find v(VDD) at=1n
 let half = vdd_now/2
 
 * fixed readings, outputs sampled at the end of each 40 ns step
 compose explow  values 1 1 0 0 0 0
 compose exphigh values 0 0 0 0 1 1
-let wrong = 0
+* a run that stopped early counts as wrong
+let wrong = 1
+if tran_end ge 8729n
+  let wrong = 0
+end
 let k = 0
 while k < 18
   let tcheck = 20n + 40n*k + 38n

@@ -1,12 +1,13 @@
 PA whole circuit in DC test mode: power-up, enable, test drive, RF off, 10 dB low, 6 dB high
 .include benches/board.spice
 
-* RF envelope: test drive, off, 10 dB low, 6 dB high. The test drive is the
-* level that puts 6 dBm on the antenna at typical (-15.2 dBm available), the
-* middle of the self-test window of 3 to 9 dBm. RF off is held longest because
-* TEST has the tester's 10 pF to settle.
-VENV AMP 0 pwl(0 0 50n 0 50.2n 0.1100 260n 0.1100 260.2n 0 410n 0
-+ 410.2n 0.03478 500n 0.03478 500.2n 0.2195 590n 0.2195)
+* RF envelope: test drive, off, 10 dB low, 6 dB high. The test drive is
+* -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
+* centres slow and fast, whose gains sit 0.7 dB above and 1.9 dB below
+* typical, in the self-test window of 3 to 9 dBm. RF off is held longest
+* because TEST has the tester's 10 pF to settle.
+VENV AMP 0 pwl(0 0 50n 0 50.2n 0.10602 260n 0.10602 260.2n 0 410n 0
++ 410.2n 0.033527 500n 0.033527 500.2n 0.21154 590n 0.21154)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna

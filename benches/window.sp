@@ -53,6 +53,7 @@ Chigh high 0 5f
 
 .control
 run
+let tran_end = time[length(time) - 1]
 let half = vddc/2
 let r = v(vref) - v(vdet)
 
@@ -63,7 +64,11 @@ meas tran low_idle find v(low) at=59n
 meas tran high_idle find v(high) at=59n
 meas tran low_test find v(low) at=159n
 meas tran high_test find v(high) at=159n
-let wrong = 0
+* a run that stopped early counts as wrong
+let wrong = 1
+if tran_end ge 1429n
+  let wrong = 0
+end
 if low_idle lt half or high_idle gt half
   let wrong = wrong + 1
   echo "idle reading not flagged LOW"
