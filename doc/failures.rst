@@ -128,6 +128,13 @@ Top bench passes an aborted run
    and clear it only when the transient reached its stop time, so a run that stops early can no
    longer print a pass.
 
+Time step too small in one mismatch sample
+   The same sample stopped because ngspice could not find a time step at pa_ref's enable
+   inverter as PA_EN rose at 101 ns. A copy of that sample's deck, run to 130 ns, stopped the
+   same way, and went through with either gear integration or 1 Tohm from every node to ground.
+   Fix: the PA's configuration passes ``rshunt=1e12`` to every run, which draws at most 2 pA
+   from a node at 1.98 V.
+
 Match and detector
 ------------------
 
