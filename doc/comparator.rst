@@ -2,7 +2,7 @@ Window comparator
 =================
 
 ``pa_cmp`` compares the detector output VDET with the two window outputs of ``pa_det``, VLO and
-VHI, which are the detector's own copies driven to the window edges (doc/detector.rst). LOW is
+VHI, which are the detector's own copies driven to the window edges ("Envelope detector"). LOW is
 asserted when VDET is above VLO, that is when the reading is below the low edge, and HIGH when
 VDET is below VHI. Both bits are sampled on the rising edge of STROBE and held until the next
 one. The window itself is set in the detector, so the comparator needs no reference, and neither
@@ -22,7 +22,7 @@ of fourteen edges in seven samples of the cmp bench, therefore comes to about 1 
 the input. What is left is the pair's own offset, about 1.4 mV sigma by the kit's matching
 constant for low-VT PMOS (10.9 mV um). Normal-VT PMOS would match about twice as well for the same
 area, but they need about 1 V of V_SG, which leaves the tail nothing at the detector's 0.72 V
-common mode at slow (see doc/failures.rst).
+common mode at slow (see "Design failures").
 
 The tails mirror one low-VT diode that carries about 10 uA, VDD less its V_SG across 110 kohm of
 res_high_po. The loads are the same resistor type, so the gain follows only the diode's V_SG
@@ -32,7 +32,7 @@ diode's gate (PB) is pulled to VDD and the bias resistor is cut. The cmp bench t
 to 0.13 uA, against 0.022 uA for the bare latches. Part of it is likely the diode's drain, which
 PB pulls above the floating VDDI well. With the bodies on VDD it fell to 0.06 uA, but the
 preamplifiers then ran at 29 uA and the comparator stuck at the lower common modes (see
-doc/failures.rst), so the bodies stay on VDDI.
+"Design failures"), so the bodies stay on VDDI.
 
 The latches are the first cut's, with low-VT PMOS inputs (8/0.5 um), followed by inverters and
 a NAND latch. Their inputs now sit at the preamplifiers' output common mode, 0.39 V at slow to
@@ -158,7 +158,7 @@ Mismatch
 With mismatch the window spreads far more than over the corners. The eight samples of
 ``signoff sim signoff/pa.toml window --corner tt --samples 8`` were run with the bodies of the
 preamplifiers' bias diode and tails on VDD instead of VDDI (29 uA tails, gain about 10.8), the
-variant under the stuck comparator in doc/failures.rst. The window bench starts enabled, and
+variant under the stuck comparator in "Design failures". The window bench starts enabled, and
 the comparator decided correctly there. The last column is explained below.
 
 ======  =============  ==============  ===============  =========  ===================
@@ -205,7 +205,7 @@ this revision.
 Test multiplexer
 ----------------
 
-The test pin is described in doc/testmux.rst. A transmission gate first put
+The test pin is described in "Test multiplexer". A transmission gate first put
 VDET on TEST, but the tester's 10 pF then hung on VDET and disturbed the
 comparator's reading in DC test mode, so a unity-gain buffer now drives TEST.
 

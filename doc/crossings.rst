@@ -50,12 +50,12 @@ Own constant, dB         19.80   18.36   21.11
 =======================  ======  ======  ======
 
 The slow corner meets the specification's 2 dB with 0.04 dB to spare. The detector's bias current,
-which comes from VDD through a resistor, is the main cause (doc/detector.rst).
+which comes from VDD through a resistor, is the main cause ("Envelope detector").
 
 Load-pull at slow
 -----------------
 
-The unit cell's load-pull at tt and at slow is in doc/match.rst. C_D moves by 1 % between them, so
+The unit cell's load-pull at tt and at slow is in "Output match". C_D moves by 1 % between them, so
 C1 and the match were fixed from the typical run.
 
 MIM spread at the band edges

@@ -27,14 +27,14 @@ against the specification, whose cases were each run on the blocks as they now s
        0.16 nH, counted in L2). Everything else is on the quiet VSS. Every bench carries every bond
        wire from benches/board.spice.
      - ac and stability benches at every corner. The run with VSS_PA at 1 nH is recorded in
-       doc/crossings.rst.
+       "Recorded runs outside CI".
    * - 2
      - Cascode gate at VDD starves M1 at slow. With CAS at 1.62 V (ss, -40 C) M2 carries 34 mA
        only with V_X near 0.2 V, so M1 is in triode.
      - serious
      - CAS comes from VDD_PA through a cascode replica. See finding 9 for the level of V_X.
      - p1db bench prints vx_min_v. Load-pull of the unit cell at slow is recorded in
-       doc/match.rst.
+       "Output match".
    * - 3
      - Detector gain follows mobility and resistor spread. A resistor load moves the gain by
        +1.6 to +2.0 dB at -40 C and -1.3 to -1.4 dB at 85 C.
@@ -42,7 +42,7 @@ against the specification, whose cases were each run on the blocks as they now s
      - Diode-connected load matched to the detector device, MIM/MIM tap, identical replica for
        VREF.
      - detector bench at every corner and with mismatch. The runs at slow and fast before the
-       corners were closed are recorded in doc/crossings.rst.
+       corners were closed are recorded in "Recorded runs outside CI".
    * - 4
      - Frame header 1010 locks falsely. A too-high frame read two bits late is a valid PASS.
      - serious
@@ -63,7 +63,7 @@ against the specification, whose cases were each run on the blocks as they now s
      - With every coil at Q 8 the loss tilts P1dB by 0.9 dB across the band.
      - minor
      - Only the on-chip coil is at Q 8. Board coils are 0402 parts at Q 30.
-     - The all-Q 8 case is run once and recorded in doc/crossings.rst.
+     - The all-Q 8 case is run once and recorded in "Recorded runs outside CI".
    * - 8
      - Driver swing under-budgeted. The gate needs 0.21 V peak at the PA's P1dB, not 0.14 V.
      - minor
@@ -123,7 +123,7 @@ against the specification, whose cases were each run on the blocks as they now s
      - serious
      - pa_ref is a current-mode bandgap whose amplifier compares taps of split emitter resistors
        near 0.45 V, with low-threshold PMOS mirrors.
-     - ref bench at slow (rows ref_start, ref_loop), and at the crossings (doc/crossings.rst).
+     - ref bench at slow (rows ref_start, ref_loop), and at the crossings ("Recorded runs outside CI").
    * - 16
      - The kit's clock-gate cell draws 1.6 to 2.7 uA from its clock pin with TCK at 100 MHz and its
        gate closed, 1.6 uA of the first cut's 4.15 uA at fast.

@@ -10,7 +10,7 @@ square law, so the gate sees 85 mV peak at 0 dBm antenna power and 0.27 V peak a
 tap loads D with 45 fF. The gate takes its DC level from the bias node B through 15 kohm. We
 first had 100 kohm there, but the gate's capacitance is nonlinear, so after every change of RF
 level the gate's mean moved by a few millivolts and came back with a 20 ns time constant (see
-doc/failures.rst). B carries a 0.5 pF bypass, so the RF that comes back through the gate
+"Design failures"). B carries a 0.5 pF bypass, so the RF that comes back through the gate
 resistor does not reach the replica.
 
 The detector's drain current rises with the square of the gate swing. A capacitor on its drain
@@ -106,7 +106,7 @@ preamplifier input, whose gate adds about 0.3 pF. With that load the reading set
 in 48 ns at tt (det bench, whose steps are now 60 ns long). With the bare latches' gates it was
 15 ns, and with only 20 fF on the outputs 7.1 ns, against the 10 ns that the plan budgets. The
 comparator's input capacitance is what we trade for its offset and kickback
-(doc/comparator.rst).
+("Window comparator").
 
 With EN low the mirrors' supply switch, the header and the IDET diode are off, B is pulled to VSS
 and all four outputs are held low. The low-VT mirrors sit behind their own supply switch, since
@@ -130,7 +130,7 @@ VSS    ground
 =====  =========  ==========================================================
 
 The matched part is drawn as one cell, ``pa_det_core`` (spice/pa_det_core.spice: tap and dummy
-tap, detector and replica, the window copies, their loads and filters; doc/layout.rst).
+tap, detector and replica, the window copies, their loads and filters; "Layout of the output stage").
 ``pa_det`` (spice/pa_det.spice) wraps it with the mirrors, the loop, the string, the wake kick on
 B and the switches, which stay schematic. Because pa_det is a level above a drawn cell, it is not
 a cell of the library and the benches include its file.
@@ -184,4 +184,4 @@ error with the typical constant is at most 0.43 dB, the reading at 6 dBm moves b
 0.25 dB, and VREF - VDET with RF off is at most 2.9 mV (the first cut's 2/1 um devices left up to
 14 mV).
 
-The window edges, with pa_cmp, are in doc/comparator.rst.
+The window edges, with pa_cmp, are in "Window comparator".

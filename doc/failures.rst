@@ -149,7 +149,7 @@ Detector error at slow
    high at fast, and the reading follows the overdrive, so the error with the typical constant
    reached 1.99 dB at slow (det bench, detector alone). An lvt threshold reference stopped the
    simulator at ss ("Pclm not positive" for w 4, l 1) and was dropped. Fix: the overdrive is now
-   held by a loop on a resistor ratio of VBG (doc/detector.rst), and the error with the typical
+   held by a loop on a resistor ratio of VBG ("Envelope detector"), and the error with the typical
    constant is 0.90 dB at slow and 0.85 dB at fast (det bench).
 
 Detector offset under mismatch
@@ -217,7 +217,7 @@ Window misread under mismatch
    LOW (window bench with --samples 8). The low edge reads only 12.6 mV. In the first seven
    samples of the cmp bench at tt, 5 of the 14 edges at VDD - 0.9 V lay outside its +-6 mV ramps
    and the others 2.3 mV below to 4.9 mV above their nominal level. Fix: a static preamplifier
-   with a gain of about 8 ahead of every latch (doc/comparator.rst). The part that is left comes
+   with a gain of about 8 ahead of every latch ("Window comparator"). The part that is left comes
    from the detector and its window copies, and is open.
 
 Window edges high on the drawn core
@@ -264,7 +264,7 @@ Test-pin buffer
    ASEL, so its reference current was raised to 34 uA. Reference switches of 0.15 um leaked 0.1 uA
    each at fast and are now 0.5 um long. In self-test the data driver's edges kicked VDET through
    the input pair, which a feedback switch now stops. An input RC filter cut the phase margin to
-   71 deg and was dropped. These were all seen in the mux bench (doc/testmux.rst).
+   71 deg and was dropped. These were all seen in the mux bench ("Test multiplexer").
 
 Logic
 -----
@@ -343,7 +343,7 @@ Drain capacitance over C1
    the drains and sources up in bands at the ends of the fingers brought it to 14 fF. Most of the
    rest is the coupling between neighbouring strips of the generator's device, which no wiring
    change removes. C_X was then cut to a 6 um square (see "The drawn stage brings more than C1"
-   above). The configuration's row is the drain current at a fixed gate bias (doc/layout.rst).
+   above). The configuration's row is the drain current at a fixed gate bias ("Layout of the output stage").
 
 Via2 dropped on the detector core's MIM stacks
    The stacks that join the tap MIMs' plates to the G, GR and VSS buses were 0.3 um tall, and once
@@ -516,7 +516,7 @@ Offset sets VBG under mismatch
    fixed, because larger units need the loops and the start-up to be sized again. The start-up flag
    first also required VBG, IDET and IDRV within about 15 % of typical, so it read 0 in three of
    those samples although all of them had started. It now judges the start-up alone (S released,
-   V_A and V_B within 10 mV, outputs on), and the spread is reported in doc/reference.rst.
+   V_A and V_B within 10 mV, outputs on), and the spread is reported in "Bias reference".
 
 Low-VT PMOS units set the spread under mismatch
    The ref bench's eight samples at tt give IDRV 20.1 to 36.3 uA, VBG 0.530 to 0.656 V and IDET

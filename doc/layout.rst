@@ -94,7 +94,7 @@ fast        0.832           0.666
 The extracted figures are from ``signoff run signoff/pa_out.toml`` and the schematic ones from
 ``signoff sim signoff/pa_out.toml out --corner tt,slow,fast --schematic``. With the pad
 (0.15 pF), the detector tap (0.05 pF) and the coil (0.05 pF) the drain carries about 1.13 pF, and
-the match is now sized for exactly that C1 (doc/match.rst).
+the match is now sized for exactly that C1 ("Output match").
 
 Whole amplifier
 ---------------

@@ -51,7 +51,7 @@ in `signoff/pending`.
 
 Power-down current is judged at fast only and active power at typical only, as the specification
 sets them. The other corners are printed for reference. The drawn cells' own configurations,
-`signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS (doc/layout.rst).
+`signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS ("Layout of the output stage").
 
 ## Commands
 
@@ -65,7 +65,7 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 | `make synth` | regenerates `spice/pa_ctrl.spice` from `rtl/pa_ctrl.sv` |
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
-| `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI (doc/crossings.rst) |
+| `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI ("Recorded runs outside CI") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
 
