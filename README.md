@@ -28,26 +28,30 @@ comparator turns it into pass and fail bits for the tester.
 ## Results
 
 Figures on transistors with the output stage and the detector core drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads. The ac, wakeup,
-pdown and detector figures and the top bench at tt are from `signoff run signoff/pa.toml` on the
-working tree of this revision; the p1db figures are from
-`signoff sim signoff/pa.toml p1db --corner tt,slow,fast` after its idle was lengthened to 160 ns.
-The whole run, and `.ci/run` on a clean clone, were not completed for this revision, so a row not
-in this table has no figure of this revision. Rows that are not met are listed with their reasons
-in `signoff/pending`.
+(capacitance only) and the other blocks as schematics with estimated wire loads, all from
+`signoff sim signoff/pa.toml BENCH --corner tt,slow,fast`. The detector, top, pdown and window
+figures are from this revision. The ac, stability, p1db, wakeup, startup and ramps figures are
+from the same driver, output stage and reference before the comparator's preamplifiers were
+added; those benches do not read the comparator. `.ci/run` repeats every row on a clean clone.
+Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| P1dB at 1.7 GHz (dBm) | at least 10 | 12.24 | 12.36 | 11.16 | yes |
-| Quiescent current (mA), own row | 32.4 to 39.6 | 36.10 | 34.95 | 36.96 | yes |
-| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 20.20 | 21.83 | 16.73 | yes |
-| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.41 | 1.73 | 0.90 | yes |
-| Wake-up (ns) | at most 100 | 36.2 | 47.3 | 13.7 | yes |
-| Power-down current, both supplies (uA) | at most 5, fast | | | 1.57 | yes |
-| Active DC power (mW) | at most 160, tt | 143.8 | 126.7 | 154.5 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.40 | 0.71 | yes |
-| Whole circuit does its job | 1 | 1 | 1 | 0 | no, at fast |
-| S11, greatest (dB), stretch | at most -8 | -10.56 | -10.05 | -12.93 | on the drawn core |
+| P1dB at 1.7 GHz (dBm) | at least 10 | 12.20 | 12.38 | 11.42 | yes |
+| Quiescent current (mA), own row | 32.4 to 39.6 | 36.13 | 35.04 | 36.93 | yes |
+| Gain at 1.7 GHz (dB) | | 22.34 | 23.03 | 20.41 | |
+| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.14 | 21.81 | 19.36 | yes |
+| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.70 | 1.76 | 1.42 | yes |
+| Wake-up (ns) | at most 100 | 18.7 | 49.1 | 13.3 | yes |
+| Power-down current, both supplies (uA) | at most 5, fast | | 0.003 | 1.58 | yes |
+| Active DC power (mW) | at most 160, tt | 144.0 | 126.8 | 154.4 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.64 | 0.63 | yes |
+| Self-test window, low edge (dBm), own row | 2 to 4 | 3.00 | 2.40 | 3.40 | yes |
+| Self-test window, high edge (dBm), own row | 8 to 10 | 9.00 | 8.60 | 9.40 | yes |
+| Antenna power at the test drive (dBm) | in the window | 6.61 | 7.28 | 4.74 | yes |
+| Whole circuit does its job | 1 | 1 | 1 | 1 | yes |
+| Stability, least mu to 20 GHz | at least 1 | 1.0005 | 1.0005 | 1.0006 | yes |
+| S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | on the drawn core |
 
 Power-down current is judged at fast only and active power at typical only, as the specification
 sets them. The other corners are printed for reference. The drawn cells' own configurations,
