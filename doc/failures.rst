@@ -183,6 +183,15 @@ Detector output slowed by the comparator's filters
    the filters it is 48 ns (det bench, tt, with 60 ns steps, since 25 ns steps no longer
    settled).
 
+Detector wake at slow kicked by the preamplifiers
+   With the preamplifiers in, the detector bench read 12.3 dB of error at slow. The preamplifier
+   sources jump up on EN and take the input gates with them, VDET rose to 1.34 V and was still
+   71 mV above VREF at the end of the 150 ns RF-off span, so every step was read against a wrong
+   zero. VDET had risen to 1.08 V and settled just in time before (detector bench, slow). Fix
+   for the measurement: the bench idles 250 ns, after which the error is 0.25, 1.64 and 0.63 dB
+   at tt, slow and fast. Open for the design: the detector needs about 200 ns after EN at slow,
+   so a self-test strobe must come later than that.
+
 Comparator
 ----------
 
@@ -300,7 +309,9 @@ Test drive reads LOW at fast
    the gain at 1.7 GHz is about 4 dB lower, so the same drive gives 2.2 dBm, under the window's
    3 dBm edge, and self-test reports LOW (top bench, fast). The window itself holds its edges
    within 1 dB over the corners. Fix: the driver now holds its gain (next entry). The same drive
-   gives 6.9, 7.6 and 5.0 dBm at tt, slow and fast, and self-test passes at all three (top bench).
+   gave 6.9, 7.6 and 5.0 dBm at tt, slow and fast, and self-test passed at all three (top bench).
+   The drive is now -15.5 dBm available, which centres slow and fast in the window and gives
+   6.61, 7.28 and 4.74 dBm (top bench).
 
 Driver gain fell at fast
    The driver's gain at 1.8 GHz, v(G) over v(RFIN), was 7.20 dB at tt and 4.64 dB at fast (a
