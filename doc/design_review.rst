@@ -159,7 +159,7 @@ against the specification, whose cases were each run on the blocks as they now s
        RF off and 10 dB low, a HIGH comparator stuck at 0 would still give correct frames.
      - serious
      - Already handled in the first cut, whose top bench also drives 6 dB high and requires HIGH.
-       The window is now given in antenna power (3 to 9 dBm around a 6 dBm test drive), below the
+       The window is now given in antenna power (3 to 9 dBm around the test drive), below the
        P1dB of at least 10.5 dBm at every corner.
      - top bench (function rows), window bench (row window_high).
    * - 21

@@ -329,6 +329,16 @@ A driver current rising with temperature recovered little
    with the current too. The driver would have run at 7.4 mA at slow, near where it once
    compressed first, so IDRV stays flat and pa_ref is unchanged.
 
+Bias current at the passives crossings
+   At the crossings where the resistors go against the transistors, the output stage's idle
+   current was 29.7 mA at fast_passives_high and 41.9 mA at slow_passives_low, against 36 mA, and
+   P1dB fell to 9.82 dBm at fast_passives_high (p1db bench, signoff/crossings.toml). pa_ref puts
+   VBG across n-diffusion. Its process spread and its temperature coefficient cancel at the
+   locked corners, where slow pairs high resistors with -40 C and fast low ones with 85 C, but
+   add at the crossings (IBIAS 15.7 and 24.3 uA against 20, ref bench). With the resistors alone
+   moved at tt, IBIAS is +11 % and -9 % (ref bench). Open: the reference must hold its current
+   flat over temperature, so that only the resistor's own spread is left at every corner.
+
 Layout
 ------
 
