@@ -336,8 +336,10 @@ Bias current at the passives crossings
    VBG across n-diffusion. Its process spread and its temperature coefficient cancel at the
    locked corners, where slow pairs high resistors with -40 C and fast low ones with 85 C, but
    add at the crossings (IBIAS 15.7 and 24.3 uA against 20, ref bench). With the resistors alone
-   moved at tt, IBIAS is +11 % and -9 % (ref bench). Open: the reference must hold its current
-   flat over temperature, so that only the resistor's own spread is left at every corner.
+   moved at tt, IBIAS is +11 % and -9 % (ref bench). Open: a current flat over temperature would
+   still carry that resistor spread to every corner, outside the 10 % that the quiescent current
+   row allows at fast, so the fix needs a reference with less spread than any of the kit's
+   resistors alone, or a trim.
 
 Layout
 ------
