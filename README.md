@@ -88,7 +88,7 @@ everything that failed is listed in `signoff/pending`, with its reason.
 | `spice/` | one SPICE subcircuit a block, and `pa_ctrl.spice` generated from the RTL |
 | `rtl/`, `synth/` | the control logic and its synthesis to kit cells |
 | `benches/` | ngspice testbenches, the package and board file, the match values |
-| `layout/` | the Magic scripts that draw pa_out and the detector core, and the script of their pictures |
+| `layout/` | the Magic scripts that draw pa_out and the detector core, their shared drawing procedures, and the script of their pictures |
 | `pa/` | the match calculator, measurement code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
