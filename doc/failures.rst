@@ -558,3 +558,22 @@ Start-up cycled with degenerated units
    fired again every 120 ns. A 1.8 pF kick capacitor from ENB onto the gates overshot to 0.43 V
    against an operating point of 0.76 V. Not fixed. It needs a stronger amplifier tail, a kick
    sized against the gate capacitance at every corner and an injector with a limited current.
+
+Logic flow
+----------
+
+Core too narrow for the power grid
+   With the core sized from utilisation, the few cells of pa_ctrl gave a core narrower than the
+   power grid's met4 straps, and the flow stopped at PDN-0185. Fix: a fixed 70 by 70 um die with a
+   50 by 50 um core (``make flow``).
+
+TEST_EN failed the clock gate's hold check at fast
+   TEST_EN gates TCK at an AND gate. Timed from TCK's rising edge, it failed that gate's hold check
+   at the fast corner by 0.97 ns, in a flow run on a trial counter behind the clock gate (not kept).
+   Fix: the SDC times TEST_EN from the falling edge, so the tester must change it only while TCK is
+   low ("Logic block through the stock flow").
+
+ASEL missed setup at slow
+   In the same trial run, with a 2 ns output delay, the ASEL output then missed setup at the slow
+   corner by 0.21 ns. Fix: the output delay is 1 ns. The trial then met every figure, with 0.12 ns
+   of slack at worst (hold, fast).

@@ -18,7 +18,7 @@ rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" NUM_CORES=3 finish drc > "$work/make.log" 2>&1; then
+    WORK_HOME="$work" finish drc > "$work/make.log" 2>&1; then
   tail -20 "$work/make.log" >&2
   echo "flow failed, see $work/make.log" >&2
   exit 1

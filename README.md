@@ -70,13 +70,14 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
 | `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI ("Recorded runs outside CI") |
+| `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, Yosys, the
-SKY130 PDK under `$PDK_ROOT`, Magic, Python 3 with NumPy, pytest and Matplotlib (`requirements.txt`),
+SKY130 PDK under `$PDK_ROOT`, Magic, OpenROAD and OpenSTA with the stock flow in `$FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib (`requirements.txt`),
 and the `klayout` Python module for the layout picture (`$PYTHON_EXE` on this machine). The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason.
