@@ -240,8 +240,10 @@ meas ac p2 find ph2 at=f2
 let dc2 = mag2[0]
 
 * noise density of the lone resistor, against the ideal one scaled by sqrt(R)
-* (the .save list above would leave the noise analysis without data)
+* (the .save list above would leave the noise analysis without data). KLU,
+* which the other analyses use, gives no noise, so Sparse is back for these.
 save all
+option sparse
 noise v(rn) irn lin 1 1e6 1e6
 let rn_meas = onoise_spectrum
 set rn_plot = $curplot
