@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture flow clean
+.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture flow model clean
 
 all: synth match check-generated
 
@@ -74,6 +74,11 @@ crossings: layout
 	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
 	$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
+
+# model bench at one corner, then the model's P1dB across the band: make model CORNER=slow
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	$(PYTHON) -m pa.model build/model/$(CORNER)/spec/model/$(CORNER)/model.json
 
 # pa_ctrl through the stock OpenROAD flow on sky130hd
 flow:

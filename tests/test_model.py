@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -259,3 +260,18 @@ def test_bench_without_a_run_folder_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         model_bench.main([])
+
+
+def test_a_failing_simulation_stops_the_bench(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* empty corner\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    deck = tmp_path / "bad.sp"
+    deck.write_text("Deck with a cell that does not exist\nX1 a 0 nosuch\nR1 a 0 1k\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "bad", str(deck))
+    with pytest.raises(RuntimeError, match="bad"):
+        model_bench.simulate("bad", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", open(tmp_path / "log", "w"))
+
+    deck.write_text("Divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    output, _ = model_bench.simulate("bad", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                     open(tmp_path / "log", "w"))
+    assert re.search(r"v\(b\) = 5\.0+e-01", output)
