@@ -16,7 +16,6 @@ from . import detector, measure, model, post
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"driver": "benches/model_driver.sp", "stage": "benches/model_stage.sp",
          "det": "benches/model_det.sp", "amp": "benches/p1db.sp"}
-TIMEOUT_S = 900
 
 # ngspice settings of every run, as the project's benches get them under signoff
 SPICEINIT = """set num_threads=1
@@ -46,10 +45,9 @@ def simulate(name, folder, header, netlist, log):
     run.write_text(compose(deck, header, netlist))
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{name}: ngspice ran over {TIMEOUT_S} s") from None
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("ngspice is not on the PATH") from None
     seconds = time.monotonic() - start
     output = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(output)
