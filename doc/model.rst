@@ -1,0 +1,162 @@
+Model of the PA
+===============
+
+Design
+------
+
+The model follows the signal from the 50 ohm source to the antenna through three pieces, each
+taken from a block simulation at the corner being judged. The driver turns the open-circuit
+source amplitude V_s into a gate swing V_g. The output stage turns V_g into a drain current I_1
+(the fundamental), which clips. The output network turns I_1 into the antenna voltage V_ant. With
+Rapp's soft limiter
+
+    clip(x; L, p) = x / (1 + (x / L)^(2p))^(1 / (2p))
+
+the chain at a frequency f reads
+
+    V_g   = clip(A_d(f) V_s; V_dsat, p_d),   A_d(f) = A_d(f0) sqrt(1 + (f0 / f_p)^2) / sqrt(1 + (f / f_p)^2)
+    I_1   = clip(g_m(f) V_g; I_clip, p)
+    V_ant = |Z_21(f)| I_1
+
+with f0 = 1.7 GHz. The limit L is where the output flattens and the knee p sets how sharp the bend
+is (p going to infinity is a hard clip). A class-A stage starts to clip when the fundamental of its
+current reaches its own I_Q. How far past I_Q the limit lies and how softly the stage bends are
+fitted, and I_clip is reported as a multiple of I_Q. The gain is 1 dB down where x = L (10^(p/10) - 1)^(1/(2p)). For
+the stage alone the output P1dB is then
+
+    P1dB = |Z_21(f)|^2 (I_clip (10^(p/10) - 1)^(1/(2p)) 10^(-1/20))^2 / (2 Z0)
+
+which does not depend on g_m. The model finds P1dB of the whole chain by bisection on V_s, so the
+driver's own compression takes its share of the 1 dB. Small-signal gain into the antenna is
+20 log10(2 A_d g_m |Z_21|).
+
+Z_21 is the transimpedance of the output match from the drain to the 50 ohm antenna, with the
+calculator's element values from benches/match.inc: C1 and the coil L1 with its series R1 at Q 8
+in shunt at the drain, L2 in series (1 nH bond, 0.16 nH of VSS_PA wires, the board trace, and
+0.05 + 0.25 + 0.02 ohm of pad, bond and down-bonds), C_a in shunt, C_b in series, and L3 with its
+Q-30 resistance in shunt at the antenna. The same network gives Z_11, the drain impedance.
+
+The detector reads the drain. Its reading r = VREF - VDET follows a square law with a soft top,
+
+    r = a V_d^2 / (1 + (V_d / V_k)^2),   V_d = |Z_11 / Z_21| V_ant
+
+and the detector error is the worst difference between 10 log10(r / 1 V) + K_CAL_DB and the
+antenna power over 0 to 10 dBm at 1.7 GHz, with the typical one-point constant K_CAL_DB of the
+detector bench (``pa/detector_cal.py``).
+
+Parameters
+----------
+
+``python3 -m pa.model_bench`` runs three block decks and one whole-amplifier deck through
+ngspice at the corner, fits the parameters and writes them to ``model.json`` in the run folder.
+``pa.model.Parameters.load`` reads that file back, and ``pa.model.p1db_across(params)`` gives the
+P1dB curve across the band for the datasheet.
+
+==============  ==========================  ==============================================================
+Parameter       Equation                    Source
+==============  ==========================  ==============================================================
+A_d(f0), f_p    driver gain and roll-off    benches/model_driver.sp, AC from 1.2 to 2.4 GHz, G over the
+                                            open-circuit source; single pole fitted to 1 / A_d^2 in f^2
+V_dsat, p_d     driver compression          the same deck, 12 steps of 8 ns at 1.7 GHz from -22 to 0 dBm
+                                            available, fitted in dB against the lowest step
+g_m(f)          stage transconductance      g_m(f0) from the stage deck's lowest step, its shape across
+                                            the band from the driver deck's AC drain current (drain held
+                                            at AC ground)
+I_clip, p, I_Q  stage clipping              benches/model_stage.sp, the stage with its bias and coil
+                                            into the output network and the detector's tap, gate driven
+                                            from 50 ohm through C_c in 16 steps of 1.5 dB, 15 ns each;
+                                            I_1 = V_ant / abs(Z_21(f0))
+a, V_k          detector law                benches/model_det.sp, pa_det with pa_ref, drain driven
+                                            through 32 ohm at 0, 5 and 10 dBm antenna equivalents
+Z_21, Z_11      output network              benches/match.inc, written by the match calculator
+==============  ==========================  ==============================================================
+
+The block decks have every supply and ground behind the bond wires and decaps of pa_top, and
+pa_ref feeds every bias, so each block sees the same bias and wiring as in the whole amplifier.
+The corner's models and cells come from signoff (``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``),
+with the output stage and the detector core extracted from their layout. The bench then runs
+benches/p1db.sp, the p1db bench's own deck, in its own folder and reads it with the same
+``pa.post`` code, so the transistors' P1dB is simulated by this bench and shared with no other.
+
+Results
+-------
+
+Every figure below is from ``signoff sim signoff/pa.toml model --corner tt``, then ``--corner
+slow`` and ``--corner fast`` (with ``--out build/model/fast``), on this revision, one corner at a
+time. The P1dB and gain of the transistors come from the whole amplifier with the drawn and
+extracted stage and detector core.
+
+===================================================  ======  ======  ======
+Figure                                               tt      slow    fast
+===================================================  ======  ======  ======
+P1dB at 1.7 GHz, model (dBm)                         12.39   12.61   11.57
+P1dB at 1.7 GHz, transistors (dBm)                   12.21   12.38   11.42
+Model against transistors (dB), at most 0.5          0.18    0.23    0.15
+P1dB at 1.2 GHz, model (dBm)                         12.03   12.26   11.21
+P1dB at 2.4 GHz, model (dBm)                         12.68   12.88   11.85
+P1dB flatness, 1.2 to 2.4 GHz (dB), stretch 0.5      0.65    0.62    0.63
+Small-signal gain at 1.7 GHz, model (dB)             22.49   23.15   20.55
+Small-signal gain at 1.7 GHz, transistors (dB)       22.28   22.98   20.37
+I_Q (mA)                                             35.60   34.43   36.49
+I_clip / I_Q                                         1.69    1.88    1.45
+Stage knee p                                         1.32    1.28    1.43
+Driver limit V_dsat (V)                              0.60    0.54    0.60
+Driver pole f_p (GHz)                                3.94    4.02    3.98
+Detector error, model, typical constant (dB)         0.57    1.10    0.65
+Bench time on one core (s)                           213     214     183
+===================================================  ======  ======  ======
+
+The fits are close. The stage's clip fits its 16 steps within 0.013 dB rms, the driver's within
+0.04 dB, the single pole the driver's AC gain within 0.03 dB, and the detector law its three
+readings within 0.08 dB. Of each bench's time the whole-amplifier transient takes 100 to 120 s,
+the stage deck 41 to 61 s, and the driver and detector decks about 20 s each.
+
+The model's small-signal gain sits 0.18 to 0.21 dB above the whole amplifier's, and its P1dB 0.15
+to 0.23 dB above, so the row is met at every corner. We have not traced the 0.2 dB. It is not the
+bond wires: with every bond of the driver and stage decks replaced by 1 mohm (a private run of
+both decks at tt), the model's gain rose by a further 0.20 dB and its clip current moved by
+0.2 %.
+
+Flatness across the band
+------------------------
+
+The stretch row asks for P1dB flat within 0.5 dB across 1.2 to 2.4 GHz at typical. The model gives
+0.65 dB, so the stretch goal is missed. Because the stage clips on current, P1dB follows |Z_21|^2,
+which rises by 0.68 dB from 1.2 to 2.4 GHz with every loss of the network in place. Nearly all of
+it is the coil at Q 8. Its series resistance is fixed, so it takes more of the drain current at
+the bottom of the band, where the coil's reactance is lowest. With the coil alone lossy |Z_21|
+spans 0.56 dB, with the coil lossless 0.16 dB, and for the lossless network 0.08 dB (these come
+from ``pa.model.Network`` with the resistances set to zero). The specification fixes the coil at
+Q 8, so we leave the network as it is.
+
+Planted fault
+-------------
+
+tests/faults/driver_load_width.patch draws the driver's PMOS load 40 um wide in place of 400 um,
+so the driver runs at a tenth of its current. On a patched copy of this revision it moved the
+model and failed the P1dB row:
+
+=============================================  ======  ======  ======
+Figure under the fault                         tt      slow    fast
+=============================================  ======  ======  ======
+P1dB, model bench's transistors (dBm)          -5.39
+P1dB, p1db bench (dBm), at least 10                    -5.00   -8.57
+P1dB, model (dBm)                              -4.30
+Driver limit V_dsat, model (V)                 0.033
+Model against transistors (dB)                 1.09
+=============================================  ======  ======  ======
+
+The tt column is from ``signoff sim signoff/pa.toml model --corner tt`` on the patched copy, and
+the others from ``signoff sim signoff/pa.toml p1db --corner slow`` and ``--corner fast`` there.
+Its [[fault]] entry names the p1db row. Under the fault the driver compresses from the lowest
+step, so Rapp's limiter fits its steps only within 3.9 dB rms, and the model then misses the
+transistors by 1.09 dB. The model holds only while each block is linear at the lowest step.
+
+What was not run
+----------------
+
+* The model was not run at the crossings of ``signoff/crossings.toml`` nor with mismatch.
+* P1dB across the band was not simulated on transistors. The model is the only source for it.
+* The detector error of the model was not compared with the detector bench on this revision.
+* The model bench under the planted fault was run at tt only, and the p1db bench at slow and fast
+  only.

@@ -52,8 +52,13 @@ Rows that are not met are listed with their reasons in `signoff/pending`.
 | Whole circuit does its job | 1 | 1 | 1 | 1 | yes |
 | Stability, least mu to 20 GHz | at least 1 | 1.0005 | 1.0005 | 1.0006 | yes |
 | S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | on the drawn core |
+| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.23 | 0.15 | yes |
+| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.62 | 0.63 | no |
 
-Power-down current is judged at fast only and active power at typical only, as the specification
+The two model rows are from `signoff sim signoff/pa.toml model --corner tt,slow,fast` on this
+revision, one corner at a time. The flatness row is a stretch goal and is missed, because P1dB
+follows the output network's transimpedance, which the coil at Q 8 tilts by 0.68 dB across the
+band ("Model of the PA"). Power-down current is judged at fast only and active power at typical only, as the specification
 sets them. The other corners are printed for reference. The drawn cells' own configurations,
 `signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS ("Layout of the output stage").
 
@@ -70,6 +75,7 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
 | `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI ("Recorded runs outside CI") |
+| `make model CORNER=tt` | the model bench at one corner, then the model's P1dB and gain across the band from its `model.json` ("Model of the PA") |
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
@@ -90,7 +96,7 @@ everything that failed is listed in `signoff/pending`, with its reason.
 | `rtl/`, `synth/` | the control logic and its synthesis to kit cells |
 | `benches/` | ngspice testbenches, the package and board file, the match values |
 | `layout/` | the Magic scripts that draw pa_out and the detector core, their shared drawing procedures, and the script of their pictures |
-| `pa/` | the match calculator, measurement code and the benches' post scripts |
+| `pa/` | the match calculator, the model and its bench, measurement code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
 | `doc/` | design notes, the design review, design failures, recorded runs |
