@@ -275,3 +275,21 @@ def test_a_failing_simulation_stops_the_bench(tmp_path, monkeypatch):
     output, _ = model_bench.simulate("bad", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
                                      open(tmp_path / "log", "w"))
     assert re.search(r"v\(b\) = 5\.0+e-01", output)
+
+
+@pytest.mark.parametrize("offset, worst", [(1.0, "low"), (-0.3, "high")])
+def test_detector_error_takes_the_worst_end_of_either_sign(offset, worst):
+    # the soft top reads high at 0 dBm and low at 10 dBm, and the offset decides which end is worse
+    params = parameters(det_gain_per_v=0.1, det_knee_v=0.6)
+    net = network()
+    ratio = abs(net.drain_impedance(model.F_P1DB)[0] / net.transimpedance(model.F_P1DB)[0])
+
+    def reading_db(pout):
+        drain = ratio * math.sqrt(2 * model.Z0 * 1e-3 * 10 ** (pout / 10))
+        return 10 * math.log10(0.1 * drain**2 / (1 + (drain / 0.6) ** 2))
+
+    k_cal = 5.0 - reading_db(5.0) + offset
+    low, high = reading_db(0.0) + k_cal, reading_db(10.0) + k_cal - 10.0
+    assert low > 0 > high
+    assert (abs(low) > abs(high)) == (worst == "low")
+    assert model.detector_error_db(params, k_cal) == pytest.approx(max(abs(low), abs(high)), abs=1e-9)
