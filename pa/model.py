@@ -136,7 +136,7 @@ def fit_clip(x, y, knees=np.geomspace(0.4, 20, 240)):
         raise ValueError(f"the steps compress by {compression.max():.2f} dB at most, too little to place a limit")
     best = (math.inf, None, None)
     for knee in knees:
-        # for a given knee the limit follows from each step; take the one that fits all steps best
+        # grid over knee and limit; 0.7 % steps in the limit hold P1dB to about 0.03 dB
         for limit in np.geomspace(0.3 * y.max(), 5 * y.max(), 400):
             model = 20 * np.log10(gain * x / clip(gain * x, limit, knee))
             error = float(np.sum((model - compression) ** 2))
