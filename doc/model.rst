@@ -8,27 +8,27 @@ The model follows the signal from the 50 ohm source to the antenna through three
 taken from a block simulation at the corner being judged. The driver turns the open-circuit
 source amplitude V_s into a gate swing V_g. The output stage turns V_g into a drain current I_1
 (the fundamental), which clips. The output network turns I_1 into the antenna voltage V_ant. With
-Rapp's soft limiter
+Rapp's soft limiter::
 
     clip(x; L, p) = x / (1 + (x / L)^(2p))^(1 / (2p))
 
-the chain at a frequency f reads
+the chain at a frequency f reads::
 
     V_g   = clip(A_d(f) V_s; V_dsat, p_d),   A_d(f) = A_d(f0) sqrt(1 + (f0 / f_p)^2) / sqrt(1 + (f / f_p)^2)
     I_1   = clip(g_m(f) V_g; I_clip, p)
-    V_ant = |Z_21(f)| I_1
+    V_ant = abs(Z_21(f)) I_1
 
 with f0 = 1.7 GHz. The limit L is where the output flattens and the knee p sets how sharp the bend
 is (p going to infinity is a hard clip). A class-A stage starts to clip when the fundamental of its
 current reaches its own I_Q. How far past I_Q the limit lies and how softly the stage bends are
-fitted, and I_clip is reported as a multiple of I_Q. The gain is 1 dB down where x = L (10^(p/10) - 1)^(1/(2p)). For
-the stage alone the output P1dB is then
+fitted, and I_clip is reported as a multiple of I_Q. The gain is 1 dB down where
+x = L (10^(p/10) - 1)^(1/(2p)), so for the stage alone the output P1dB is::
 
-    P1dB = |Z_21(f)|^2 (I_clip (10^(p/10) - 1)^(1/(2p)) 10^(-1/20))^2 / (2 Z0)
+    P1dB = abs(Z_21(f))^2 (I_clip (10^(p/10) - 1)^(1/(2p)) 10^(-1/20))^2 / (2 Z0)
 
 which does not depend on g_m. The model finds P1dB of the whole chain by bisection on V_s, so the
 driver's own compression takes its share of the 1 dB. Small-signal gain into the antenna is
-20 log10(2 A_d g_m |Z_21|).
+20 log10(2 A_d g_m abs(Z_21)).
 
 Z_21 is the transimpedance of the output match from the drain to the 50 ohm antenna, with the
 calculator's element values from benches/match.inc: C1 and the coil L1 with its series R1 at Q 8
@@ -36,9 +36,9 @@ in shunt at the drain, L2 in series (1 nH bond, 0.16 nH of VSS_PA wires, the boa
 0.05 + 0.25 + 0.02 ohm of pad, bond and down-bonds), C_a in shunt, C_b in series, and L3 with its
 Q-30 resistance in shunt at the antenna. The same network gives Z_11, the drain impedance.
 
-The detector reads the drain. Its reading r = VREF - VDET follows a square law with a soft top,
+The detector reads the drain. Its reading r = VREF - VDET follows a square law with a soft top::
 
-    r = a V_d^2 / (1 + (V_d / V_k)^2),   V_d = |Z_11 / Z_21| V_ant
+    r = a V_d^2 / (1 + (V_d / V_k)^2),   V_d = abs(Z_11 / Z_21) V_ant
 
 and the detector error is the worst difference between 10 log10(r / 1 V) + K_CAL_DB and the
 antenna power over 0 to 10 dBm at 1.7 GHz, with the typical one-point constant K_CAL_DB of the
@@ -121,10 +121,10 @@ Flatness across the band
 ------------------------
 
 The stretch row asks for P1dB flat within 0.5 dB across 1.2 to 2.4 GHz at typical. The model gives
-0.65 dB, so the stretch goal is missed. Because the stage clips on current, P1dB follows |Z_21|^2,
+0.65 dB, so the stretch goal is missed. Because the stage clips on current, P1dB follows abs(Z_21)^2,
 which rises by 0.68 dB from 1.2 to 2.4 GHz with every loss of the network in place. Nearly all of
 it is the coil at Q 8. Its series resistance is fixed, so it takes more of the drain current at
-the bottom of the band, where the coil's reactance is lowest. With the coil alone lossy |Z_21|
+the bottom of the band, where the coil's reactance is lowest. With the coil alone lossy, abs(Z_21)
 spans 0.56 dB, with the coil lossless 0.16 dB, and for the lossless network 0.08 dB (these come
 from ``pa.model.Network`` with the resistances set to zero). The specification fixes the coil at
 Q 8, so we leave the network as it is.
