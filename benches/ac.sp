@@ -36,5 +36,12 @@ let g24 = gain[24]
 echo "gain_1g2_db = $&g12"
 echo "gain_1g7_db = $&g17"
 echo "gain_2g4_db = $&g24"
+
+* wider sweep for the datasheet's curve
+ac lin 71 0.5e9 4e9
+let gain_wide_db = db(2 * v(ant))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain_wide_db
 .endc
 .end

@@ -1,28 +1,35 @@
-PA whole circuit in DC test mode: power-up, enable, test drive, RF off, 10 dB low, 6 dB high
+PA whole circuit: power-up, DC test at four drives, then self-test after a change from DC test
 .include benches/board.spice
 
-* RF envelope: test drive, off, 10 dB low, 6 dB high. The test drive is
-* -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
+* RF envelope: test drive, off, 10 dB low, 6 dB high, then the test drive
+* again for self-test until RF goes off while frame 1 shifts. The test drive
+* is -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
 * centres slow and fast, whose gains sit 0.7 dB above and 1.9 dB below
-* typical, in the self-test window of 3 to 9 dBm. RF off is held longest
-* because TEST has the tester's 10 pF to settle.
+* typical, in the self-test window of 3 to 9 dBm. RF off is held longest in
+* DC test because TEST has the tester's 10 pF to settle.
 VENV AMP 0 pwl(0 0 50n 0 50.2n 0.10602 260n 0.10602 260.2n 0 410n 0
-+ 410.2n 0.033527 500n 0.033527 500.2n 0.21154 590n 0.21154)
++ 410.2n 0.033527 500n 0.033527 500.2n 0.21154 590n 0.21154 590.2n 0.10602
++ 850n 0.10602 850.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
 
-* supplies ramp in 40 ns, then EN and TEST_EN rise together at 50 ns
+* supplies ramp in 40 ns, EN and TEST_EN rise together at 50 ns (DC test),
+* and EN falls at 592 ns, while TCK is low, into self-test
 VDDB VDD 0 pwl(0 0 40n {vdd})
 VPAB VDD_PA 0 pwl(0 0 40n {vdd_pa})
-VEN ENS 0 pwl(0 0 49.5n 0 50.5n {vdd})
+VEN ENS 0 pwl(0 0 49.5n 0 50.5n {vdd} 591.5n {vdd} 592.5n 0)
 VTE TES 0 pwl(0 0 49.5n 0 50.5n {vdd})
 VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
 
 XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(ANT) v(TEST) v(VDD) v(xb.xtop.vdet) v(xb.xtop.vref) v(xb.xtop.low) v(xb.xtop.high)
-.tran 20p 595n 0 20p
+.save v(ANT) v(TEST) v(VDD) v(xb.tckp) v(xb.xtop.strobe) v(xb.xtop.vdet) v(xb.xtop.vref)
++ v(xb.xtop.low) v(xb.xtop.high)
+
+* 40 ps steps, 15 a cycle: at tt the output read 0.016 dB below a run with
+* 20 ps steps, in under half the time
+.tran 40p 1082n 0 40p
 
 .control
 run
@@ -68,7 +75,7 @@ let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
 * the stop would be missing rather than wrong.
 let fails = 1
 let t_end = time[length(time) - 1]
-if t_end ge 594n
+if t_end ge 1081n
   let fails = 0
 end
 if test_pd > 0.1
@@ -113,10 +120,13 @@ end
 if abs(test_offset) > 20e-3
   let fails = fails + 1
 end
-let function_ok = 0
-if fails = 0
-  let function_ok = 1
-end
+
+* self-test: pa.post top reads the stream on TEST
+let tck = v(xb.tckp)
+let strobe = v(xb.xtop.strobe)
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat tck test strobe
 
 let reading_drive_mv = reading_drive * 1e3
 let reading_off_mv = reading_off * 1e3
@@ -131,7 +141,6 @@ echo "reading_strong_mv = $&reading_strong_mv"
 echo "test_offset_mv = $&test_offset_mv"
 let test_step_error_mv = test_step_error * 1e3
 echo "test_step_error_mv = $&test_step_error_mv"
-echo "function_fails = $&fails"
-echo "function_ok = $&function_ok"
+echo "dc_test_fails = $&fails"
 .endc
 .end

@@ -134,7 +134,7 @@ Planted fault
 
 tests/faults/driver_load_width.patch draws the driver's PMOS load 40 um wide in place of 400 um,
 so the driver runs at a tenth of its current. On a patched copy of this revision it moved the
-model and failed the P1dB row:
+model and failed the P1dB and gain rows:
 
 =============================================  ======  ======  ======
 Figure under the fault                         tt      slow    fast
@@ -144,11 +144,14 @@ P1dB, p1db bench (dBm), at least 10                    -5.00   -8.57
 P1dB, model (dBm)                              -4.30
 Driver limit V_dsat, model (V)                 0.033
 Model against transistors (dB)                 1.09
+Least gain, ac bench (dB), at least 12         11.47   12.61   8.15
 =============================================  ======  ======  ======
 
-The tt column is from ``signoff sim signoff/pa.toml model --corner tt`` on the patched copy, and
-the others from ``signoff sim signoff/pa.toml p1db --corner slow`` and ``--corner fast`` there.
-Its [[fault]] entry names the p1db row. Under the fault the driver compresses from the lowest
+The model and P1dB figures are from ``signoff sim signoff/pa.toml model --corner tt`` on the
+patched copy and from ``signoff sim signoff/pa.toml p1db --corner slow`` and ``--corner fast``
+there, and the gains from ``signoff sim signoff/pa.toml ac`` at each corner on a second patched
+copy. Its [[fault]] entry names the gain row, because a fault reruns its row at every corner and
+the ac bench takes seconds where the p1db bench takes minutes. Under the fault the driver compresses from the lowest
 step, so Rapp's limiter fits its steps only within 3.9 dB rms, and the model then misses the
 transistors by 1.09 dB. The model holds only while each block is linear at the lowest step.
 

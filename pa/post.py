@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import frame, measure
 
 Z0 = 50.0
 
@@ -59,7 +59,11 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
     driver_gain = 20 * np.log10(drive / source)
     stage_gain = 20 * np.log10(antenna / drive)
     first = idle + point.lower * step
-    return {
+    transfer = {}
+    for number, (power_in, power_out) in enumerate(zip(pin, pout), start=1):
+        transfer[f"step{number}_pin_dbm"] = float(power_in)
+        transfer[f"step{number}_pout_dbm"] = float(power_out)
+    figures = {
         "p1db_dbm": point.pout_dbm,
         "gain_ss_db": point.gain_ss_db,
         "pdc_idle_mw": idle_power * 1e3,
@@ -73,6 +77,7 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
         "driver_comp_db": driver_gain[0] - at_point(driver_gain),
         "stage_comp_db": stage_gain[0] - at_point(stage_gain),
     }
+    return figures | transfer
 
 
 # wakeup
@@ -183,9 +188,83 @@ def loadpull(folder, freq=1.7e9, f0=1.697e9, idle=3e-9, step=4e-9, steps=22, dra
     return figures
 
 
+# top: self-test stream on TEST after the change from DC test
+
+def top(folder, entry=592e-9, rf_off=850e-9, settle=150e-9):
+    """Frames on TEST, read at every falling TCK edge after `entry`, as a tester reads them.
+
+    Frames sampled before `rf_off` must pass, and every frame sampled `settle` or more
+    after it must read LOW. The reader starts at each bit of the first frame in turn.
+    """
+    t, tck, test, strobe = load(folder, "top.dat", ["time", "tck", "test", "strobe"])
+    dc_test_fails = logged_figure(folder, "dc_test_fails")
+    vdd = float(np.max(tck))
+    if vdd < 1.0:
+        raise ValueError(f"TCK peaks at {vdd:.3f} V, so the record holds no clock")
+
+    falling = edges(t, tck, vdd / 2, rising=False, after=entry)
+    strobes = edges(t, strobe, vdd / 2, rising=True, after=entry)
+    if len(falling) < 3 * frame.LENGTH or not len(strobes):
+        raise ValueError(f"{len(falling)} TCK edges and {len(strobes)} strobes after the mode change")
+    bits = frame.sample(t, test, falling, vdd / 2)
+
+    fails = 0
+    first = frame.decode(bits)[0].start
+    # DATA stays low until the first strobe
+    if any(bits[:first]) or falling[first] < strobes[0]:
+        fails += 1
+
+    passed = low = 0
+    for offset in range(frame.LENGTH):
+        try:
+            frames = frame.decode(bits, first + offset)
+        except ValueError:
+            fails += 1
+            continue
+        for word in frames:
+            # the strobe is the last one before the frame's first bit is read
+            sampled = strobes[strobes < falling[word.start]][-1]
+            if sampled < rf_off:
+                fails += int(not word.passed)
+                passed += int(word.passed and offset == 0)
+            elif sampled >= rf_off + settle:
+                fails += int(word.passed or not word.low)
+                low += int(word.low and offset == 0)
+        if not any(word.passed for word in frames) or not any(word.low for word in frames):
+            fails += 1
+
+    return {
+        "selftest_frames": len(frame.decode(bits, first)),
+        "selftest_pass_frames": passed,
+        "selftest_low_frames": low,
+        "selftest_fails": fails,
+        "function_ok": int(fails == 0 and dc_test_fails == 0),
+    }
+
+
+def edges(t, v, level, rising=True, after=0.0):
+    """Times at which v crosses level in one direction, after a time."""
+    above = v > level
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    index = index[above[index] == rising]
+    times = t[index - 1] + (level - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
+    return times[times > after]
+
+
+def logged_figure(folder, name):
+    """A figure that the deck printed as 'name = value' in its run.log, exactly once."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(errors="replace"), re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"{path}: {len(values)} lines '{name} = ...', one expected")
+    return float(values[0])
+
+
 # Command line
 
-BENCHES = {"p1db": p1db, "wakeup": wakeup, "startup": startup, "loadpull": loadpull}
+BENCHES = {"p1db": p1db, "wakeup": wakeup, "startup": startup, "loadpull": loadpull, "top": top}
 
 
 def main(arguments=None):
@@ -197,13 +276,18 @@ def main(arguments=None):
     parser.add_argument("--step", type=float, default=None)
     parser.add_argument("--steps", type=int, default=None)
     parser.add_argument("--drain-limit", type=float, default=None, help="loadpull: highest drain voltage, V")
+    parser.add_argument("--entry", type=float, default=None, help="top: change from DC test to self-test, s")
+    parser.add_argument("--rf-off", type=float, default=None, help="top: RF off during self-test, s")
+    parser.add_argument("--settle", type=float, default=None, help="top: detector's settling after RF off, s")
     options = parser.parse_args(arguments)
     if not options.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
 
-    settings = {name: getattr(options, name) for name in ("freq", "idle", "step", "steps", "drain_limit")}
+    settings = {name: getattr(options, name) for name in ("freq", "idle", "step", "steps", "drain_limit",
+                                                              "entry", "rf_off", "settle")}
     allowed = {"p1db": {"freq", "idle", "step", "steps"}, "wakeup": {"freq"}, "startup": set(),
-               "loadpull": {"freq", "idle", "step", "steps", "drain_limit"}}[options.bench]
+               "loadpull": {"freq", "idle", "step", "steps", "drain_limit"},
+               "top": {"entry", "rf_off", "settle"}}[options.bench]
     given = {name: value for name, value in settings.items() if value is not None}
     if set(given) - allowed:
         parser.error(f"{options.bench} takes no {', '.join('--' + name.replace('_', '-') for name in set(given) - allowed)}")
