@@ -1,12 +1,14 @@
 #!/bin/sh
 # Synthesise pa_ctrl onto sky130_fd_sc_hd and write spice/pa_ctrl.spice
+# (SYNTH_OUT and SPICE_OUT move both, for the logic bench)
 set -eu
 
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 liberty="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-out=build/synth
+out=${SYNTH_OUT:-build/synth}
+spice=${SPICE_OUT:-spice/pa_ctrl.spice}
 mkdir -p "$out"
 export TMPDIR=/tmp
 
@@ -30,5 +32,5 @@ write_verilog -noattr $out/pa_ctrl.v
 
 python3 synth/spice_netlist.py "$out/pa_ctrl.json" "$cells/spice/sky130_fd_sc_hd.spice" "$liberty" \
   --top pa_ctrl --ports "EN TEST_EN TCK LOW HIGH PA_EN STROBE ASEL DSEL DATA" \
-  --command "synth/synth.sh" > spice/pa_ctrl.spice.new
-mv spice/pa_ctrl.spice.new spice/pa_ctrl.spice
+  --command "synth/synth.sh" > "$spice.new"
+mv "$spice.new" "$spice"
