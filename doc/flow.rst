@@ -4,7 +4,8 @@ Logic block through the stock flow (pa_ctrl)
 Design
 ------
 
-``pa_ctrl`` holds the mode decode of the PA and its test port. TCK enters
+``pa_ctrl`` holds the mode decode of the PA, its test port and the self-test
+sequencer ("Self-test sequencer"). TCK enters
 through an AND gate with TEST_EN and then the clock-gate cell
 ``sky130_fd_sc_hd__dlclkp_1``, whose GCLK clocks every register. Both cells
 are explicit instances in ``rtl/pa_ctrl.sv``. We take the block through the
@@ -73,27 +74,38 @@ exit non-zero.
 Results
 -------
 
-The run is ``signoff sim signoff/pa.toml flow --corner tt`` on the mode
-decode in ``rtl/pa_ctrl.sv`` (eight cells after synthesis, one of them a
-``conb_1``).
+The run is ``signoff sim signoff/pa.toml flow --corner tt`` on this revision,
+with the self-test sequencer in ``rtl/pa_ctrl.sv``. The routed block holds 54
+cells besides taps and fill, against 36 after ``synth/synth.sh``, because the
+flow adds input and output buffers and the clock tree behind the clock gate.
+Its repair also sized the clock gate up to ``dlclkp_2``. The run took 72 s.
 
 =========================  ==========
 Figure                     Value
 =========================  ==========
 violations                 0
-setup slack, slow          0.140 ns
-hold slack, slow           1.981 ns
-setup slack, fast          1.343 ns
-hold slack, fast           1.254 ns
-worst_slack_ns             0.140
+setup slack, slow          0.015 ns
+hold slack, slow           0.588 ns
+setup slack, fast          1.298 ns
+hold slack, fast           0.119 ns
+worst_slack_ns             0.015
 tck_period_ns              10
 =========================  ==========
+
+The worst setup path at slow runs from TEST_EN, launched 2 ns after TCK's
+falling edge, through the AND gate, the clock gate and the STROBE gate to the
+STROBE port, against the 1 ns output delay. It is the gated clock itself,
+seen as data when TEST_EN falls. The eight-cell mode decode, whose STROBE gate
+was a two-input AND, had 0.140 ns of worst setup slack at slow. Between
+registers, setup has more than 6 ns at both corners. The least hold slack,
+0.119 ns at fast, is the step from the first reset flop to the second. The
+reset release has at least 3.2 ns of recovery and 0.35 ns of removal slack.
+These path figures come from OpenSTA on the final netlist and SPEF, one
+corner at a time, as ``flow/sta_corner.tcl`` loads them.
 
 Not checked
 -----------
 
 Magic DRC is not run, so the npc.2 rule next to ``conb_1`` is not checked,
 and no placement padding is given to ``conb_1``. The flow's own LVS target
-fails as installed and is not run. The self-test sequencer has not been
-through the flow yet. Only a trial counter behind the clock gate has, and it
-met every figure above.
+fails as installed and is not run.
