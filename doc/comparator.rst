@@ -212,23 +212,25 @@ comparator's reading in DC test mode, so a unity-gain buffer now drives TEST.
 Control logic
 -------------
 
-``rtl/pa_ctrl.sv`` decodes the modes and is mapped onto sky130_fd_sc_hd cells
-by ``synth/synth.sh``, which writes ``spice/pa_ctrl.spice`` (seven cells). TCK
-enters through a sky130_fd_sc_hd__dlclkp_1 enabled by TEST_EN, and STROBE is
-the gated clock while EN is high.
+``rtl/pa_ctrl.sv`` decodes the modes and runs the self-test sequence ("Self-test
+sequencer"). ``synth/synth.sh`` maps it onto 36 sky130_fd_sc_hd cells in
+``spice/pa_ctrl.spice``, 10 of them flops. TCK enters through an and2_1 with
+TEST_EN and then a sky130_fd_sc_hd__dlclkp_1. In DC test STROBE is the gated
+clock, and in self-test the sequencer's own strobe, once a frame.
 
-======= ======= ============ ===== ===== ===== ========= =====
-EN      TEST_EN Mode         PA_EN ASEL  DSEL  STROBE    DATA
-======= ======= ============ ===== ===== ===== ========= =====
-0       0       power-down   0     0     0     0         0
-1       0       transmit     1     0     0     0         0
-1       1       DC test      1     1     0     TCK       0
-0       1       self-test    0     0     1     0         0
-======= ======= ============ ===== ===== ===== ========= =====
+======= ======= ============ =============== ===== ===== ========= =========
+EN      TEST_EN Mode         PA_EN           ASEL  DSEL  STROBE    DATA
+======= ======= ============ =============== ===== ===== ========= =========
+0       0       power-down   0               0     0     0         0
+1       0       transmit     1               0     0     0         0
+1       1       DC test      1               1     0     TCK       0
+0       1       self-test    1 after one TCK 0     1     sequencer sequencer
+======= ======= ============ =============== ===== ===== ========= =========
 
-A private deck stepped the four modes with TCK at 100 MHz and found every
-output as in the table at tt and fast, with STROBE 0.43 ns behind TCK at tt.
-In power-down with TCK running, the netlist draws 0.71 uA at tt and 1.59 uA
-at fast from VDD, against 0.9 nA with TCK still. The current is the clock gate's
-own input inverters, which toggle with TCK whatever GATE is. With an and2_1 as
-the first cell instead it falls to 2 nA at fast.
+In power-down with TCK running at 100 MHz, the sequencer's netlist draws
+0.030 uA from VDD at fast (``spice/pa_ctrl.spice`` alone at ff, 1.98 V and
+85 C, a private deck run directly in ngspice). The first cut, with the clock
+gate as the first cell and no sequencer, drew 0.71 uA at tt and 1.59 uA at
+fast in the same kind of deck, against 0.9 nA with TCK still. That current
+was the clock gate's own input inverters, which toggle with TCK whatever GATE
+is, and an and2_1 in front of it brought the mode decode to 2 nA at fast.

@@ -47,18 +47,27 @@ against the specification, whose cases were each run on the blocks as they now s
      - Frame header 1010 locks falsely. A too-high frame read two bits late is a valid PASS.
      - serious
      - Header 1110, checked against every rotation of every legal frame.
-     - Comes with the self-test sequencer (listed in signoff/pending).
+     - logic bench (row logic_bench). Its decoder starts at every bit of each self-test
+       session and must lock only on frame starts. The planted fault header_1010 makes the row
+       miss. The whole circuit does not decode the stream on transistors yet (signoff/pending).
    * - 5
      - TCK running in power-down breaks 5 uA. Eleven flops at 100 MHz draw about 32 uA.
      - serious
-     - TCK is gated by TEST_EN in the first cell it meets (a kit clock-gate cell).
-     - pdown bench with TCK toggling at 100 MHz.
+     - TCK is gated by TEST_EN in the first cell it meets, now an AND gate ahead of the clock
+       gate (finding 16), so the sequencer's ten flops see no clock outside the test modes.
+     - pdown bench at fast with TCK toggling at 100 MHz (row power_down), 1.58 uA for the whole
+       IP with the sequencer in.
    * - 6
      - Sequencer starts from a stale or random state, and DC test into self-test repeats an old
        sample.
      - serious
-     - Reset unless in self-test, released through two TCK flops. DATA low until the first strobe.
-     - Comes with the self-test sequencer (listed in signoff/pending).
+     - Reset unless in self-test, released through two TCK flops. DATA low until the first strobe,
+       and every unused step returns to the wait. PA_EN stays on from DC test into self-test,
+       while the sequencer waits and samples again. TEST_EN low during power-up is a rule for
+       the tester ("Self-test sequencer").
+     - logic bench (row logic_bench: entry from DC test and from power-down with TCK running
+       and stopped, every output against the reference twice a period) and reset test (row
+       logic_reset). The change on transistors is not run yet (signoff/pending).
    * - 7
      - With every coil at Q 8 the loss tilts P1dB by 0.9 dB across the band.
      - minor

@@ -283,6 +283,21 @@ Clock gate in power-down
    because its own clock inverters toggle. The whole IP still meets 5 uA (pdown bench, fast), but
    the logic's share of the budget was 1.0 uA.
 
+Reset not seen by the RTL at time zero
+   In the first run of the logic bench the RTL's PA_EN, STROBE and DATA stayed unknown in
+   power-down, 102 failures, while the netlist passed. The testbench drove TEST_EN low from time
+   zero, and an RTL register with an asynchronous reset acts on the reset's edge, while the kit's
+   flop model acts on its level. Fix: both testbenches hold every input unknown for the first
+   nanosecond, as at power-up, so that the RTL sees the falling edge.
+
+Self-test wait shorter than the detector's settling
+   The detector settles about 200 ns after its enable at slow (detector wake at slow, above), and
+   the sequencer's first strobe comes 170 ns after PA_EN at 100 MHz on entry from power-down. The
+   16-TCK wait was kept. PA_EN now stays on from DC test into self-test, and the tester drops a
+   frame strobed less than 250 ns after PA_EN rose, which at 100 MHz is the first frame after
+   power-down only ("Self-test sequencer"). This follows from the two figures and was not run on
+   transistors.
+
 Whole amplifier
 ---------------
 

@@ -218,5 +218,14 @@ applied to a copy of the project in ``/tmp``, where the same command read
 7332 failures on the RTL and 7332 on the netlist, 14664 in all, so the row
 logic_bench missed.
 
-The flow's figures are in "Logic block through the stock flow", and the
-power-down current with TCK running is in the README (row power_down).
+The flow's figures are in "Logic block through the stock flow".
+
+Power-down with TCK running at 100 MHz, from ``signoff sim signoff/pa.toml
+pdown --corner fast`` on this revision after ``make layout``, draws 1.58 uA
+for the whole IP (1.577 uA from VDD and 0.008 uA from VDD_PA) against the
+specification's 5 uA. It read 1.58 uA with the eight-cell mode decode too.
+The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
+control logic).
+
+The whole circuit's self-test on transistors, with the stream decoded from
+TEST, is not run yet, and neither is the DC-test to self-test change there.
