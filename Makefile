@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture flow clean
+.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture logic flow clean
 
 all: synth match check-generated
 
@@ -74,6 +74,10 @@ crossings: layout
 	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
 	$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
+
+# pa_ctrl in Icarus: RTL and netlist against the reference, and the reset test
+logic:
+	sh tests/logic/run.sh
 
 # pa_ctrl through the stock OpenROAD flow on sky130hd
 flow:

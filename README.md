@@ -51,9 +51,17 @@ Rows that are not met are listed with their reasons in `signoff/pending`.
 | Antenna power at the test drive (dBm) | in the window | 6.61 | 7.28 | 4.74 | yes |
 | Whole circuit does its job | 1 | 1 | 1 | 1 | yes |
 | Stability, least mu to 20 GHz | at least 1 | 1.0005 | 1.0005 | 1.0006 | yes |
+| Sequencer bench failures, RTL and netlist (Icarus) | 0 | 0 | | | yes |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | yes |
+| Flow violations, sequencer routed | 0 | 0 | | | yes |
+| Flow worst slack, slow and fast, 5 % derate (ns) | at least 0 | 0.015 | | | yes |
 | S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | on the drawn core |
 
-Power-down current is judged at fast only and active power at typical only, as the specification
+The logic rows come from `signoff sim signoff/pa.toml logic --corner tt` and `signoff sim
+signoff/pa.toml flow --corner tt` on this revision, and are judged once, in the tt column, since
+Icarus has no corner and the flow times its own slow and fast corners. The power-down figure at
+fast was read again with the self-test sequencer in (pdown bench, fast). Power-down current is
+judged at fast only and active power at typical only, as the specification
 sets them. The other corners are printed for reference. The drawn cells' own configurations,
 `signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS ("Layout of the output stage").
 
@@ -70,6 +78,7 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
 | `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI ("Recorded runs outside CI") |
+| `make logic` | runs the self-test sequencer's testbenches in Icarus on the RTL and on its netlist, and prints failures and unknown outputs after reset ("Self-test sequencer") |
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
@@ -87,10 +96,10 @@ everything that failed is listed in `signoff/pending`, with its reason.
 | Folder | Contents |
 |---|---|
 | `spice/` | one SPICE subcircuit a block, and `pa_ctrl.spice` generated from the RTL |
-| `rtl/`, `synth/` | the control logic and its synthesis to kit cells |
+| `rtl/`, `synth/` | the control logic with the self-test sequencer, and its synthesis to kit cells |
 | `benches/` | ngspice testbenches, the package and board file, the match values |
 | `layout/` | the Magic scripts that draw pa_out and the detector core, their shared drawing procedures, and the script of their pictures |
 | `pa/` | the match calculator, measurement code and the benches' post scripts |
-| `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's testbenches in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
 | `doc/` | design notes, the design review, design failures, recorded runs |
