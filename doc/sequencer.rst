@@ -190,11 +190,12 @@ comparator's input. A comparator model in the testbench samples on STROBE
 with a 3 ns delay and holds, while the level it is given changes every
 period, so a frame built from anything but the held sample fails. The
 testbench runs power-down, transmit, DC test and self-test with TCK running
-and stopped, changes between them in both directions, entry from DC test and
-from power-down, TCK stopped inside a frame, and then 300 random mode changes with
-a fixed seed. The tester's decoder starts at every bit of each self-test
-session, locks as described above, and checks every frame it reads against
-the reference. Each LOW and HIGH pair must be shifted out at least 10 times.
+and stopped, entry from DC test and from power-down, TCK stopped inside a
+frame, and then 300 random mode changes with a fixed seed. Every change from
+one mode to another must have occurred at least once, and each LOW and HIGH
+pair must have been sampled by at least 10 self-test strobes. The tester's
+decoder starts at every bit of each self-test session, locks as described
+above, and checks every frame it reads against the reference.
 
 ``tests/logic/tb_reset.sv`` starts with every register and input unknown,
 powers up in power-down or transmit with TCK running or stopped (four runs),
@@ -207,15 +208,15 @@ From ``signoff sim signoff/pa.toml logic --corner tt``, on this revision:
 ===========================  =========  =========
 Figure                       RTL        netlist
 ===========================  =========  =========
-compare points               20086      20086
-frames read by the decoder   14136      14136
+compare points               20644      20644
+frames read by the decoder   16081      16081
 failures                     0          0
 reset_unknowns (four runs)   0          0
 ===========================  =========  =========
 
 The planted fault ``tests/faults/header_1010.patch`` (header 1010) was
 applied to a copy of the project in ``/tmp``, where the same command read
-7332 failures on the RTL and 7332 on the netlist, 14664 in all, so the row
+10130 failures on the RTL and 10130 on the netlist, 20260 in all, so the row
 logic_bench missed.
 
 The flow's figures are in "Logic block through the stock flow".

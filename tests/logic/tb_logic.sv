@@ -145,7 +145,6 @@ module tb_logic;
       #(PERIOD / 8);
       decide_low = $random(seed);
       decide_high = $random(seed);
-      if (decide_low && decide_high && ($random(seed) & 1)) decide_high = 1'b0;
       #(PERIOD / 8);
       TEST_EN = next_test_en;
       #(PERIOD / 4 - 1);
@@ -155,9 +154,14 @@ module tb_logic;
     end
   endtask
 
+  // mode changes seen, from {EN, TEST_EN} to {EN, TEST_EN}
+  integer changes [0:15];
+
   task run(input next_en, input next_test_en, input integer count);
     integer index;
     begin
+      if ({EN, TEST_EN} !== {next_en, next_test_en})
+        changes[{EN, TEST_EN, next_en, next_test_en}] = changes[{EN, TEST_EN, next_en, next_test_en}] + 1;
       if (TEST_EN && !EN && !(next_test_en && !next_en)) begin
         sessions = sessions + 1;
         decode_session;
@@ -174,6 +178,7 @@ module tb_logic;
   initial begin
     $timeformat(-9, 1, " ns", 12);
     for (step = 0; step < 4; step = step + 1) seen_payloads[step] = 0;
+    for (step = 0; step < 16; step = step + 1) changes[step] = 0;
     #1;
     {EN, TEST_EN, TCK, decide_low, decide_high} = 5'b00000;
     #1;
@@ -237,7 +242,13 @@ module tb_logic;
     // every LOW and HIGH pair must have been shifted out
     for (step = 0; step < 4; step = step + 1)
       if (seen_payloads[step] < 10) begin
-        $display("LOW HIGH %b%b shifted only %0d times", step[1], step[0], seen_payloads[step]);
+        $display("LOW HIGH %b%b sampled only %0d times in self-test", step[1], step[0], seen_payloads[step]);
+        failures = failures + 1;
+      end
+    // every change between two modes, in both directions
+    for (step = 0; step < 16; step = step + 1)
+      if (step[3:2] != step[1:0] && changes[step] == 0) begin
+        $display("no change from EN TEST_EN %b%b to %b%b", step[3], step[2], step[1], step[0]);
         failures = failures + 1;
       end
     if (decoded < 1000) begin
