@@ -85,7 +85,7 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice, Yosys, the
+The project needs `signoff`, the sign-off command of this machine, together with ngspice, Yosys, Icarus Verilog, the
 SKY130 PDK under `$PDK_ROOT`, Magic, OpenROAD and OpenSTA with the stock flow in `$FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib (`requirements.txt`),
 and the `klayout` Python module for the layout picture (`$PYTHON_EXE` on this machine). The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
