@@ -131,9 +131,10 @@ The mode change must keep away from the TCK edges, or R1 moves by one edge:
 - TEST_EN changes only while TCK is low (the flow times it from the falling
   edge, "Logic block through the stock flow"). Rising together with TCK's
   falling edge, as EN and TEST_EN do in the DC-test part of the top bench,
-  it can leave a runt pulse at the AND gate. In DC test that pulse reaches
-  only flops that are held in reset, but on entry to self-test it can set the
-  first reset flop and move every event one edge earlier.
+  it can leave a runt pulse at the AND gate. In DC test that pulse can only
+  set the flop that holds PA_EN, which EN holds high anyway, while the
+  sequencer is in reset. On entry to self-test it can set the first reset
+  flop and move every event one edge earlier.
 - EN changes about 2 ns after a rising edge of TCK, as the flow assumes.
 
 On entry from DC test (EN falls while TEST_EN stays high) R1 is the first
@@ -228,5 +229,8 @@ specification's 5 uA. It read 1.58 uA with the eight-cell mode decode too.
 The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
 control logic).
 
+The top bench, which still runs the whole circuit in DC test, passes with
+the sequencer's netlist at tt (``signoff sim signoff/pa.toml top --corner tt
+--samples 0`` on this revision: function_ok 1, 6.61 dBm at the test drive).
 The whole circuit's self-test on transistors, with the stream decoded from
 TEST, is not run yet, and neither is the DC-test to self-test change there.
