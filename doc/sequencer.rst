@@ -230,7 +230,9 @@ The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
 control logic).
 
 The top bench, which still runs the whole circuit in DC test, passes with
-the sequencer's netlist at tt (``signoff sim signoff/pa.toml top --corner tt
---samples 0`` on this revision: function_ok 1, 6.61 dBm at the test drive).
+the sequencer's netlist at tt, slow and fast (``signoff sim signoff/pa.toml
+top --corner C --samples 0`` on this revision: function_ok 1 at each, with
+6.61, 7.29 and 4.74 dBm at the test drive). Its mismatch samples were not
+run.
 The whole circuit's self-test on transistors, with the stream decoded from
 TEST, is not run yet, and neither is the DC-test to self-test change there.
