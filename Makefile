@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture flow model clean
+.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture logic flow model clean
 
 all: synth match check-generated
 
@@ -79,6 +79,10 @@ crossings: layout
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	$(PYTHON) -m pa.model build/model/$(CORNER)/spec/model/$(CORNER)/model.json
+
+# pa_ctrl in Icarus: RTL and netlist against the reference, and the reset test
+logic:
+	sh tests/logic/run.sh
 
 # pa_ctrl through the stock OpenROAD flow on sky130hd
 flow:

@@ -14,12 +14,13 @@ BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
 
-* supplies ramp in 40 ns, EN and TEST_EN rise together at 50 ns (DC test),
-* and EN falls at 592 ns, while TCK is low, into self-test
+* supplies ramp in 40 ns, EN and TEST_EN rise together at 53 ns (DC test)
+* and EN falls at 592 ns into self-test. Both land mid-way through TCK's low
+* half, since a change of TEST_EN on a TCK edge can leave a runt clock pulse.
 VDDB VDD 0 pwl(0 0 40n {vdd})
 VPAB VDD_PA 0 pwl(0 0 40n {vdd_pa})
-VEN ENS 0 pwl(0 0 49.5n 0 50.5n {vdd} 591.5n {vdd} 592.5n 0)
-VTE TES 0 pwl(0 0 49.5n 0 50.5n {vdd})
+VEN ENS 0 pwl(0 0 52.5n 0 53.5n {vdd} 591.5n {vdd} 592.5n 0)
+VTE TES 0 pwl(0 0 52.5n 0 53.5n {vdd})
 VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
 
 XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
