@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pa.toml
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture logic flow model clean
+.PHONY: all sim test unit signoff signoff-out signoff-det synth match calibrate check-generated bench crossings layout picture datasheet logic flow model clean
 
 all: synth match check-generated
 
@@ -48,6 +48,18 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_out.gds doc/layout_pa_out.png
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_det_core.gds doc/layout_pa_det_core.png 1400 340
+
+# datasheet runs at the three corners, then its curves: make -j7 datasheet
+DATASHEET_BENCHES := ac p1db detector model top wakeup pdown window
+DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt slow fast,build/ds/$(bench)-$(corner)))
+
+datasheet: $(DATASHEET_RUNS)
+	$(PYTHON) -m pa.datasheet --runs build/ds --out doc
+
+$(DATASHEET_RUNS): build/ds/%: FORCE | layout
+	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out $@ > $@.log
+
+FORCE:
 
 match:
 	$(PYTHON) -m pa.match --tau-ps 17.66 --r-opt 30.76 --write benches/match.inc

@@ -130,8 +130,8 @@ The mode change must keep away from the TCK edges, or R1 moves by one edge:
 
 - TEST_EN changes only while TCK is low (the flow times it from the falling
   edge, "Logic block through the stock flow"). Rising together with TCK's
-  falling edge, as EN and TEST_EN do in the DC-test part of the top bench,
-  it can leave a runt pulse at the AND gate. In DC test that pulse can only
+  falling edge, as EN and TEST_EN did in an earlier top bench, it can leave
+  a runt pulse at the AND gate. In DC test that pulse can only
   set the flop that holds PA_EN, which EN holds high anyway, while the
   sequencer is in reset. On entry to self-test it can set the first reset
   flop and move every event one edge earlier.
@@ -229,10 +229,17 @@ specification's 5 uA. It read 1.58 uA with the eight-cell mode decode too.
 The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
 control logic).
 
-The top bench, which still runs the whole circuit in DC test, passes with
-the sequencer's netlist at tt, slow and fast (``signoff sim signoff/pa.toml
-top --corner C --samples 0`` on this revision: function_ok 1 at each, with
-6.61, 7.29 and 4.74 dBm at the test drive). Its mismatch samples were not
-run.
-The whole circuit's self-test on transistors, with the stream decoded from
-TEST, is not run yet, and neither is the DC-test to self-test change there.
+The top bench runs the whole circuit on transistors through both test
+modes. It powers up into DC test, reads the comparator and TEST at four
+drives, and then lets EN fall 7 ns after a rising TCK edge, in TCK's low
+half, into self-test with RF at the test drive. RF goes off 850 ns into the
+run, while frame 1 shifts. ``python3 -m pa.post top`` samples TEST at every
+falling TCK edge after the change, checks that TEST stays low until the first
+strobe, and decodes the stream with ``pa.frame`` from each bit of the first
+frame in turn. Frames strobed before RF went off must pass, and frames
+strobed 150 ns or more after it must read LOW. From ``signoff sim
+signoff/pa.toml top --corner C --samples 0`` on revision 58a7ec6 it decoded
+four frames at tt, slow and fast (strobes 766, 846, 926 and 1006 ns at tt),
+two passing and then two LOW, with function_ok 1 at each corner. Entry into
+self-test straight from power-down is not run on transistors (pending row
+selftest_entry). The eight mismatch samples run in CI only.

@@ -176,23 +176,28 @@ def synthesize(n_c, f_low, f_high, z0=50.0, q_t=None):
                  n_c**2 * c1, l1 / n_c**2, l2 / n_c**2, c_a, c_b, c3, l3)
 
 
+def ladder(branches):
+    """ABCD matrix (2, 2, points) of a ladder, given as ("shunt", Y) and ("series", Z) branches."""
+    total = None
+    for kind, value in branches:
+        one, zero = np.ones_like(value), np.zeros_like(value)
+        if kind == "shunt":
+            stage = np.array([[one, zero], [value, one]])
+        elif kind == "series":
+            stage = np.array([[one, value], [zero, one]])
+        else:
+            raise ValueError(f"no branch kind {kind!r}")
+        total = stage if total is None else np.einsum("ijf,jkf->ikf", total, stage)
+    return total
+
+
 def insertion_loss_db(match, freq, r_l1=0.0, r_l2=0.0, r_l3=0.0):
     """Transducer loss from R_opt to Z0, with series resistances in the coils, by ABCD matrices."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     s = 2j * math.pi * freq
-    one, zero = np.ones_like(s), np.zeros_like(s)
-
-    def shunt(y):
-        return np.array([[one, zero], [y, one]])
-
-    def series(z):
-        return np.array([[one, z], [zero, one]])
-
-    stages = [shunt(s * match.c1 + 1 / (r_l1 + s * match.l1)), series(r_l2 + s * match.l2), shunt(s * match.c_a),
-              series(1 / (s * match.c_b)), shunt(s * match.c3 + 1 / (r_l3 + s * match.l3))]
-    total = stages[0]
-    for stage in stages[1:]:
-        total = np.einsum("ijf,jkf->ikf", total, stage)
+    total = ladder([("shunt", s * match.c1 + 1 / (r_l1 + s * match.l1)), ("series", r_l2 + s * match.l2),
+                    ("shunt", s * match.c_a), ("series", 1 / (s * match.c_b)),
+                    ("shunt", s * match.c3 + 1 / (r_l3 + s * match.l3))])
     (a, b), (c, d) = total
     rs, rl = match.r_opt, match.z0
     s21 = 2 * np.sqrt(rs * rl) / (a * rl + b + c * rs * rl + d * rs)

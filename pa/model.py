@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .match import ladder
+
 Z0 = 50.0
 F_P1DB = 1.7e9
 BAND = (1.2e9, 2.4e9)
@@ -74,20 +76,9 @@ class Network:
     def abcd(self, freq):
         freq = np.atleast_1d(np.asarray(freq, dtype=float))
         s = 2j * math.pi * freq
-        one, zero = np.ones_like(s), np.zeros_like(s)
-
-        def shunt(y):
-            return np.array([[one, zero], [y, one]])
-
-        def series(z):
-            return np.array([[one, z], [zero, one]])
-
-        stages = [shunt(s * self.c1 + 1 / (self.r1 + s * self.l1)), series(self.r2 + s * self.l2),
-                  shunt(s * self.c_a), series(1 / (s * self.c_b)), shunt(1 / (self.r3 + s * self.l3))]
-        total = stages[0]
-        for stage in stages[1:]:
-            total = np.einsum("ijf,jkf->ikf", total, stage)
-        return total
+        return ladder([("shunt", s * self.c1 + 1 / (self.r1 + s * self.l1)), ("series", self.r2 + s * self.l2),
+                       ("shunt", s * self.c_a), ("series", 1 / (s * self.c_b)),
+                       ("shunt", 1 / (self.r3 + s * self.l3))])
 
     def transimpedance(self, freq):
         """Z21: antenna voltage per ampere of drain current, into z0."""

@@ -272,3 +272,88 @@ def test_loadpull_inductive_drain_fails(tmp_path, capsys):
     write_loadpull(tmp_path, [250, 350, 500, 700, 1000], c_d=-50e-15)
     assert run(capsys, "loadpull", "--dir", tmp_path, *LP_OPTIONS)[0] != 0
 
+
+
+# top: self-test stream on TEST
+
+from pa import frame  # noqa: E402
+
+TCK_PERIOD = 10e-9
+ENTRY, RF_OFF, SETTLE = 92e-9, 360e-9, 150e-9
+
+
+def write_top(folder, payloads, dc_test_fails=0, first_strobe=275e-9, log=True, early_bit=False):
+    """TCK at 100 MHz; frames strobed every 80 ns from first_strobe, one bit a rising edge."""
+    t = np.arange(0, first_strobe + 8 * TCK_PERIOD * len(payloads) + 5e-9, 0.1e-9)
+    phase = np.mod(t - 5e-9, TCK_PERIOD)
+    tck = np.where(phase < TCK_PERIOD / 2, 1.8, 0.0)
+    strobe = np.zeros_like(t)
+    test = np.zeros_like(t)
+    for number, (low, high) in enumerate(payloads):
+        start = first_strobe + number * 8 * TCK_PERIOD
+        strobe[(t >= start) & (t < start + TCK_PERIOD)] = 1.8
+        for index, bit in enumerate(frame.encode(low, high)):
+            test[(t >= start + index * TCK_PERIOD) & (t < start + (index + 1) * TCK_PERIOD)] = 1.8 * bit
+    if early_bit:
+        test[(t >= first_strobe - 40e-9) & (t < first_strobe - 30e-9)] = 1.8
+    write_wrdata(Path(folder) / "top.dat", {"time": t, "tck": tck, "test": test, "strobe": strobe})
+    if log:
+        Path(folder, "run.log").write_text(f"pout_dbm = 6.6\ndc_test_fails = {dc_test_fails}\n")
+
+
+TOP_OPTIONS = ["--entry", ENTRY, "--rf-off", RF_OFF, "--settle", SETTLE]
+GOOD = [(False, False), (False, False), (True, False), (True, False)]
+
+
+def test_top_known_answer(tmp_path, capsys):
+    write_top(tmp_path, GOOD)
+    code, figures = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 0
+    assert figures == {"selftest_frames": 4, "selftest_pass_frames": 2, "selftest_low_frames": 1,
+                       "selftest_fails": 0, "function_ok": 1}
+
+
+@pytest.mark.parametrize("payloads", [
+    [(False, False), (False, False), (True, False), (False, False)],   # passes with RF off
+    [(False, False), (True, False), (True, False), (True, False)],     # LOW at the test drive
+    [(False, True), (False, False), (True, False), (True, False)],     # HIGH at the test drive
+    [(False, False), (False, False), (False, False), (False, True)],   # HIGH with RF off
+])
+def test_top_wrong_frames_fail(tmp_path, capsys, payloads):
+    write_top(tmp_path, payloads)
+    code, figures = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 0
+    assert figures["function_ok"] == 0
+    assert figures["selftest_fails"] > 0
+
+
+def test_top_data_before_the_first_strobe_fails(tmp_path, capsys):
+    write_top(tmp_path, GOOD, early_bit=True)
+    code, figures = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert figures["function_ok"] == 0
+
+
+def test_top_dc_test_fail_fails(tmp_path, capsys):
+    write_top(tmp_path, GOOD, dc_test_fails=1)
+    code, figures = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert figures == {"selftest_frames": 4, "selftest_pass_frames": 2, "selftest_low_frames": 1,
+                       "selftest_fails": 0, "function_ok": 0}
+
+
+def test_top_missing_log_fails(tmp_path, capsys):
+    write_top(tmp_path, GOOD, log=False)
+    code, _ = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 1
+
+
+def test_top_garbled_log_fails(tmp_path, capsys):
+    write_top(tmp_path, GOOD)
+    Path(tmp_path, "run.log").write_text("dc_test_fails = 0\ndc_test_fails = 0\n")
+    code, _ = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 1
+
+
+def test_top_no_frames_fails(tmp_path, capsys):
+    write_top(tmp_path, [])
+    code, _ = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 1

@@ -1,0 +1,174 @@
+Broadband transmit PA, 1.2 to 2.4 GHz: datasheet
+================================================
+
+The PA is a class-A cascode power amplifier for the transmit path of a duty-cycled sub-3 GHz
+radio, delivered as hard IP in SKY130. It gives at least 10 dBm at 1 dB compression from 1.2 to
+2.4 GHz into a 50 ohm antenna behind a 1 nH bond wire, wakes within 100 ns of its enable, and has
+two test modes for a production tester: a DC test that puts the detector voltage on the TEST pin,
+and a self-test that shifts a pass/fail frame out on the tester clock.
+
+A resistive-feedback driver on the 1.8 V rail drives a thin-oxide common-source device under a
+5 V cascode on the 3.3 V rail. The drain sees a third-order Chebyshev band-pass match whose first
+series inductor includes the bond wire. A square-law detector, referenced to a matched replica,
+reads the drain swing, and a window comparator turns the reading into LOW and HIGH. The output
+stage and the detector core are drawn in Magic, and every figure on transistors below is taken
+with their extracted netlists.
+
+Pins
+----
+
+=======  =========  ===========================================  ===============================
+Pin      Direction  Level                                        Bonding
+=======  =========  ===========================================  ===============================
+RFIN     in         50 ohm, AC-coupled on chip, up to 0 dBm      1 bond, 1 nH
+RFOUT    out        drain pad, DC at VDD_PA                      1 mm bond, 1 nH and 0.25 ohm
+EN       in         1.8 V CMOS, weak pull-down                   1 bond
+TEST_EN  in         1.8 V CMOS, weak pull-down                   1 bond
+TCK      in         1.8 V CMOS, at most 100 MHz                  1 bond
+TEST     out        analog, 1.8 V CMOS or high impedance         1 bond, tester 1 Mohm and 10 pF
+VDD_PA   supply     3.0 to 3.6 V                                 2 bonds, 0.6 nH together
+VDD      supply     1.62 to 1.98 V                               1 bond, 1 nH
+VSS_PA   ground     output stage, its drain capacitor and decap  4 down-bonds, 0.16 nH together
+VSS      ground     driver, bias, detector, comparator, logic    2 down-bonds, 0.3 nH together
+=======  =========  ===========================================  ===============================
+
+The board completes the output match after the bond wire: a 0.96 nH trace, C_a 0.82 pF to ground,
+C_b 3.34 pF in series and L3 13.4 nH to ground at the antenna ("Output match").
+
+Modes
+-----
+
+==  =======  ==========  =================================================  =====================
+EN  TEST_EN  Mode        What runs                                          TEST
+==  =======  ==========  =================================================  =====================
+0   0        power-down  nothing; TCK stops at the first gate               high impedance, weak pull-down
+1   0        transmit    the amplifier                                      high impedance
+1   1        DC test     the amplifier, detector and buffer to TEST         VDET
+0   1        self-test   the amplifier and the sequencer                    frame stream on TCK
+==  =======  ==========  =================================================  =====================
+
+TEST_EN must be low while the supplies ramp. In DC test the tester reads TEST with RF off and with
+RF on, and the detector reading is the difference. Each rising TCK edge in DC test also strobes the
+comparator.
+
+In self-test the sequencer leaves reset two TCK edges after the mode change, waits 16 TCK, strobes
+the comparator and shifts one 8-bit frame out, MSB first, with a fresh strobe for every frame.
+Edges below count from R1, the first rising TCK edge after the mode change, with TCK at 100 MHz.
+Each bit holds for one TCK period and is best read on TCK's falling edge.
+
+===============================  ==============  =================
+Event                            Edge            Time after R1
+===============================  ==============  =================
+sequencer leaves reset           R2              10 ns
+strobe of frame k                R(18 + 8k)      170 + 80k ns
+bit b of frame k on TEST         R(18 + 8k + b)  170 + 80k + 10b ns
+===============================  ==============  =================
+
+====  ======  =============================================
+Bit   Value   Meaning
+====  ======  =============================================
+0-3   1110    header
+4     LOW     reading below the window
+5     HIGH    reading above the window
+6     PASS    neither LOW nor HIGH
+7     parity  makes the number of ones in the frame odd
+====  ======  =============================================
+
+A passing part sends 1110 0011, and a part below or above the window 1110 1001 or 1110 0101.
+TEST stays low until the first strobe. The header appears only at frame starts in a stream of
+legal frames, so the tester can start reading at any bit and lock on the first 1110 followed by a
+legal payload.
+
+The window runs from 3 to 9 dBm of antenna power at 1.7 GHz at typical. The test drive is
+-15.5 dBm available at RFIN, which puts 6.6 dBm on the antenna at typical.
+
+Note that the detector settles about 200 ns after its enable at the slow corner, longer than the
+16-TCK wait. After entry into self-test from power-down the tester should therefore drop the first
+frame. After DC test the amplifier stays enabled, and every frame can be used ("Self-test
+sequencer").
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (typical, 1.8 and 3.3 V, 27 C), slow (ss, 1.62 and 3.0 V, -40 C, resistors and
+capacitors high) and fast (ff, 1.98 and 3.6 V, 85 C, resistors and capacitors low). Source names
+where a figure comes from: "extracted" is the whole circuit on transistors with the output stage
+and the detector core drawn and extracted (capacitance only) and the other blocks as schematics
+with estimated wire loads, and "model" is the Python model with parameters from block simulations
+at the same corner. Each figure is from ``signoff sim signoff/pa.toml BENCH --corner CORNER
+--samples 0`` on revision 58a7ec6, run by ``make datasheet``, with BENCH as named in the last
+column. ``.ci/run`` repeats every row, with the mismatch samples, on each landing.
+
+=====================================================  ============  ======  ======  ======  =========  ========
+Figure                                                 Limit         tt      slow    fast    Source     Bench
+=====================================================  ============  ======  ======  ======  =========  ========
+P1dB at 1.7 GHz (dBm)                                  at least 10   12.21   12.38   11.42   extracted  p1db
+P1dB at 1.7 GHz (dBm)                                                12.39   12.61   11.57   model      model
+P1dB, model against transistors (dB)                   at most 0.5   0.18    0.23    0.15    model      model
+P1dB, least from 1.2 to 2.4 GHz (dBm)                  at least 10   12.03   12.26   11.21   model      model
+P1dB flatness, 1.2 to 2.4 GHz (dB), stretch            at most 0.5   0.65    0.62    0.63    model      model
+Gain at 1.7 GHz (dB)                                                 22.34   23.04   20.41   extracted  ac
+Gain, least from 1.2 to 2.4 GHz (dB)                   at least 12   21.14   21.81   19.36   extracted  ac
+Gain ripple, 1.2 to 2.4 GHz (dB)                       at most 2     1.70    1.76    1.42    extracted  ac
+S11, greatest from 1.2 to 2.4 GHz (dB), stretch        at most -8    -10.48  -9.99   -10.95  extracted  ac
+Quiescent current of the output stage (mA)             32.4 to 39.6  36.13   35.08   36.93   extracted  p1db
+Active DC power, both supplies (mW)                    at most 160   144.1   126.8   154.5   extracted  p1db
+Wake-up, EN to envelope within 1 dB (ns)               at most 100   19.0    52.0    13.8    extracted  wakeup
+Power-down current, both supplies, TCK running (uA)    at most 5     0.014   0.006   1.59    extracted  pdown
+Detector error, 0 to 10 dBm (dB)                       at most 2     0.25    1.67    0.63    extracted  detector
+Self-test window, low edge (dBm)                       2 to 4        3.00    2.40    3.40    extracted  window
+Self-test window, high edge (dBm)                      8 to 10       9.00    8.60    9.40    extracted  window
+Antenna power at the test drive (dBm)                                6.59    7.26    4.73    extracted  top
+Whole circuit, DC test and self-test                   passes        yes     yes     yes     extracted  top
+=====================================================  ============  ======  ======  ======  =========  ========
+
+The specification judges power-down current at fast only and active power at typical only. The
+other corners are given for reference. Active power is the larger of the idle power and the power
+at P1dB. The self-test rows of the whole circuit decoded four frames at each corner, two passing
+frames at the test drive and LOW once RF was off, from every starting bit of the first frame.
+
+The sequencer's own figures are from ``signoff sim signoff/pa.toml logic --corner tt`` and
+``signoff sim signoff/pa.toml flow --corner tt`` on the same revision: 0 failed checks on the RTL
+and on the netlist in Icarus, 0 unknown outputs after reset, and through the stock OpenROAD flow on
+sky130hd 0 violations with a worst slack of 0.015 ns at a 10 ns TCK (slow and fast, 5 % derate).
+
+Two figures are not met. The flatness stretch goal misses by 0.15 dB, because P1dB follows the
+output network's transimpedance, which the coil at Q 8 tilts across the band ("Model of the PA").
+The bias reference settles into 1 % in 55 to 68 ns against 30 ns (row ref_wake, in the pending
+list after three recorded attempts, "Bias reference"), although the whole amplifier wakes well
+inside 100 ns.
+
+Curves
+------
+
+Gain from the source to the antenna at the three corners (ac bench), with the band shaded:
+
+.. image:: datasheet_gain.png
+
+Antenna power against available input power at 1.7 GHz (p1db bench). The dotted lines mark P1dB:
+
+.. image:: datasheet_transfer.png
+
+P1dB across the band from the model, which is the only source for it. The dashed line is the
+specification's 10 dBm:
+
+.. image:: datasheet_p1db_band.png
+
+The detector's reading (VREF less VDET) against antenna power at 1.7 GHz (detector bench), with the
+specified 0 to 10 dBm range shaded:
+
+.. image:: datasheet_detector.png
+
+The curves are drawn by ``python3 -m pa.datasheet`` from the run folders above.
+
+Layout
+------
+
+The drawn core is the output stage with its drain capacitor, and the detector core with its
+matched pair. Both are clean in DRC and LVS in their own configurations, ``signoff/pa_out.toml``
+and ``signoff/pa_det.toml`` ("Layout of the output stage"). The pictures are made by ``make
+picture`` from the GDS that ``make layout`` draws.
+
+.. image:: layout_pa_out.png
+
+.. image:: layout_pa_det_core.png

@@ -28,47 +28,50 @@ comparator turns it into pass and fail bits for the tester.
 ## Results
 
 Figures on transistors with the output stage and the detector core drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads, all from
-`signoff sim signoff/pa.toml BENCH --corner tt,slow,fast`. The detector, top, pdown and window
-figures are from this revision. The ac, stability, p1db, wakeup, startup and ramps figures are
-from the same driver, output stage and reference before the comparator's preamplifiers were
-added; those benches do not read the comparator. `.ci/run` repeats every row on a clean clone.
-Rows that are not met are listed with their reasons in `signoff/pending`.
+(capacitance only) and the other blocks as schematics with estimated wire loads, from `signoff
+sim signoff/pa.toml BENCH --corner tt,slow,fast --samples 0` on revision 58a7ec6 (`make -j7
+datasheet`). The datasheet (`doc/datasheet.rst`) gives the same runs with their curves. `.ci/run`
+repeats every row, with the mismatch samples, on a clean clone. Rows that are not met are listed
+with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| P1dB at 1.7 GHz (dBm) | at least 10 | 12.20 | 12.38 | 11.42 | yes |
-| Quiescent current (mA), own row | 32.4 to 39.6 | 36.13 | 35.04 | 36.93 | yes |
-| Gain at 1.7 GHz (dB) | | 22.34 | 23.03 | 20.41 | |
+| P1dB at 1.7 GHz (dBm) | at least 10 | 12.21 | 12.38 | 11.42 | yes |
+| Quiescent current (mA), own row | 32.4 to 39.6 | 36.13 | 35.08 | 36.93 | yes |
+| Gain at 1.7 GHz (dB) | | 22.34 | 23.04 | 20.41 | |
 | Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.14 | 21.81 | 19.36 | yes |
 | Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.70 | 1.76 | 1.42 | yes |
-| Wake-up (ns) | at most 100 | 18.7 | 49.1 | 13.3 | yes |
-| Power-down current, both supplies (uA) | at most 5, fast | | 0.003 | 1.58 | yes |
-| Active DC power (mW) | at most 160, tt | 144.0 | 126.8 | 154.4 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.64 | 0.63 | yes |
+| Wake-up (ns) | at most 100 | 19.0 | 52.0 | 13.8 | yes |
+| Power-down current, both supplies (uA) | at most 5, fast | 0.014 | 0.006 | 1.59 | yes |
+| Active DC power (mW) | at most 160, tt | 144.1 | 126.8 | 154.5 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.67 | 0.63 | yes |
 | Self-test window, low edge (dBm), own row | 2 to 4 | 3.00 | 2.40 | 3.40 | yes |
 | Self-test window, high edge (dBm), own row | 8 to 10 | 9.00 | 8.60 | 9.40 | yes |
-| Antenna power at the test drive (dBm) | in the window | 6.61 | 7.28 | 4.74 | yes |
-| Whole circuit does its job | 1 | 1 | 1 | 1 | yes |
-| Stability, least mu to 20 GHz | at least 1 | 1.0005 | 1.0005 | 1.0006 | yes |
+| Antenna power at the test drive (dBm) | in the window | 6.59 | 7.26 | 4.73 | yes |
+| Whole circuit in DC test and self-test | 1 | 1 | 1 | 1 | yes |
+| S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | yes |
+| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.23 | 0.15 | yes |
+| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.62 | 0.63 | no |
 | Sequencer bench failures, RTL and netlist (Icarus) | 0 | 0 | | | yes |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | yes |
 | Flow violations, sequencer routed | 0 | 0 | | | yes |
 | Flow worst slack, slow and fast, 5 % derate (ns) | at least 0 | 0.015 | | | yes |
-| S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | on the drawn core |
-| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.23 | 0.15 | yes |
-| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.62 | 0.63 | no |
 
-The two model rows are from `signoff sim signoff/pa.toml model --corner tt,slow,fast` on this
-revision, one corner at a time. The flatness row is a stretch goal and is missed, because P1dB
-follows the output network's transimpedance, which the coil at Q 8 tilts by 0.68 dB across the
-band ("Model of the PA"). The logic rows come from `signoff sim signoff/pa.toml logic --corner tt` and `signoff sim
-signoff/pa.toml flow --corner tt` on this revision, and are judged once, in the tt column, since
-Icarus has no corner and the flow times its own slow and fast corners. The power-down figure at
-fast was read again with the self-test sequencer in (pdown bench, fast). Power-down current is
-judged at fast only and active power at typical only, as the specification
-sets them. The other corners are printed for reference. The drawn cells' own configurations,
-`signoff/pa_out.toml` and `signoff/pa_det.toml`, end SIGNOFF PASS ("Layout of the output stage").
+The flatness row is a stretch goal and is missed, because P1dB follows the output network's
+transimpedance, which the coil at Q 8 tilts by 0.68 dB across the band ("Model of the PA"). The
+logic rows come from `signoff sim signoff/pa.toml logic --corner tt` and `signoff sim
+signoff/pa.toml flow --corner tt` on the same revision, and are judged once, in the tt column,
+since Icarus has no corner and the flow times its own slow and fast corners. Power-down current is
+judged at fast only and active power at typical only, as the specification sets them. The other
+corners are printed for reference. The stability, start-up, supply-order and reference rows were
+run at tt on the same revision. The drawn cells' own configurations, `signoff/pa_out.toml` and
+`signoff/pa_det.toml`, are run by `.ci/run` ("Layout of the output stage").
+
+Every ngspice run uses the KLU solver. On revision d96e672 it cut the detector bench at slow from
+183 s to 134 s on one core with the same detector error, 1.644 dB (`signoff sim ... detector
+--corner slow --samples 0` with and without `klu` in a copy of the configuration). The ref bench
+goes back to Sparse for its noise analysis, which KLU does not support, and its figures did not
+move. The top bench steps at 40 ps, 15 points a cycle at 1.7 GHz.
 
 ## Commands
 
@@ -82,6 +85,7 @@ sets them. The other corners are printed for reference. The drawn cells' own con
 | `make synth` | regenerates `spice/pa_ctrl.spice` from `rtl/pa_ctrl.sv` |
 | `make match` | regenerates `benches/match.inc` from the match calculator |
 | `make calibrate` | regenerates `pa/detector_cal.py` from a typical run of the detector bench |
+| `make -j7 datasheet` | the datasheet's benches at tt, slow and fast into `build/ds/`, then its curves in `doc/` ("Broadband transmit PA, 1.2 to 2.4 GHz: datasheet") |
 | `make crossings` | the block and whole-amplifier benches at the crossing corners of `signoff/crossings.toml`, outside CI ("Recorded runs outside CI") |
 | `make model CORNER=tt` | the model bench at one corner, then the model's P1dB and gain across the band from its `model.json` ("Model of the PA") |
 | `make logic` | runs the self-test sequencer's testbenches in Icarus on the RTL and on its netlist, and prints failures and unknown outputs after reset ("Self-test sequencer") |
@@ -108,4 +112,4 @@ everything that failed is listed in `signoff/pending`, with its reason.
 | `pa/` | the match calculator, the model and its bench, measurement code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's testbenches in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, the pending list |
-| `doc/` | design notes, the design review, design failures, recorded runs |
+| `doc/` | the datasheet, design notes, the design review, design failures, recorded runs |
