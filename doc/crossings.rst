@@ -3,7 +3,8 @@ Recorded runs outside CI
 
 These runs answer the specification's crossings and findings of the design review, and are not
 part of the sign-off. ``make crossings`` repeats all of them into build/crossings/. Every figure
-below is from this revision unless a section says otherwise.
+below is from revision cb1f229 unless a section says otherwise. That revision came before the
+self-test sequencer and the KLU solver, and these runs were not repeated after them.
 
 Crossings of the ranges
 -----------------------
