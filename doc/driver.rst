@@ -76,8 +76,10 @@ the output stage. IDRV therefore stays flat, and pa_ref is unchanged.
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/pa.toml BENCH --corner tt,slow,fast`` on this
-revision, with the output stage and detector core drawn and extracted.
+Every figure below came from ``signoff sim signoff/pa.toml BENCH --corner tt,slow,fast`` with the
+output stage and detector core drawn and extracted, on the revision that closed the driver. That was
+before the test drive was last moved and before the self-test sequencer. The datasheet gives the
+figures of later revisions.
 
 ============================================  ===============  ======  ======  ======
 Row (bench)                                   Limit            tt      slow    fast
