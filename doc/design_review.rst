@@ -49,7 +49,8 @@ against the specification, whose cases were each run on the blocks as they now s
      - Header 1110, checked against every rotation of every legal frame.
      - logic bench (row logic_bench). Its decoder starts at every bit of each self-test
        session and must lock only on frame starts. The planted fault header_1010 makes the row
-       miss. The whole circuit does not decode the stream on transistors yet (signoff/pending).
+       miss. The top bench decodes the stream on TEST on transistors from each bit of the
+       first frame (rows function and function_mismatch).
    * - 5
      - TCK running in power-down breaks 5 uA. Eleven flops at 100 MHz draw about 32 uA.
      - serious
@@ -67,7 +68,8 @@ against the specification, whose cases were each run on the blocks as they now s
        the tester ("Self-test sequencer").
      - logic bench (row logic_bench: entry from DC test and from power-down with TCK running
        and stopped, every output against the reference twice a period) and reset test (row
-       logic_reset). The change on transistors is not run yet (signoff/pending).
+       logic_reset). The top bench makes the change from DC test on transistors (rows function
+       and function_mismatch). Entry from power-down is not run on transistors (signoff/pending).
    * - 7
      - With every coil at Q 8 the loss tilts P1dB by 0.9 dB across the band.
      - minor
