@@ -91,7 +91,11 @@ move. The top bench steps at 40 ps, 15 points a cycle at 1.7 GHz.
 | `make logic` | runs the self-test sequencer's testbenches in Icarus on the RTL and on its netlist, and prints failures and unknown outputs after reset ("Self-test sequencer") |
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
-`bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
+`bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
+clean clone of revision e5639eb with 8 cores it took 1785 s and exited 0: `signoff/pa.toml` ended
+SIGNOFF OPEN with only the pending row ref_wake failing (its rows 1472 s, its three planted faults
+284 s), and `signoff/pa_out.toml` and `signoff/pa_det.toml` ended SIGNOFF PASS. The 60 ngspice runs
+of the PA's rows took 10233 s between them, the eleven top-bench runs 420 to 480 s each.
 
 ## Tools
 
