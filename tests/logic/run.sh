@@ -29,9 +29,10 @@ for design in rtl netlist; do
     rtl) source=rtl/pa_ctrl.sv ;;
     netlist) source="$work/synth/pa_ctrl.v" ;;
   esac
+  design_unknowns=0
 
   # cycle by cycle against the reference
-  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/logic_$design.vvp" -s tb_logic \
+  iverilog -g2012 -I tests/logic -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/logic_$design.vvp" -s tb_logic \
     tests/logic/tb_logic.sv tests/logic/reference.sv "$source" \
     "$models/primitives.v" "$models/sky130_fd_sc_hd.v"
   vvp -n "$work/logic_$design.vvp" > "$work/logic_$design.log"
@@ -44,7 +45,7 @@ for design in rtl netlist; do
   failures=$((failures + count))
 
   # power-up in power-down and transmit, TCK running and stopped
-  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/reset_$design.vvp" -s tb_reset \
+  iverilog -g2012 -I tests/logic -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/reset_$design.vvp" -s tb_reset \
     tests/logic/tb_reset.sv "$source" "$models/primitives.v" "$models/sky130_fd_sc_hd.v"
   for power_up in 0 1 2 3; do
     vvp -n "$work/reset_$design.vvp" +case=$power_up > "$work/reset_${design}_$power_up.log"

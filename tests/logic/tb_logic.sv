@@ -131,28 +131,15 @@ module tb_logic;
     end
   endtask
 
-  // One TCK period: EN may change a quarter period after the rising edge and
-  // TEST_EN a quarter period after the falling edge, while TCK is low.
-  task period(input next_en, input next_test_en);
+  // checks just before each TCK edge; the stream is read while TCK is low
+  task sample(input low_half);
     begin
-      if (clock_running) TCK = 1'b1;
-      #(PERIOD / 4);
-      EN = next_en;
-      #(PERIOD / 4 - 1);
       compare;
-      #1;
-      TCK = 1'b0;
-      #(PERIOD / 8);
-      decide_low = $random(seed);
-      decide_high = $random(seed);
-      #(PERIOD / 8);
-      TEST_EN = next_test_en;
-      #(PERIOD / 4 - 1);
-      compare;
-      record_bit;
-      #1;
+      if (low_half) record_bit;
     end
   endtask
+
+  `include "tck_period.svh"
 
   // mode changes seen, from {EN, TEST_EN} to {EN, TEST_EN}
   integer changes [0:15];

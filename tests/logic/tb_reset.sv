@@ -52,25 +52,11 @@ module tb_reset;
     end
   endtask
 
-  task period(input next_en, input next_test_en);
-    begin
-      if (clock_running) TCK = 1'b1;
-      #(PERIOD / 4);
-      EN = next_en;
-      #(PERIOD / 4 - 1);
-      check;
-      #1;
-      TCK = 1'b0;
-      #(PERIOD / 8);
-      decide_low = $random(seed);
-      decide_high = $random(seed);
-      #(PERIOD / 8);
-      TEST_EN = next_test_en;
-      #(PERIOD / 4 - 1);
-      check;
-      #1;
-    end
+  task sample(input low_half);
+    check;
   endtask
+
+  `include "tck_period.svh"
 
   task run(input next_en, input next_test_en, input integer count);
     integer index;
