@@ -149,7 +149,7 @@ In the first cut's runs, the tap's MIM capacitors, which grow by 11.5 % at the h
 corner while the gate capacitance does not, took about 0.3 dB off the low edge at slow, and the
 string current (the mirrors' channel-length modulation) 0.14 dB. The upper edge stays below
 9.4 dBm, under the 10.5 dBm P1dB that the amplifier has everywhere by design. The crossings
-(slow at 85 C, fast at 1.62 V and -40 C) were not run on this revision. With the first taps
+(slow at 85 C, fast at 1.62 V and -40 C) were not run on revision 265a61c. With the first taps
 and the bare latches they moved the edges by -0.7 to +0.6 dB against tt.
 
 Mismatch
@@ -200,7 +200,7 @@ add up to about 2.4 mV. To keep the low edge within 1 dB in every sample, that m
 about 1 mV, which takes about six times the matched area in pa_det_core, with the loop and
 string currents scaled so that V_ov stays at 0.256 V. The preamplifier's pair would then have
 to grow as well, or store its offset during reset. The top bench's mismatch row was not run on
-this revision.
+revision 265a61c.
 
 Test multiplexer
 ----------------

@@ -69,7 +69,7 @@ do not hold:
   same crossing reads 2.50 and 8.60 dBm. The cmp bench at fast_cold_low passed; it was not run
   to the end at the two passives crossings.
 
-Not run on this revision for lack of time: the detector bench at the two passives crossings,
+Not run on revision cb1f229 for lack of time: the detector bench at the two passives crossings,
 the top bench at all four crossings, and the cmp bench at the passives crossings. These are
 listed in signoff/pending.
 

@@ -170,7 +170,7 @@ VDD current, uA            99.7    111.2   96.2    76.0      132.5
 Power-down current, uA     0.045   0.002   0.085   0.059     0.013
 =========================  ======  ======  ======  ========  ========
 
-The table is from the first taps and the latches' load. On this revision only the typical run
+The table is from the first taps and the latches' load. On revision 265a61c only the typical run
 was repeated, with the preamplifiers' load and 60 ns steps: r at 6 dBm 23.5 mV, law error with
 its own constant 0.49 dB, settling 47.6 ns, VDD current 135 uA and 0.041 uA in power-down (det
 bench, tt). VDET - VLO and VDET - VHI with RF off are 11.5 and 43.7 mV there.

@@ -74,11 +74,11 @@ exit non-zero.
 Results
 -------
 
-The run is ``signoff sim signoff/pa.toml flow --corner tt`` on this revision,
+The run is ``signoff sim signoff/pa.toml flow --corner tt`` on revision 58a7ec6,
 with the self-test sequencer in ``rtl/pa_ctrl.sv``. The routed block holds 54
 cells besides taps and fill, against 36 after ``synth/synth.sh``, because the
 flow adds input and output buffers and the clock tree behind the clock gate.
-Its repair also sized the clock gate up to ``dlclkp_2``. The run took 72 s.
+Its repair also sized the clock gate up to ``dlclkp_2``. The run took 58 s on three cores.
 
 =========================  ==========
 Figure                     Value

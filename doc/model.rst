@@ -81,9 +81,9 @@ benches/p1db.sp, the p1db bench's own deck, in its own folder and reads it with 
 Results
 -------
 
-Every figure below is from ``signoff sim signoff/pa.toml model --corner tt``, then ``--corner
-slow`` and ``--corner fast`` (with ``--out build/model/fast``), on this revision, one corner at a
-time. The P1dB and gain of the transistors come from the whole amplifier with the drawn and
+Every figure below is from ``signoff sim signoff/pa.toml model --corner C --samples 0`` at tt,
+slow and fast on revision 58a7ec6 (``make datasheet``), which gave the same figures as the runs
+on the revision that added the model. The P1dB and gain of the transistors come from the whole amplifier with the drawn and
 extracted stage and detector core.
 
 ===================================================  ======  ======  ======

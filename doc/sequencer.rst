@@ -204,7 +204,7 @@ then goes through DC test, self-test, power-down and transmit. It counts
 every output that is unknown at any check point after TEST_EN has been low.
 The comparator model's outputs stay unknown until its first strobe.
 
-From ``signoff sim signoff/pa.toml logic --corner tt``, on this revision:
+From ``signoff sim signoff/pa.toml logic --corner tt`` on revision 58a7ec6:
 
 ===========================  =========  =========
 Figure                       RTL        netlist
@@ -223,7 +223,7 @@ logic_bench missed.
 The flow's figures are in "Logic block through the stock flow".
 
 Power-down with TCK running at 100 MHz, from ``signoff sim signoff/pa.toml
-pdown --corner fast`` on this revision after ``make layout``, draws 1.58 uA
+pdown --corner fast`` on revision 58a7ec6 after ``make layout``, draws 1.59 uA
 for the whole IP (1.577 uA from VDD and 0.008 uA from VDD_PA) against the
 specification's 5 uA. It read 1.58 uA with the eight-cell mode decode too.
 The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
