@@ -198,9 +198,13 @@ def insertion_loss_db(match, freq, r_l1=0.0, r_l2=0.0, r_l3=0.0):
     total = ladder([("shunt", s * match.c1 + 1 / (r_l1 + s * match.l1)), ("series", r_l2 + s * match.l2),
                     ("shunt", s * match.c_a), ("series", 1 / (s * match.c_b)),
                     ("shunt", s * match.c3 + 1 / (r_l3 + s * match.l3))])
-    (a, b), (c, d) = total
-    rs, rl = match.r_opt, match.z0
-    s21 = 2 * np.sqrt(rs * rl) / (a * rl + b + c * rs * rl + d * rs)
+    return transducer_loss_db(total, match.r_opt, match.z0)
+
+
+def transducer_loss_db(abcd, r_source, r_load):
+    """Loss in dB of a two-port, given by its ABCD matrix, between resistive terminations."""
+    (a, b), (c, d) = abcd
+    s21 = 2 * np.sqrt(r_source * r_load) / (a * r_load + b + c * r_source * r_load + d * r_source)
     return -20 * np.log10(np.abs(s21))
 
 

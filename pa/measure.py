@@ -157,6 +157,12 @@ def compression_point(pin_dbm, pout_dbm, drop_db=1.0):
     return Compression(float(pin_point + target), float(pin_point), float(gain[0]), int(i - 1), float(fraction))
 
 
+def step_amplitudes(t, signals, freq, idle, step, steps):
+    """Fundamental of each signal over the last half of every step of a stepped-amplitude run."""
+    ends = idle + step * (np.arange(steps) + 1)
+    return [np.array([fundamental(t, signal, freq, end - step / 2, end)[0] for end in ends]) for signal in signals]
+
+
 def window_mean(t, v, t_start, t_stop):
     """Time-weighted mean of v over [t_start, t_stop]."""
     t, v = _window(t, v, t_start, t_stop)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .match import ladder
+from .match import ladder, transducer_loss_db
 
 Z0 = 50.0
 F_P1DB = 1.7e9
@@ -92,10 +92,7 @@ class Network:
 
     def transducer_loss_db(self, freq, r_source):
         """Loss from a source of resistance r_source at the drain into z0, in dB."""
-        (a, b), (c, d) = self.abcd(freq)
-        rl = self.z0
-        s21 = 2 * np.sqrt(r_source * rl) / (a * rl + b + c * r_source * rl + d * r_source)
-        return -20 * np.log10(np.abs(s21))
+        return transducer_loss_db(self.abcd(freq), r_source, self.z0)
 
 
 # Compression

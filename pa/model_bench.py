@@ -63,13 +63,6 @@ def simulate(name, folder, header, netlist, log):
 
 # Block figures
 
-def step_amplitudes(t, signals, freq, idle, step, steps):
-    """Fundamental of each signal over the last half of every step."""
-    ends = idle + step * (np.arange(steps) + 1)
-    return [np.array([measure.fundamental(t, signal, freq, end - step / 2, end)[0] for end in ends])
-            for signal in signals]
-
-
 def driver_figures(folder):
     path = Path(folder) / "model_driver_ac.dat"
     table = measure.read_wrdata(path)
@@ -89,7 +82,7 @@ def driver_figures(folder):
     path = Path(folder) / "model_driver_tran.dat"
     table = measure.read_wrdata(path)
     t = measure.column(table, "time", path)
-    source, gate = step_amplitudes(t, [measure.column(table, "src", path), measure.column(table, "gate", path)],
+    source, gate = measure.step_amplitudes(t, [measure.column(table, "src", path), measure.column(table, "gate", path)],
                                    model.F_P1DB, 10e-9, 8e-9, 12)
     driver_gain, driver_clip, driver_knee, driver_rms = model.fit_clip(source, gate)
     return {"driver_pole_hz": pole, "driver_gain": driver_gain, "driver_clip_v": driver_clip,
@@ -110,7 +103,7 @@ def stage_figures(folder, network):
     if abs(later - earlier) > 0.01 * later:
         raise ValueError(f"{path}: idle current moves from {earlier * 1e3:.2f} to {later * 1e3:.2f} mA")
 
-    drive, output = step_amplitudes(t, [gate, antenna], model.F_P1DB, idle, step, steps)
+    drive, output = measure.step_amplitudes(t, [gate, antenna], model.F_P1DB, idle, step, steps)
     current = output / np.abs(network.transimpedance(model.F_P1DB)[0])
     gm, clip_current, knee, rms = model.fit_clip(drive, current)
     return {"iq_a": later, "stage_gm_s": gm, "stage_clip_a": clip_current, "stage_knee": knee}, \

@@ -29,10 +29,7 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
     ends = idle + step * (np.arange(steps) + 1)
     windows = [(end - step / 2, end) for end in ends]
 
-    def amplitudes(signal):
-        return np.array([measure.fundamental(t, signal, freq, *window)[0] for window in windows])
-
-    source, antenna, drive, cascode = amplitudes(src), amplitudes(ant), amplitudes(gate), amplitudes(cas)
+    source, antenna, drive, cascode = measure.step_amplitudes(t, [src, ant, gate, cas], freq, idle, step, steps)
     power = np.array([measure.window_mean(t, pdc, *window) for window in windows])
 
     # available power of the source behind its 50 ohm, delivered power into the antenna's 50 ohm
@@ -143,8 +140,7 @@ def loadpull(folder, freq=1.7e9, f0=1.697e9, idle=3e-9, step=4e-9, steps=22, dra
         table = measure.read_wrdata(path)
         t, gate, drain = (measure.column(table, name, path) for name in ("time", "g", "d"))
         windows = [(end - step / 2, end) for end in idle + step * (np.arange(steps) + 1)]
-        vin = np.array([measure.fundamental(t, gate, freq, *window)[0] for window in windows])
-        vout = np.array([measure.fundamental(t, drain, freq, *window)[0] for window in windows])
+        vin, vout = measure.step_amplitudes(t, [gate, drain], freq, idle, step, steps)
         highest = np.array([-measure.window_min(t, -drain, *window) for window in windows])
         # gate drive referred to 50 ohm, so only the gain's compression counts
         point = measure.compression_point([measure.peak_to_dbm(v, Z0) for v in vin], [measure.peak_to_dbm(v, resistance) for v in vout])
@@ -214,16 +210,21 @@ def top(folder, entry=592e-9, rf_off=850e-9, settle=150e-9):
     if any(bits[:first]) or falling[first] < strobes[0]:
         fails += 1
 
-    passed = low = 0
+    passed = low = decoded = 0
     for offset in range(frame.LENGTH):
         try:
             frames = frame.decode(bits, first + offset)
         except ValueError:
             fails += 1
             continue
+        if offset == 0:
+            decoded = len(frames)
         for word in frames:
             # the strobe is the last one before the frame's first bit is read
-            sampled = strobes[strobes < falling[word.start]][-1]
+            before = np.searchsorted(strobes, falling[word.start])
+            if before == 0:
+                raise ValueError(f"a frame is read at {falling[word.start] * 1e9:.1f} ns, before any strobe")
+            sampled = strobes[before - 1]
             if sampled < rf_off:
                 fails += int(not word.passed)
                 passed += int(word.passed and offset == 0)
@@ -234,7 +235,7 @@ def top(folder, entry=592e-9, rf_off=850e-9, settle=150e-9):
             fails += 1
 
     return {
-        "selftest_frames": len(frame.decode(bits, first)),
+        "selftest_frames": decoded,
         "selftest_pass_frames": passed,
         "selftest_low_frames": low,
         "selftest_fails": fails,
