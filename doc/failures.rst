@@ -299,8 +299,8 @@ Self-test wait shorter than the detector's settling
    transistors.
 
 Reset test summed both designs into the netlist's figure
-   tests/logic/run.sh added each design's reset unknowns to a count that it set to zero only
-   once, so the netlist's figure also held the RTL's. Both were 0, so no printed figure was
+   tests/logic/run.sh added each design's reset unknowns to a count that it never set, which the
+   shell reads as zero only before the first design, so the netlist's figure also held the RTL's. Both were 0, so no printed figure was
    wrong, but an unknown output of the RTL would have been reported against the netlist too.
    Fix: the count starts at zero for each design.
 
