@@ -29,7 +29,7 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 + v(xb.xtop.low) v(xb.xtop.high)
 
 * 40 ps steps, 15 a cycle: at tt the output read 0.016 dB below a run with
-* 20 ps steps, in under half the time (DC-test part alone, with KLU)
+* 20 ps steps, in under half the time (DC-test part alone, with KLU, d96e672)
 .tran 40p 1082n 0 40p
 
 .control
