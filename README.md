@@ -71,7 +71,11 @@ Every ngspice run uses the KLU solver. On revision d96e672 it cut the detector b
 183 s to 134 s on one core with the same detector error, 1.644 dB (`signoff sim ... detector
 --corner slow --samples 0` with and without `klu` in a copy of the configuration). The ref bench
 goes back to Sparse for its noise analysis, which KLU does not support, and its figures did not
-move. The top bench steps at 40 ps, 15 points a cycle at 1.7 GHz.
+move. The top bench steps at 40 ps, 15 points a cycle at 1.7 GHz. The p1db bench starts at the
+operating point in transmit and idles 40 ns, in place of an EN edge and 160 ns of idle. With that
+deck on 1e81199 (`signoff sim ... p1db --corner C --samples 0`) P1dB read 12.207, 12.384 and
+12.417 dBm at tt, slow and fast, within 0.001 dB of the table, and I_Q 36.06, 34.82 and 36.99 mA,
+0.07 and 0.26 mA lower at tt and slow and 0.06 mA higher at fast. The run took 131 to 138 s.
 
 ## Commands
 
