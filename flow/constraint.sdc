@@ -15,7 +15,18 @@ set_input_delay [expr {$tck_period * $input_fraction}] -clock tck $data_inputs
 # TEST_EN gates TCK at an AND gate, so it must change only while TCK is low.
 # The tester drives it after the falling edge, which the gating check then holds.
 set_input_delay [expr {$tck_period * $input_fraction}] -clock tck -clock_fall [get_ports TEST_EN]
-set_output_delay [expr {$tck_period * $output_fraction}] -clock tck [all_outputs]
+
+# DATA is the only output the tester samples on TCK
+set_output_delay [expr {$tck_period * $output_fraction}] -clock tck [get_ports DATA]
+
+# STROBE clocks the comparator's latches, and PA_EN, ASEL and DSEL are mode
+# decodes. The analog side uses them without a clock of its own, and LOW and
+# HIGH are read four TCK edges after a strobe, so each only has to arrive
+# within one TCK period of the edge or input change that moves it.
+set analog_outputs [get_ports {STROBE PA_EN ASEL DSEL}]
+set_max_delay $tck_period -from [get_ports {EN TEST_EN}] -to $analog_outputs
+set_max_delay $tck_period -from [get_clocks tck] -to $analog_outputs
+
 set_input_transition 0.5 [all_inputs]
 set_load 0.02 [all_outputs]
 
