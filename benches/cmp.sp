@@ -54,12 +54,14 @@ XCMP VDET VLO VHI STROBE EN LOW HIGH VDD VSS pa_cmp
 CLOW LOW 0 5f
 CHIGH HIGH 0 5f
 
-.tran 0.05n 8730n
+.param tstop=8730n
+.csparam stop_time={tstop}
+.tran 0.05n {tstop}
 .save v(VDD) v(R) v(CM) v(STROBE) v(LOW) v(HIGH) v(EN) i(VDD)
 
 .control
 run
-let tran_end = time[length(time) - 1]
+source benches/ran_to_end.ctl
 meas tran vdd_now find v(VDD) at=1n
 let half = vdd_now/2
 
@@ -67,10 +69,7 @@ let half = vdd_now/2
 compose explow  values 1 1 0 0 0 0
 compose exphigh values 0 0 0 0 1 1
 * a run that stopped early counts as wrong
-let wrong = 1
-if tran_end ge 8729n
-  let wrong = 0
-end
+let wrong = 1 - ran_to_end
 let k = 0
 while k < 18
   let tcheck = 20n + 40n*k + 38n

@@ -58,11 +58,13 @@ RR2 OUTR 0 1k
 CR2 OUTR 0 159.155p
 
 .save v(TEST) v(VDET) v(REF) v(DIV) v(DETS) i(VDDM) v(FBL) v(FBR) v(INL) v(TESTL) i(VI) i(VIR) i(VCIN)
-.tran 0.1n 1600n 0 0.2n
+.param tstop=1600n
+.csparam stop_time={tstop}
+.tran 0.1n {tstop} 0 0.2n
 
 .control
 run
-let tran_end = time[length(time) - 1]
+source benches/ran_to_end.ctl
 
 * power-down, ASEL low
 meas tran ipd avg i(vddm) from=80n to=99n
@@ -157,10 +159,7 @@ let loop_dc = ac2.loop_dc
 let cin_ff = ac3.cin_ff
 
 * verdict, with the known answers checked first
-let fails = 1
-if tran_end ge 1599n
-  let fails = 0
-end
+let fails = 1 - ran_to_end
 if abs(ref_settle_ns - 46.05) > 1
   let fails = fails + 1
 end

@@ -30,7 +30,9 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 * 40 ps steps, 15 a cycle: at tt the output read 0.016 dB below a run with
 * 20 ps steps, in under half the time (DC-test part alone, with KLU, d96e672)
-.tran 40p 1082n 0 40p
+.param tstop=1082n
+.csparam stop_time={tstop}
+.tran 40p {tstop} 0 40p
 
 .control
 run
@@ -72,13 +74,9 @@ meas tran vdet_off avg v(xb.xtop.vdet) from=388n to=408n
 meas tran vant_rms rms v(ant) from=213.294n to=258n
 let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
 
-* A run that stopped early counts as a failure, since every reading after
-* the stop would be missing rather than wrong.
-let fails = 1
-let t_end = time[length(time) - 1]
-if t_end ge 1081n
-  let fails = 0
-end
+* verdict
+source benches/ran_to_end.ctl
+let fails = 1 - ran_to_end
 if test_pd > 0.1
   let fails = fails + 1
 end
