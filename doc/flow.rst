@@ -26,7 +26,8 @@ Constraint                 Value
 TCK period                 10 ns
 Input delay (EN LOW HIGH)  2 ns after the rising edge of TCK
 Input delay (TEST_EN)      2 ns after the falling edge of TCK
-Output delay               1 ns before the rising edge of TCK
+Output delay (DATA)        1 ns before the rising edge of TCK
+STROBE, PA_EN, ASEL, DSEL  at most 10 ns from TCK, EN or TEST_EN
 Clock uncertainty          0.1 ns
 Input transition           0.5 ns
 Output load                20 fF
@@ -36,6 +37,17 @@ TEST_EN gates TCK at the AND gate, so the tester must change it only while
 TCK is low. Launched from the rising edge, it failed the gate's hold check at
 the fast corner by about 1 ns in a trial run with a counter behind the clock
 gate.
+
+DATA is the only output that the tester samples on TCK. The other four go to
+the analog side, which has no clock of its own. STROBE clocks the comparator's
+latches, and LOW and HIGH are read back four TCK edges after a strobe, while
+PA_EN, ASEL and DSEL switch the amplifier and the test mux between modes. Each
+of them only has to arrive within one TCK period of the edge or input change
+that moves it, so they get a maximum delay of one period instead of the
+tester's output delay. Timed as data against the next rising edge with the
+1 ns output delay, STROBE's path from TEST_EN through the clock gate had set
+the worst setup slack (0.015 ns at slow on 58a7ec6), although no register
+samples it.
 
 Flow settings
 -------------
@@ -74,34 +86,34 @@ exit non-zero.
 Results
 -------
 
-The run is ``signoff sim signoff/pa.toml flow --corner tt`` on revision 58a7ec6,
-with the self-test sequencer in ``rtl/pa_ctrl.sv``. The routed block holds 54
-cells besides taps and fill, against 36 after ``synth/synth.sh``, because the
-flow adds input and output buffers and the clock tree behind the clock gate.
-Its repair also sized the clock gate up to ``dlclkp_2``. The run took 58 s on three cores.
+The run is ``signoff sim signoff/pa.toml flow --corner tt`` on revision ccfcf74,
+with the self-test sequencer in ``rtl/pa_ctrl.sv`` and the constraints above.
+The routed block holds 54 cells besides taps and fill, against 36 after
+``synth/synth.sh``, because the flow adds input and output buffers and the
+clock tree behind the clock gate. The run took 67 s on three cores.
 
 =========================  ==========
 Figure                     Value
 =========================  ==========
 violations                 0
-setup slack, slow          0.015 ns
-hold slack, slow           0.588 ns
-setup slack, fast          1.298 ns
-hold slack, fast           0.119 ns
-worst_slack_ns             0.015
+setup slack, slow          2.153 ns
+hold slack, slow           0.401 ns
+setup slack, fast          2.646 ns
+hold slack, fast           0.122 ns
+worst_slack_ns             0.122
 tck_period_ns              10
 =========================  ==========
 
-The worst setup path at slow runs from TEST_EN, launched 2 ns after TCK's
-falling edge, through the AND gate, the clock gate and the STROBE gate to the
-STROBE port, against the 1 ns output delay. It is the gated clock itself,
-seen as data when TEST_EN falls. The eight-cell mode decode, whose STROBE gate
-was a two-input AND, had 0.140 ns of worst setup slack at slow. Between
+The worst setup path at slow is TEST_EN, launched 2 ns after TCK's falling
+edge, into the AND gate's clock-gating check against the next rising edge
+(2.15 ns), with the clock gate's GATE pin next (2.23 ns). The recovery of the
+reset release has 3.40 ns, and the four analog-side outputs have 4.95 ns
+(STROBE) to 6.26 ns (ASEL) against their one-period budget. Between
 registers, setup has more than 6 ns at both corners. The least hold slack,
-0.119 ns at fast, is the step from the first reset flop to the second. The
-reset release has at least 3.2 ns of recovery and 0.35 ns of removal slack.
-These path figures come from OpenSTA on the final netlist and SPEF, one
-corner at a time, as ``flow/sta_corner.tcl`` loads them.
+0.122 ns at fast, is the step from the first reset flop to the second. These
+path figures come from OpenSTA on the final netlist and SPEF, one corner at a
+time, loaded as ``flow/sta_corner.tcl`` loads them, with ``report_checks`` by
+path group.
 
 Not checked
 -----------
