@@ -1,4 +1,4 @@
-PA whole circuit: power-up, DC test at four drives, then self-test after a change from DC test
+PA whole circuit: DC test at four drives, then self-test after a change from DC test
 .include benches/board.spice
 
 * RF envelope: test drive, off, 10 dB low, 6 dB high, then the test drive
@@ -6,86 +6,71 @@ PA whole circuit: power-up, DC test at four drives, then self-test after a chang
 * is -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
 * centres slow and fast, whose gains sit 0.7 dB above and 1.9 dB below
 * typical, in the self-test window of 3 to 9 dBm. RF off is held longest in
-* DC test because TEST has the tester's 10 pF to settle.
-VENV AMP 0 pwl(0 0 50n 0 50.2n 0.10602 260n 0.10602 260.2n 0 410n 0
-+ 410.2n 0.033527 500n 0.033527 500.2n 0.21154 590n 0.21154 590.2n 0.10602
-+ 850n 0.10602 850.2n 0)
+* DC test because TEST has the tester's 10 pF to follow.
+VENV AMP 0 pwl(0 0.10602 80n 0.10602 80.2n 0 160n 0 160.2n 0.033527 220n 0.033527
++ 220.2n 0.21154 280n 0.21154 280.2n 0.10602 534n 0.10602 534.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
 
-* supplies ramp in 40 ns, EN and TEST_EN rise together at 53 ns (DC test)
-* and EN falls at 592 ns into self-test. Both land mid-way through TCK's low
-* half, since a change of TEST_EN on a TCK edge can leave a runt clock pulse.
-VDDB VDD 0 pwl(0 0 40n {vdd})
-VPAB VDD_PA 0 pwl(0 0 40n {vdd_pa})
-VEN ENS 0 pwl(0 0 52.5n 0 53.5n {vdd} 591.5n {vdd} 592.5n 0)
-VTE TES 0 pwl(0 0 52.5n 0 53.5n {vdd})
+* The run starts at the operating point in DC test. The entry deck starts in
+* power-down and covers the wake.
+* EN falls at 282 ns into self-test, mid-way through TCK's low half, since a
+* change of the mode pins on a TCK edge can leave a runt clock pulse.
+VDDB VDD 0 {vdd}
+VPAB VDD_PA 0 {vdd_pa}
+VEN ENS 0 pwl(0 {vdd} 281.5n {vdd} 282.5n 0)
+VTE TES 0 {vdd}
 VTCK TCKS 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
 
 XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-.save v(ANT) v(TEST) v(VDD) v(xb.tckp) v(xb.xtop.strobe) v(xb.xtop.vdet) v(xb.xtop.vref)
+.save v(ANT) v(TEST) v(xb.tckp) v(xb.xtop.strobe) v(xb.xtop.vdet) v(xb.xtop.vref)
 + v(xb.xtop.low) v(xb.xtop.high)
 
-* 40 ps steps, 15 a cycle: at tt the output read 0.016 dB below a run with
-* 20 ps steps, in under half the time (DC-test part alone, with KLU, d96e672)
-.param tstop=1082n
+* 50 ps steps, 12 a cycle
+.param tstop=700n
 .csparam stop_time={tstop}
-.tran 40p {tstop} 0 40p
+.csparam vddc={vdd}
+.tran 50p {tstop} 0 50p
 
 .control
 run
-meas tran vdd_final find v(vdd) at=580n
-let half = vdd_final / 2
+let half = vddc / 2
 let low = v(xb.xtop.low)
 let high = v(xb.xtop.high)
 let reading = v(xb.xtop.vref) - v(xb.xtop.vdet)
 let test_error = v(test) - v(xb.xtop.vdet)
 
-* before the enable: power-down, TEST held low
-meas tran test_pd find v(test) at=45n
-meas tran low_pd find low at=45n
-meas tran high_pd find high at=45n
-
 * comparator outputs before the first strobe of the next span; readings over two
 * whole strobe periods, since each strobe kicks VDET
-meas tran low_drive find low at=264n
-meas tran high_drive find high at=264n
-meas tran low_off find low at=414n
-meas tran high_off find high at=414n
-meas tran low_weak find low at=504n
-meas tran high_weak find high at=504n
-meas tran low_strong find low at=594n
-meas tran high_strong find high at=594n
+meas tran low_drive find low at=84n
+meas tran high_drive find high at=84n
+meas tran low_off find low at=164n
+meas tran high_off find high at=164n
+meas tran low_weak find low at=224n
+meas tran high_weak find high at=224n
+meas tran low_strong find low at=284n
+meas tran high_strong find high at=284n
 
 * detector readings and TEST against VDET
-meas tran reading_drive avg reading from=238n to=258n
-meas tran reading_off avg reading from=388n to=408n
-meas tran reading_weak avg reading from=478n to=498n
-meas tran reading_strong avg reading from=568n to=588n
-meas tran test_offset avg test_error from=238n to=258n
-meas tran test_drive avg v(test) from=238n to=258n
-meas tran test_off avg v(test) from=388n to=408n
-meas tran vdet_drive avg v(xb.xtop.vdet) from=238n to=258n
-meas tran vdet_off avg v(xb.xtop.vdet) from=388n to=408n
+meas tran reading_drive avg reading from=58n to=78n
+meas tran reading_off avg reading from=138n to=158n
+meas tran reading_weak avg reading from=198n to=218n
+meas tran reading_strong avg reading from=258n to=278n
+meas tran test_offset avg test_error from=58n to=78n
+meas tran test_drive avg v(test) from=58n to=78n
+meas tran test_off avg v(test) from=138n to=158n
+meas tran vdet_drive avg v(xb.xtop.vdet) from=58n to=78n
+meas tran vdet_off avg v(xb.xtop.vdet) from=138n to=158n
 
 * output at the test drive, 76 whole cycles
-meas tran vant_rms rms v(ant) from=213.294n to=258n
+meas tran vant_rms rms v(ant) from=33.294n to=78n
 let pout_dbm = 10 * log10(vant_rms^2 / 50 / 1e-3)
 
 * verdict
 source benches/ran_to_end.ctl
 let fails = 1 - ran_to_end
-if test_pd > 0.1
-  let fails = fails + 1
-end
-if low_pd > half
-  let fails = fails + 1
-end
-if high_pd > half
-  let fails = fails + 1
-end
 if low_drive > half
   let fails = fails + 1
 end

@@ -186,14 +186,14 @@ def loadpull(folder, freq=1.7e9, f0=1.697e9, idle=3e-9, step=4e-9, steps=22, dra
 
 # top: self-test stream on TEST after the change from DC test
 
-def top(folder, entry=592e-9, rf_off=850e-9, settle=150e-9):
+def read_frames(folder, data, entry, rf_off, settle):
     """Frames on TEST, read at every falling TCK edge after `entry`, as a tester reads them.
 
     Frames sampled before `rf_off` must pass, and every frame sampled `settle` or more
     after it must read LOW. The reader starts at each bit of the first frame in turn.
+    Returns the frames decoded, the passing and LOW frames among them, and the failures.
     """
-    t, tck, test, strobe = load(folder, "top.dat", ["time", "tck", "test", "strobe"])
-    dc_test_fails = logged_figure(folder, "dc_test_fails")
+    t, tck, test, strobe = load(folder, data, ["time", "tck", "test", "strobe"])
     vdd = float(np.max(tck))
     if vdd < 1.0:
         raise ValueError(f"TCK peaks at {vdd:.3f} V, so the record holds no clock")
@@ -233,13 +233,32 @@ def top(folder, entry=592e-9, rf_off=850e-9, settle=150e-9):
                 low += int(word.low and offset == 0)
         if not any(word.passed for word in frames) or not any(word.low for word in frames):
             fails += 1
+    return decoded, passed, low, fails
 
+
+def top(folder, entry=282e-9, rf_off=534e-9, settle=80e-9):
+    """DC test's own verdict and the self-test frames after the change from DC test."""
+    dc_test_fails = logged_figure(folder, "dc_test_fails")
+    decoded, passed, low, fails = read_frames(folder, "top.dat", entry, rf_off, settle)
     return {
         "selftest_frames": decoded,
         "selftest_pass_frames": passed,
         "selftest_low_frames": low,
         "selftest_fails": fails,
         "function_ok": int(fails == 0 and dc_test_fails == 0),
+    }
+
+
+def entry(folder, entry=13e-9, rf_off=272e-9, settle=60e-9):
+    """Self-test entered from power-down: every frame passes from the first strobe, then LOW."""
+    dc_fails = logged_figure(folder, "entry_dc_fails")
+    decoded, passed, low, fails = read_frames(folder, "entry.dat", entry, rf_off, settle)
+    return {
+        "entry_frames": decoded,
+        "entry_pass_frames": passed,
+        "entry_low_frames": low,
+        "entry_fails": fails,
+        "entry_ok": int(fails == 0 and dc_fails == 0),
     }
 
 
@@ -265,7 +284,7 @@ def logged_figure(folder, name):
 
 # Command line
 
-BENCHES = {"p1db": p1db, "wakeup": wakeup, "startup": startup, "loadpull": loadpull, "top": top}
+BENCHES = {"p1db": p1db, "wakeup": wakeup, "startup": startup, "loadpull": loadpull, "top": top, "entry": entry}
 
 
 def main(arguments=None):
@@ -277,9 +296,9 @@ def main(arguments=None):
     parser.add_argument("--step", type=float, default=None)
     parser.add_argument("--steps", type=int, default=None)
     parser.add_argument("--drain-limit", type=float, default=None, help="loadpull: highest drain voltage, V")
-    parser.add_argument("--entry", type=float, default=None, help="top: change from DC test to self-test, s")
-    parser.add_argument("--rf-off", type=float, default=None, help="top: RF off during self-test, s")
-    parser.add_argument("--settle", type=float, default=None, help="top: detector's settling after RF off, s")
+    parser.add_argument("--entry", type=float, default=None, help="top, entry: change into self-test, s")
+    parser.add_argument("--rf-off", type=float, default=None, help="top, entry: RF off during self-test, s")
+    parser.add_argument("--settle", type=float, default=None, help="top, entry: detector's settling after RF off, s")
     options = parser.parse_args(arguments)
     if not options.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
@@ -288,7 +307,7 @@ def main(arguments=None):
                                                               "entry", "rf_off", "settle")}
     allowed = {"p1db": {"freq", "idle", "step", "steps"}, "wakeup": {"freq"}, "startup": set(),
                "loadpull": {"freq", "idle", "step", "steps", "drain_limit"},
-               "top": {"entry", "rf_off", "settle"}}[options.bench]
+               "top": {"entry", "rf_off", "settle"}, "entry": {"entry", "rf_off", "settle"}}[options.bench]
     given = {name: value for name, value in settings.items() if value is not None}
     if set(given) - allowed:
         parser.error(f"{options.bench} takes no {', '.join('--' + name.replace('_', '-') for name in set(given) - allowed)}")

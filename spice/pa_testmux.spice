@@ -128,8 +128,13 @@ XNA4 NG DSELB NX VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage, about 0.1 kohm each way for 3 ns edges into 10 pF
-XDRP TEST PG VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
-+ ad=8.7 as=11.6 pd=31.7 ps=52.3
+* The pull-up is a stack of two, the upper one off unless DSEL. A single
+* 60 um PMOS leaked 1.27 uA into the pin at fast and 85 C, which held TEST
+* at 0.38 V against the pull-down and the tester's 1 Mohm in power-down.
+XDRS DP DSELB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8
++ ad=11.6 as=14.5 pd=42.3 ps=65
+XDRP TEST PG DP VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8
++ ad=11.6 as=14.5 pd=42.3 ps=65
 XDRN TEST NG VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=13.2 ps=25.7
 

@@ -282,7 +282,7 @@ TCK_PERIOD = 10e-9
 ENTRY, RF_OFF, SETTLE = 92e-9, 360e-9, 150e-9
 
 
-def write_top(folder, payloads, dc_test_fails=0, first_strobe=275e-9, log=True, early_bit=False):
+def write_top(folder, payloads, dc_test_fails=0, first_strobe=275e-9, log=True, early_bit=False, bench="top"):
     """TCK at 100 MHz; frames strobed every 80 ns from first_strobe, one bit a rising edge."""
     t = np.arange(0, first_strobe + 8 * TCK_PERIOD * len(payloads) + 5e-9, 0.1e-9)
     phase = np.mod(t - 5e-9, TCK_PERIOD)
@@ -296,9 +296,10 @@ def write_top(folder, payloads, dc_test_fails=0, first_strobe=275e-9, log=True, 
             test[(t >= start + index * TCK_PERIOD) & (t < start + (index + 1) * TCK_PERIOD)] = 1.8 * bit
     if early_bit:
         test[(t >= first_strobe - 40e-9) & (t < first_strobe - 30e-9)] = 1.8
-    write_wrdata(Path(folder) / "top.dat", {"time": t, "tck": tck, "test": test, "strobe": strobe})
+    write_wrdata(Path(folder) / f"{bench}.dat", {"time": t, "tck": tck, "test": test, "strobe": strobe})
+    verdict = {"top": "dc_test_fails", "entry": "entry_dc_fails"}[bench]
     if log:
-        Path(folder, "run.log").write_text(f"pout_dbm = 6.6\ndc_test_fails = {dc_test_fails}\n")
+        Path(folder, "run.log").write_text(f"pout_dbm = 6.6\n{verdict} = {dc_test_fails}\n")
 
 
 TOP_OPTIONS = ["--entry", ENTRY, "--rf-off", RF_OFF, "--settle", SETTLE]
@@ -356,4 +357,41 @@ def test_top_garbled_log_fails(tmp_path, capsys):
 def test_top_no_frames_fails(tmp_path, capsys):
     write_top(tmp_path, [])
     code, _ = run(capsys, "top", "--dir", tmp_path, *TOP_OPTIONS)
+    assert code == 1
+
+
+# entry: self-test straight from power-down
+
+ENTRY_OPTIONS = ["--entry", 13e-9, "--rf-off", 272e-9, "--settle", 60e-9]
+ENTRY_GOOD = [(False, False), (False, False), (True, False)]
+
+
+def test_entry_known_answer(tmp_path, capsys):
+    write_top(tmp_path, ENTRY_GOOD, first_strobe=186e-9, bench="entry")
+    code, figures = run(capsys, "entry", "--dir", tmp_path, *ENTRY_OPTIONS)
+    assert code == 0
+    assert figures == {"entry_frames": 3, "entry_pass_frames": 2, "entry_low_frames": 1,
+                       "entry_fails": 0, "entry_ok": 1}
+
+
+@pytest.mark.parametrize("payloads", [
+    [(True, False), (False, False), (True, False)],     # first strobe before the detector settled
+    [(False, False), (False, False), (False, False)],   # passes with RF off
+])
+def test_entry_wrong_frames_fail(tmp_path, capsys, payloads):
+    write_top(tmp_path, payloads, first_strobe=186e-9, bench="entry")
+    code, figures = run(capsys, "entry", "--dir", tmp_path, *ENTRY_OPTIONS)
+    assert code == 0
+    assert figures["entry_ok"] == 0
+
+
+def test_entry_deck_verdict_fails(tmp_path, capsys):
+    write_top(tmp_path, ENTRY_GOOD, dc_test_fails=2, first_strobe=186e-9, bench="entry")
+    code, figures = run(capsys, "entry", "--dir", tmp_path, *ENTRY_OPTIONS)
+    assert figures["entry_fails"] == 0 and figures["entry_ok"] == 0
+
+
+def test_entry_reads_its_own_record(tmp_path, capsys):
+    write_top(tmp_path, ENTRY_GOOD, first_strobe=186e-9, bench="top")
+    code, _ = run(capsys, "entry", "--dir", tmp_path, *ENTRY_OPTIONS)
     assert code == 1
