@@ -135,6 +135,18 @@ Time step too small in one mismatch sample
    Fix: the PA's configuration passes ``rshunt=1e12`` to every run, which draws at most 2 pA
    from a node at 1.98 V.
 
+Top bench over five minutes
+   The top bench ran 1082 ns at 40 ps steps and took 446 s at tt on one thread while the machine
+   carried six other runs, and 420 to 480 s in CI. ngspice spends about 2.4 ms a Newton iteration
+   on the whole circuit with its extracted stage, at 3.4 iterations a time point, so the run time
+   follows the count of time points, which the 1.7 GHz drive holds near one a step. Larger steps
+   did not pay: at 60 ps the same deck took 18,600 points against 21,000 at 50 ps but as long,
+   and gear integration took 297 s against 262 s at 50 ps and read the drive 5 % low. Fix: the
+   deck starts at its operating point in DC test (the entry deck covers the wake from power-down
+   and the power-down checks), the DC-test spans are 60 and 80 ns, self-test reads LOW 82 ns after
+   RF goes off (the entry deck read LOW 74 ns after it at every corner), and the step is 50 ps. It
+   runs 700 ns in 263 s at tt (top bench on 984a0c0), with every check of the old deck.
+
 Match and detector
 ------------------
 
@@ -274,6 +286,15 @@ Test-pin buffer
    each at fast and are now 0.5 um long. In self-test the data driver's edges kicked VDET through
    the input pair, which a feedback switch now stops. An input RC filter cut the phase margin to
    71 deg and was dropped. These were all seen in the mux bench ("Test multiplexer").
+
+TEST not held low in a long power-down
+   The entry deck starts at the operating point in power-down, and at fast TEST sat at 0.38 V
+   there against the 0.1 V that the deck allows (entry deck at fast on 984a0c0 before the fix).
+   The data driver's 60 um PMOS leaked 1.27 uA into the pin at 85 C, more than the weak
+   pull-down and the tester's 1 Mohm take at 0.1 V. The top bench had not seen it, because its
+   10 pF was still charging when it read TEST 5 ns after the supplies ramped. Fix: the pull-up is
+   two 80 um PMOS in series, the upper one off unless DSEL. TEST now sits at 14 mV, and the test
+   mux draws 0.19 uA at fast in power-down.
 
 Logic
 -----

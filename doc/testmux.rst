@@ -99,7 +99,7 @@ two-pole loop of 60 dB with poles at 1 kHz and 1 MHz (51.9 deg).
 Results
 -------
 
-From ``signoff sim signoff/pa.toml mux --corner CORNER --samples 0``. The targets are
+From ``signoff sim signoff/pa.toml mux --corner tt,slow,fast`` on revision 984a0c0. The targets are
 a phase margin of at least 45 deg, settling within 100 ns, a gain error of at
 most 0.5 % and an input load of about 50 fF at most.
 
@@ -107,15 +107,15 @@ most 0.5 % and an input load of about 50 fF at most.
 Figure                    tt      slow    fast
 ======================== ======= ======= =======
 mux_pm_deg                78.2    82.9    69.9
-mux_unity_mhz             29.6    27.7    30.0
-mux_loop_dc               847     865     640
+mux_unity_mhz             29.6    27.6    30.0
+mux_loop_dc               847     865     756
 mux_settle_ns             20.0    25.3    24.2
-mux_wake_ns               56.5    85.0    64.8
-mux_gain_error_pct        0.144   0.140   0.201
-mux_cin_ff                16.8    12.8    21.9
-mux_offset_mv             -0.37   -0.42   1.81
+mux_wake_ns               57.4    85.2    64.4
+mux_gain_error_pct        0.144   0.140   0.169
+mux_cin_ff                16.8    12.8    21.8
+mux_offset_mv             -0.37   -0.42   1.71
 mux_on_ma                 0.85    0.61    1.12
-mux_pd_ua                 0.007   0.00003 1.26
+mux_pd_ua                 0.0008  0.0002  0.19
 mux_ok                    1       1       1
 ======================== ======= ======= =======
 
@@ -125,9 +125,11 @@ The offset cancels in the tester's difference of readings with RF on and off.
 At fast it is larger because the diode-side PMOS cascode runs in its linear
 region there.
 
-The power-down current at fast is almost all the data driver's 60 um PMOS,
-which leaks about 1.27 uA into the pin and the pull-down. The buffer adds
-under 1 nA. The old transmission gate gave the same 1.27 uA.
+The data driver's pull-up is a stack of two 80 um PMOS, the upper one gated
+by DSEL. A single 60 um PMOS leaked 1.27 uA into the pin at fast, which in a
+long power-down held TEST at 0.38 V against the pull-down and the tester's
+1 Mohm. With the stack the test mux draws 0.19 uA at fast in power-down, and
+TEST sits at 14 mV there (entry deck at fast on 984a0c0).
 
 Whole amplifier
 ----------------
