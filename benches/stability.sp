@@ -15,16 +15,32 @@ VTCK TCKS 0 0
 
 XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
-* driver alone with its real neighbours, its loop opened at FB by a Tian probe
-VDDL VDDL 0 {vdd}
-VPAL VDD_PAL 0 {vdd_pa}
+* Driver alone with its real neighbours, its loop opened at FB by a Tian
+* probe. Its supplies and grounds come through the package's bond wires and
+* the chip's decaps, as in pa_board and pa_top.
+VDDL VDDLB 0 {vdd}
+CBDDL VDDLB 0 1n
+LBDDL VDDLB BDDL 1n
+RBDDL BDDL VDDL 0.1
+XCDDL1 VDDL VSSL sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+XCDDL2 VDDL DDL1 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+XRDDL DDL1 VSSL sky130_fd_pr__res_generic_po w=10 l=1
+LBSSL VSSL BSSL 0.3n
+RBSSL BSSL 0 0.05
+VPAL VDD_PALB 0 {vdd_pa}
+CBPAL VDD_PALB 0 1n
+LBPAL VDD_PALB BPAL 0.6n
+RBPAL BPAL VDD_PAL 0.05
+XCPAL VDD_PAL VSS_PAL sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+LBSPAL VSS_PAL BSPAL {l_vss_pa}
+RBSPAL BSPAL 0 0.02
 VENL ENL 0 {vdd}
 RSL RFL 0 50
 LBL RFL RFINL 1n
-XREFL ENL IDRVL IBIASL IDETL ICMPL VBGL VDDL 0 pa_ref
-XDRVL RFINL GL FBL GOL ENL IDRVL VDDL 0 pa_driver
-XBIASL ENL IBIASL GOL CASL VDDL VDD_PAL 0 pa_bias
-XOUTL GOL CASL DL 0 pa_out
+XREFL ENL IDRVL IBIASL IDETL ICMPL VBGL VDDL VSSL pa_ref
+XDRVL RFINL GL FBL GOL ENL IDRVL VDDL VSSL pa_driver
+XBIASL ENL IBIASL GOL CASL VDDL VDD_PAL VSSL pa_bias
+XOUTL GOL CASL DL VSS_PAL pa_out
 XCOILL DL VDD_PAL pa_coil
 CDL DL DLL 100p
 RDL DLL 0 32
@@ -37,7 +53,7 @@ IVX 0 xb.xtop.xout.x1_x dc 0 ac 0
 
 .control
 op
-ac dec 20 10e6 20e9
+ac dec 20 10e6 40e9
 let s11 = 2 * v(src) - 1
 let s21 = 2 * v(ant)
 let v1 = v(gl)
@@ -47,7 +63,7 @@ alter vs1 acmag=0
 alter vs2 acmag=1
 alter vi acmag=0
 alter ii acmag=1
-ac dec 20 10e6 20e9
+ac dec 20 10e6 40e9
 let s12 = 2 * v(src)
 let s22 = 2 * v(ant) - 1
 let v2 = v(gl)
@@ -62,18 +78,29 @@ let b = imag(s11)
 let cr = real(s22) - (a * real(delta) + b * imag(delta))
 let ci = imag(s22) - (a * imag(delta) - b * real(delta))
 let mu = (1 - mag(s11)^2) / (sqrt(cr^2 + ci^2) + mag(s12 * s21))
-let mu_min = vecmin(mu)
-echo "mu_min = $&mu_min"
+* The row takes mu to 20 GHz. The sweep runs on to 40 GHz, so that a least
+* value at 20 GHz shows whether mu turns down beyond it.
 let f = real(frequency)
-let index = 0
+let mu_min = 1e9
 let mu_min_ghz = 0
+let mu_wide_min = 1e9
+let mu_wide_min_ghz = 0
+let index = 0
 while index < length(mu)
-  if mu[index] = mu_min
+  if f[index] <= 20.001e9 and mu[index] < mu_min
+    let mu_min = mu[index]
     let mu_min_ghz = f[index] / 1e9
+  end
+  if mu[index] < mu_wide_min
+    let mu_wide_min = mu[index]
+    let mu_wide_min_ghz = f[index] / 1e9
   end
   let index = index + 1
 end
+echo "mu_min = $&mu_min"
 echo "mu_min_ghz = $&mu_min_ghz"
+echo "mu_wide_min = $&mu_wide_min"
+echo "mu_wide_min_ghz = $&mu_wide_min_ghz"
 
 * mu where the stage has gain; the least over the whole sweep sits at its top,
 * where the output network turns reflective
