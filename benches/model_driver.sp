@@ -49,6 +49,7 @@ tran 20p 106n 0 20p
 let src = v(srcoc)
 let gate = v(g)
 let idrain = i(vsense)
-wrdata model_driver_tran.dat src gate idrain
+let ivdd = -i(vddb)
+wrdata model_driver_tran.dat src gate idrain ivdd
 .endc
 .end

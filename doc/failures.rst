@@ -580,6 +580,32 @@ Start-up cycled with degenerated units
    against an operating point of 0.76 V. Not fixed. It needs a stronger amplifier tail, a kick
    sized against the gate capacitance at every corner and an injector with a limited current.
 
+Larger units and inputs made both loops unstable
+   Sizing for matching first gave 16/2 um PMOS units, 64/2 um inputs on loop 1 and a 3 um wide
+   ``res_generic_nd`` for RB. The ref bench at tt then gave -28 deg for loop 1 and 2.6 deg for
+   loop 2, and the block never left its start-up state. PG1 carried about 2 pF behind a diode of
+   0.1 mS, and RB's junction capacitance (half of 6600 um^2 at each end) sat on Y. Fix: 4/1.5 um
+   units in triode, a diode of two units, RB in ``res_high_po``, the narrow part of RA on Y's side,
+   and 1.6 and 0.8 pF on the two loops. The margins are now 53.1 deg and more at tt.
+
+Wide RA left I_Q outside its row at the locked corners
+   With RA all 3 um wide and IBIAS flat over temperature, I_Q read 29.6 mA at slow and 42.4 mA at
+   fast (bias bench). The narrow RA's width had cancelled its sheet at the locked corners, which
+   pair resistors high with ss and cold, and a wide one shows the sheet's 10 % in full. Fix: half of
+   RA stays 0.42 um wide, and RB's share makes I_Q rise by about 0.06 %/K, which uses the room
+   below 39.6 mA at fast for the crossings.
+
+Bigger sinks on the core loop slowed it
+   16/4 um sinks on OUT1 (in place of 8/2 um), with the loop capacitor cut to 0.8 pF, moved loop 1's
+   crossover from 10.3 to 6.8 MHz and settling from 135 to 193 ns at tt (ref bench). Sinks of 4/4
+   um, with the same area and a lower gm, put both crossovers at 2.5 to 4 MHz and settling at 206 ns.
+   Both were reverted, since the whole amplifier already wakes in 92 ns at slow.
+
+IDET from a longer sink read 17 % high
+   An IDET sink of 16/4 um against core sinks of 8/2 um, the same W/L, gave 11.95 uA against 10.21
+   (ref bench, tt). The threshold depends on L, so a copy with another length is not a copy. Fix:
+   every sink is a repeat of the unit that it copies.
+
 Logic flow
 ----------
 

@@ -117,6 +117,23 @@ bond wires: with every bond of the driver and stage decks replaced by 1 mohm (a 
 both decks at tt), the model's gain rose by a further 0.20 dB and its clip current moved by
 0.2 %.
 
+Block runs for mismatch samples
+-------------------------------
+
+The p1db bench takes about 135 s a run, too long to repeat for every mismatch sample in CI. The
+bench ``model_blocks`` (``python3 -m pa.model_bench --blocks``) runs only what the model needs on
+the sample's own transistors. These are the bias bench's deck (the whole IP idling in transmit, about
+10 s), the driver deck and the stage deck. It then prints the model's P1dB and the active power. The
+driver and stage figures are fitted exactly as in the model bench, and the detector deck and the
+whole-amplifier transient are left out.
+
+Active power is the larger of the idle power and the power at P1dB, as the p1db bench takes it. The
+idle power is the bias deck's, from both supplies. The rise at P1dB is read from the block decks.
+The model's P1dB gives the antenna amplitude, the stage deck gives the gate swing and the VDD_PA
+current at that amplitude (between its steps), and the driver deck gives the VDD current at that
+gate swing. The sum is added to the idle power. Both decks have every supply behind the bond wires
+and decaps of pa_top, and the rise is taken against each deck's own idle current.
+
 Flatness across the band
 ------------------------
 

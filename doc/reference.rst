@@ -10,7 +10,7 @@ and the comparator a current that, times a ``res_high_po``, gives a flat voltage
 those two blocks a bandgap voltage VBG of about 0.6 V. It is sized to settle within a few tens of
 nanoseconds of EN, which is why it runs at 20 uA a branch and draws about 350 uA.
 
-The core has two branches, fed by matched cascoded PMOS copies of one 20 uA unit (low-VT, 8/0.5 um).
+The core has two branches, fed by matched cascoded PMOS copies of one 20 uA unit (low-VT, 4/1.5 um).
 Branch A is one small vertical PNP (``pnp_05v5_W0p68L0p68``) with a 55 kohm divider across it.
 Branch B is eight of the same PNPs behind R0 (10 kohm), also with a 55 kohm divider. The amplifier
 forces the two divider taps to be equal, so V_A = V_B, and each branch then carries
@@ -21,12 +21,14 @@ which is about 20 uA. R1/R0 = 5.5 makes I times any ``res_high_po`` flat over te
 small PNP at about 6 uA has a V_EB near 0.8 V with a smaller slope than the large one, so the
 ratio is lower than the textbook 10. The taps sit at 0.6 of V_EB, which leaves the amplifier's
 low-VT PMOS inputs room for their tail at 1.62 V. The amplifier drives OUT1, the gate of the
-nfet_01v8 sinks (10 uA units). Two of them pull the unit current out of the PMOS diode, one each
-gives IDET and ICMP, and two sink the VBG follower.
+nfet_01v8 sinks (10 uA units of 8/2 um). Four of them pull two units out of the PMOS diode, which
+is two units wide so that its gate node stays fast, one each gives IDET and ICMP, and two sink the
+VBG follower.
 
 We use the small PNP and short resistors because the loop has to be fast. With the first cut's
 245 kohm branches and eight large PNPs, a pole near 1 MHz sat inside the loop, and the loop
-crossed over at a few MHz. Now node B is at a few kohm, and loop 1 crosses over near 30 MHz.
+crossed over at a few MHz. Now node B is at a few kohm. Loop 1 crosses over near 10 MHz, below
+the poles that the matching-sized units and inputs put at PG1 and at the taps.
 
 VBG is two units into R3, four 60 kohm ``res_high_po`` in parallel with the geometry of the users'
 R_REF, so IDET times R_REF equals the voltage on R3. A source follower (VF) copies that node to the
@@ -34,15 +36,19 @@ VBG pin. Its replica VR runs at the follower's current density, and both have th
 their sources, which keeps their gate node low enough for the cascoded copies at 1.62 V.
 
 IDRV and IBIAS must not follow the 14 % corner spread of ``res_high_po``. A second loop forces VBG
-onto node Y, which carries an n-diffusion resistor RA (``res_generic_nd``) to VSS and RB to the
-emitter of a spare large PNP fed with one unit. RA sets the current. RB draws current towards the
-falling emitter voltage to cancel RA's tc1 of 1.4e-3. The loop's output gate (OUT2) drives the
-IDRV sink (three units) and the IBIAS sink (two units).
+onto node Y, which carries an n-diffusion resistor RA (``res_generic_nd``) to VSS and RB
+(``res_high_po``) to the emitter of a spare large PNP fed with one unit. RA sets the current. RB
+draws about a sixth of RA's current towards the falling emitter voltage, which turns RA's tc1 of
+1.4e-3 into a slight rise of IBIAS with temperature. The loop's output gate (OUT2) drives the IDRV
+sink (three units) and the IBIAS sink (two units), which are 16/4 um like the loop's own sinks.
+Why RA is mostly wide with a narrow part, and why IBIAS rises with temperature, is explained in
+"Quiescent current against resistor spread" below.
 
-Both amplifiers are 5T stages with nfet_01v8 loads at the current density of the sinks, so their
-mirror node sits at the level of the output and the systematic offset stays small at every
-corner. Loop 1's amplifier has 32/1 um inputs on a 40 uA tail. Loop 2's has 4/1 um inputs on
-20 uA, because a low gm lets a small capacitor compensate it, and the output then slews faster.
+Both amplifiers are 5T stages with nfet_01v8 loads at about the current density of the sinks, so
+their mirror node sits near the level of the output and the systematic offset stays small at
+every corner. Loop 1's amplifier has 96/2 um low-VT inputs over 16/2 um loads, because its offset,
+doubled by the taps, sets most of VBG's spread. Loop 2's has 8/4 um inputs, whose low gm lets a
+small capacitor compensate it.
 
 Every sink and every PMOS copy that sets an output is cascoded. The cascode biases come from two
 resistor-fed diodes, and MIM capacitors from EN and ENB kick them to near their operating point
@@ -76,8 +82,10 @@ Loops
 
 Both loops are broken inside ``pa_ref_body`` at the amplifier outputs. ``pa_ref`` ties OUT1 to
 OUT1G and OUT2 to OUT2G, and the ref testbench puts a Tian probe in each on a second copy. Loop 1
-has 0.29 pF with a 2.3 kohm zero on OUT1, and loop 2 has 0.39 pF with a 2.8 kohm zero on OUT2. The
-kick capacitors (0.39 pF each) also load these nodes, because EN is a low impedance.
+has 1.6 pF with a 2.3 kohm zero on OUT1, and loop 2 has 0.8 pF with a 7 kohm zero on OUT2. The
+kick capacitors (2.0 and 0.8 pF, from ENK) also load these nodes, because ENK is a low impedance.
+The larger capacitors came with the matching sizes. With the old 0.29 and 0.39 pF, the slower
+gate node PG1 and the larger input pair put loop 1 at -28 deg and loop 2 at 3 deg.
 
 Unusual sizes
 -------------
@@ -86,15 +94,27 @@ Unusual sizes
 Device              Size                                   Reason
 ==================  =====================================  ===============================================
 every PMOS          ``pfet_01v8_lvt``                      a ``pfet_01v8`` needs 1.2 V of V_SG at slow
+PMOS units          4/1.5 um, in triode under cascodes     low gm/I_D, so the threshold mismatch of
+                                                           10.9 mV um moves a unit far less than in the
+                                                           old 8/0.5 um units near weak inversion
+PC, PC2             two units                              a diode of twice the gm keeps PG1's pole above
+                                                           loop 1's crossover
+IN, IP (loop 1)     96/2 um                                the taps double the amplifier's offset
+Loop 2's sinks      16/4 um                                IBIAS and IDRV copy them one to one
 Q1, Q2A to Q2H, QS  ``pnp_05v5_W0p68L0p68``                a sixteenth of the large PNP's junction capacitance
 R1A, R2A            ``res_high_po`` 1.41 x 95.4 um         above each tap
 R1B, R2B            ``res_high_po`` 1.41 x 143.2 um        below each tap
 R0                  ``res_high_po`` 1.41 x 43.4 um         R1/R0 = 5.5 for the small PNP
-RA                  ``res_generic_nd`` 0.42 x 91 um        least spread of the kit's resistors; narrow to keep its junction capacitance off Y
-RB                  ``res_high_po`` 0.35 x 51.3 um         carries a tenth of the current, so its type hardly matters
+RAN                 ``res_generic_nd`` 0.42 x 45.9 um      half of RA, narrow so that the kit's width shift
+                                                           lifts I_Q at ss and lowers it at ff
+RA                  ``res_generic_nd`` 3 x 316 um          least sheet spread of the kit's resistors, wide
+                                                           so that its width hardly moves
+RB                  ``res_high_po`` 2.85 x 410 um          a ``res_generic_nd`` this long put several pF of
+                                                           junction capacitance on Y
 VR, VF              ``nfet_01v8_lvt`` 20/1 um, body at     keep P (VBG plus V_GS) low enough for the cascoded copy at 1.62 V
                     source
-K1, K2              ``cap_mim_m3_1`` 14 x 14 um from EN    land OUT1 and OUT2 near their operating point at EN
+K1                  ``cap_mim_m3_1`` 32 x 32 um from ENK   lands OUT1 near its operating point at EN
+K2                  ``cap_mim_m3_1`` 20 x 20 um from ENK   lands OUT2 near its operating point at EN
 S0                  ``pfet_01v8`` 0.42/20 um, gate at VSS  about 0.1 uA into S; a gate on ENB kicked S below ground at EN's rise
 SUP                 ``pfet_01v8`` 40/0.5 um, gate on ENB   cuts the leakage of the uncascoded copies in power-down
 ==================  =====================================  ===============================================
@@ -250,6 +270,61 @@ that resistor and a 5 um wide one (``ref_rnd_narrow_kohm``, ``ref_rnd_wide_kohm`
 If sheet resistance and CD vary independently on silicon, IBIAS can move by the sheet's share
 alone, about 9 %, which is outside the 7 % that I_Q needs. No kit resistor other than
 ``res_xhigh_po`` spreads less than that, so the 7 % is not claimed.
+
+Quiescent current against resistor spread
+-----------------------------------------
+
+I_Q is IBIAS times the mirror ratio of ``pa_bias`` (about 1820), and IBIAS is VBG over RA, so I_Q
+follows RA's resistance. The kit's corners move a resistor's sheet resistance and, for diffusion,
+its width with the transistors' active CD. The table gives the sheet alone as the kit's corner
+files set it (``parameters_res_high.spice`` and ``parameters_res_low.spice`` of the combined
+models), against typical.
+
+======================  ===========  =============
+Resistor                Sheet, high  Sheet, low
+======================  ===========  =============
+``res_generic_nd``      +10 %        -10 %
+``res_high_po``         +13.8 %      -14.8 %
+``res_generic_po``      +15.4 %      -12.7 %
+``res_xhigh_po``        +15 %        -15 %
+``res_generic_pd``      +15.7 %      -15.7 %
+======================  ===========  =============
+
+``res_generic_nd`` spreads least, so RA stays n-diffusion. At 0.42 um its width moved by about
+9 % as well, which cancelled the sheet at the locked corners (ss with resistors high, ff with
+resistors low) and added to it at the passives crossings. Most of RA is now 3 um wide, where the
+width moves by 1.5 %.
+
+The crossings show that a share of I_Q can only be moved, not removed. The fast corner and
+fast_passives_high differ in nothing but the passives, so I_Q at fast_passives_high is I_Q at fast
+divided by a ratio that the resistors alone set, 1.234 in the table below. The quiescent row holds
+I_Q at fast to 39.6 mA, so I_Q at fast_passives_high cannot exceed 32.1 mA. On the slope between
+this crossing's two runs (9.82 dBm at 29.69 mA before, 10.36 dBm at 31.68 mA now) that is about
+10.47 dBm, so 10.5 dBm there is out of reach while the row holds. We chose the other shares to use
+that room:
+
+* RAN, the narrow half of RA, keeps some of the width's share. It raises I_Q at ss by about 4 %
+  and lowers it at ff by about as much, which lifts slow and slow_hot.
+* RB's share of about 17 % of RA's current makes IBIAS rise slightly with temperature, which lifts
+  the hot corners (fast, slow_hot, fast_passives_high) against the cold ones.
+* RB is ``res_high_po``. A longer ``res_generic_nd`` put several pF of junction capacitance on Y.
+
+These runs give the figures below (``signoff sim signoff/pa.toml p1db --corner C`` for the locked
+corners and ``signoff sim signoff/crossings.toml p1db --corner C`` for the crossings, one corner a
+run).
+
+==================  ======  ======  ======  ========  =============  =================  ==================
+Figure              tt      slow    fast    slow_hot  fast_cold_low  slow_passives_low  fast_passives_high
+==================  ======  ======  ======  ========  =============  =================  ==================
+I_Q (mA)            35.80   33.65   39.08   33.39     34.36          38.70              31.68
+P1dB (dBm)          12.14   12.16   11.88   10.75     11.23          12.68              10.36
+Active power (mW)   143.0   123.3   163.8   120.2     118.8          137.6              133.4
+==================  ======  ======  ======  ========  =============  =================  ==================
+
+Before this change the same bench read 29.69 mA and 9.82 dBm at fast_passives_high and 41.89 mA at
+slow_passives_low ("Recorded runs outside CI"). P1dB now holds 10 dBm at every corner and
+crossing, and 10.5 dBm everywhere except fast_passives_high (10.36 dBm). The quiescent row holds
+at the locked corners, with 0.5 mA to spare at fast. Active power is judged at tt only.
 
 Kicks from a buffered enable
 ----------------------------

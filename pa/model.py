@@ -181,9 +181,9 @@ class Parameters:
         parameters.check(path)
         return parameters
 
-    def check(self, where="parameters"):
+    def check(self, where="parameters", detector=True):
         positive = ("iq_a", "stage_gm_s", "stage_clip_a", "stage_knee", "driver_gain", "driver_pole_hz",
-                    "driver_clip_v", "driver_knee", "det_gain_per_v", "det_knee_v")
+                    "driver_clip_v", "driver_knee") + (("det_gain_per_v", "det_knee_v") if detector else ())
         for name in positive:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:

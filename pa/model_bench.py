@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -16,6 +17,8 @@ from . import detector, measure, model, post
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"driver": "benches/model_driver.sp", "stage": "benches/model_stage.sp",
          "det": "benches/model_det.sp", "amp": "benches/p1db.sp"}
+# the bias bench's deck, run only by --blocks
+EXTRA_DECKS = {"bias": "benches/bias.sp"}
 
 # ngspice settings of every run, as the project's benches get them under signoff
 SPICEINIT = """set num_threads=1
@@ -40,7 +43,7 @@ def compose(deck, header, netlist):
 
 
 def simulate(name, folder, header, netlist, log):
-    deck = ROOT / DECKS[name]
+    deck = ROOT / (DECKS[name] if name in DECKS else EXTRA_DECKS[name])
     run = Path(folder) / f"{name}.sp"
     run.write_text(compose(deck, header, netlist))
     start = time.monotonic()
@@ -133,6 +136,97 @@ def detector_figures(folder):
            {"det_fit_db": float(np.max(np.abs(10 * np.log10(fitted / value)))), "det_r_5dbm_mv": float(value[1] * 1e3)}
 
 
+def printed(output, names, where):
+    """Figures that a deck echoed as name = number."""
+    values = {}
+    for line in output.splitlines():
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if found and found[1] in names:
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise ValueError(f"{where}: {found[1]} reads {found[2]!r}, not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{where}: printed no {', '.join(missing)}")
+    return values
+
+
+def rise_at(levels, values, idle, level, what):
+    """Rise of a supply current over its idle value at one drive level, between the steps around it."""
+    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError(f"{what}: step amplitudes do not rise")
+    if not levels[0] <= level <= levels[-1]:
+        raise ValueError(f"{what}: {level:.4g} V lies outside the steps, {levels[0]:.4g} to {levels[-1]:.4g} V")
+    return float(np.interp(level, levels, values)) - idle
+
+
+def power_at_p1db(folder, p1db_model_dbm, vdd, vdd_pa):
+    """DC power that the supplies add at the model's P1dB, from the stage and driver decks' supply currents.
+
+    The antenna amplitude at P1dB gives the stage deck's gate swing and VDD_PA current there; that gate
+    swing gives the driver deck's VDD current."""
+    antenna_p1db = math.sqrt(2 * model.Z0 * 1e-3 * 10 ** (p1db_model_dbm / 10))
+
+    path = Path(folder) / "model_stage.dat"
+    table = measure.read_wrdata(path)
+    t, gate, antenna, ipa = (measure.column(table, name, path) for name in ("time", "gate", "ant", "ipa"))
+    idle, step, steps = 10e-9, 15e-9, 16
+    drive, output = measure.step_amplitudes(t, [gate, antenna], model.F_P1DB, idle, step, steps)
+    ends = idle + step * (np.arange(steps) + 1)
+    current = [measure.window_mean(t, ipa, end - step / 2, end) for end in ends]
+    rise_pa = rise_at(output, current, measure.window_mean(t, ipa, 6e-9, idle), antenna_p1db, path)
+    gate_p1db = float(np.interp(antenna_p1db, output, drive))
+
+    path = Path(folder) / "model_driver_tran.dat"
+    table = measure.read_wrdata(path)
+    t, gate, ivdd = (measure.column(table, name, path) for name in ("time", "gate", "ivdd"))
+    idle, step, steps = 10e-9, 8e-9, 12
+    (drive,) = measure.step_amplitudes(t, [gate], model.F_P1DB, idle, step, steps)
+    ends = idle + step * (np.arange(steps) + 1)
+    current = [measure.window_mean(t, ivdd, end - step / 2, end) for end in ends]
+    rise_dd = rise_at(drive, current, measure.window_mean(t, ivdd, 6e-9, idle), gate_p1db, path)
+    return vdd_pa * rise_pa + vdd * rise_dd
+
+
+def blocks(folder, header, netlist, corner, log):
+    """The model's P1dB and the active power on the block decks alone, without the whole-amplifier run."""
+    output, _ = simulate("bias", folder, header, netlist, log)
+    bias = printed(output, ("iq_ma", "pdc_idle_mw", "vbg_v", "idrv_ua", "ibias_ua", "idet_ua"), "bias")
+    if not bias["iq_ma"] > 0:
+        raise ValueError("bias: the output stage's idle current is not settled")
+    for name in ("driver", "stage"):
+        simulate(name, folder, header, netlist, log)
+
+    network = model.Network.from_include(ROOT / "benches/match.inc")
+    driver, driver_notes = driver_figures(folder)
+    stage, stage_notes = stage_figures(folder, network)
+    params = model.Parameters(corner=corner, network=dataclasses.asdict(network), notes=driver_notes | stage_notes,
+                              det_gain_per_v=math.nan, det_knee_v=math.nan, **driver, **stage)
+    params.check("block figures", detector=False)
+
+    p1db = model.p1db_dbm(params)
+    vdd, vdd_pa = (float(os.environ.get(name, default)) for name, default in
+                   (("SIGNOFF_VDD", "nan"), ("SIGNOFF_VDD_PA", "nan")))
+    if not (vdd > 0 and vdd_pa > 0):
+        raise ValueError("no supply voltages: run under signoff, or set SIGNOFF_VDD and SIGNOFF_VDD_PA")
+    added = power_at_p1db(folder, p1db, vdd, vdd_pa) * 1e3
+    return {
+        "p1db_model_dbm": p1db,
+        "gain_model_db": model.gain_db(params, model.F_P1DB),
+        "iq_ma": bias["iq_ma"],
+        "stage_iq_ma": params.iq_a * 1e3,
+        "pdc_idle_mw": bias["pdc_idle_mw"],
+        "pdc_p1db_mw": bias["pdc_idle_mw"] + added,
+        "pdc_mw": max(bias["pdc_idle_mw"], bias["pdc_idle_mw"] + added),
+        "vbg_v": bias["vbg_v"],
+        "idrv_ua": bias["idrv_ua"],
+        "ibias_ua": bias["ibias_ua"],
+        "idet_ua": bias["idet_ua"],
+    } | params.notes
+
+
 # Command line
 
 def main(arguments=None):
@@ -141,6 +235,8 @@ def main(arguments=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("--blocks", action="store_true",
+                        help="the bias, driver and stage decks and the model's P1dB only, no whole-amplifier run")
     options = parser.parse_args(arguments)
     for name in ("dir", "header", "netlist"):
         if not getattr(options, name):
@@ -153,6 +249,9 @@ def main(arguments=None):
     log = sys.stderr
     try:
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        if options.blocks:
+            return measure.print_figures(blocks(folder, options.header, options.netlist, options.corner, log),
+                                         "pa.model_bench")
         for name in DECKS:
             simulate(name, folder, options.header, options.netlist, log)
 

@@ -8,7 +8,9 @@ XMI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference, 20 uA drawn from this diode by pa_ref
-XMPR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
+* L = 1 um on the reference and its copies: at 0.5 um the small reference's
+* threshold mismatch alone moved I_Q by about 2.5 % (one sigma), now 1.5 %.
+XMPR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * IREF to VDD when off, so every PMOS mirror is cut
 XMPU IREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
@@ -20,7 +22,7 @@ XCK ENB IREF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * gate replica: M1A is 1/100 of M1, diode-connected, so VG is the gate
 * voltage of that density with the drain at VG. 400 uA rather than 360,
 * because the single-finger M1A runs about 10 % above its share of M1.
-XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8
+XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=13 pd=90 ps=100
 XM1A VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -38,7 +40,7 @@ XM1B XB XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * 360 uA into CAS from VDD_PA, through a 50 uA turnaround (2.5 x the reference)
-XMPN NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
+XMPN NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=11.5 ps=23
 XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6

@@ -3,30 +3,30 @@
 * 5T amplifiers, tail outside
 * The loads run at the density of the nfet_01v8 sinks that OUT drives, so
 * DP sits at OUT's level and the systematic offset stays small at every corner.
-* Wide inputs on loop 1, because the taps turn 1 mV of offset into 1.7 mV
-* between A and B.
+* 96/2 um inputs on loop 1, because the taps turn 1 mV of offset into 1.7 mV
+* between A and B, and that offset sets most of VBG's spread under mismatch.
 .subckt pa_ref_amp INP INN OUT TAIL VDD VSS
-XIP DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
-XIN OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
-XLP DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLN OUT DP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIP DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=1
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
+XIN OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=1
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
+XLP DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLN OUT DP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends pa_ref_amp
 
-* Narrow inputs for loop 2. They lower gm against the tail, so the
-* compensation can be small and the output slews faster.
+* 16/2 um inputs for loop 2: enough gm to drive the large sinks on OUT2,
+* and enough area to keep Y's offset under about 3 mV.
 .subckt pa_ref_amp2 INP INN OUT TAIL VDD VSS
-XIP DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLP DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLN OUT DP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIP DP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIN OUT INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLP DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLN OUT DP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends pa_ref_amp2
 
 * The two loops are broken at OUT1/OUT1G and OUT2/OUT2G so that the ref
@@ -64,26 +64,42 @@ XKPE KPS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 
 * core mirror, 20 uA a unit
 * Low-VT PMOS throughout, since a pfet_01v8 needs 1.2 V of V_SG at slow.
+* The 4/1.5 um units run in triode under their cascodes, all at the same
+* V_SD, at a far lower gm/I_D than the old 8/0.5 um units, so they match
+* better at a gate area that the loops can still carry. The diode is two
+* units, so that PG1's pole stays above loop 1's crossover.
 * Every copy that sets an output is cascoded. The NMOS sinks are 10 uA
 * nfet_01v8 units, which match about three times better than the PMOS.
-XPC PCD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPC PCD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCC PG1 PCAS PCD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-X2C1 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XPC2 PCD2 PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-X2C2 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPCC2 PG1 PCAS PCD2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+X2C1 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+X2C2 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 X2CC1 PG1 VCN C1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+X2C3 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+X2C4 C1 OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 X2CC2 PG1 VCN C1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA PAD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+X2CC3 PG1 VCN C1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+X2CC4 PG1 VCN C1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA PAD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPAC A PCAS PAD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB PBD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB PBD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBC B PCAS PBD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -106,23 +122,24 @@ XQ2G VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2H VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XR2A B TB VSS sky130_fd_pr__res_high_po w=1.41 l=95.4
 XR2B TB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=143.2
-XT1 T1 PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XT1 T1 PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA1 TA TB OUT1 T1 VDD VSS pa_ref_amp
-* 0.29 pF with a 2.3 kohm zero. K1 kicks the node from EN to near its
-* operating point, so the injector has little left to do.
+* 1.6 pF with a 2.3 kohm zero, for the slower PG1 and tap nodes of the
+* larger devices. K1 kicks the node from EN to near its operating point,
+* so the injector has little left to do.
 XRZ1 OUT1 OUT1Z VSS sky130_fd_pr__res_high_po w=1.41 l=10
-XC1 OUT1Z VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XK1 ENK OUT1Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC1 OUT1Z VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XK1 ENK OUT1Z sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * bandgap voltage
 * Two units into four 60 kohm in parallel, the geometry of the users' R_REF.
 * VR and VF run at the same density with their bodies at their sources,
 * which keeps P low enough for the cascoded copies at 1.62 V.
-XPV1 PVD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV2 PVD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV1 PVD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPV2 PVD PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPVC1 P PCAS PVD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPVC2 P PCAS PVD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
@@ -143,72 +160,80 @@ XVF1 VDD P VBG VBG sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XVF2 VDD P VBG VBG sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVS1 VSD OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVS2 VSD OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVS1 VSD OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XVS2 VSD OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XVSC1 VBG VCN VSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVSC2 VBG VCN VSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector and comparator sinks, half the core current each
-XDT DTS OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT DTS OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDTC IDET VCN DTS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCM CMS OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCM CMS OUT1G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCMC ICMP VCN CMS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * driver and bias current, VBG across n-diffusion
-* res_generic_nd moves least of the kit's resistors at the corners. RB draws
-* current towards the CTAT emitter E3 to cancel the tc1 of RA.
-XPQ E3 PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* res_generic_nd has the least sheet spread of the kit's resistors. Most of
+* RA is 3 um wide, so its width hardly moves. RAN is narrow on purpose: the
+* kit widens it at ss and narrows it at ff, which lifts I_Q at the slow
+* corners by about 4 %. It sits on Y's side, so the wide part's junction
+* capacitance is behind its 13 kohm. RB draws about 17 % of RA's current
+* towards the CTAT emitter E3, which makes I_Q rise by 0.06 %/K, and being
+* poly it spreads more than RA, which softens I_Q's fall at resistors high.
+XPQ E3 PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ3 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XRA Y VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=91
-XRB Y E3 VSS sky130_fd_pr__res_high_po w=0.35 l=51.3
-XT2 T2 PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRAN Y YN VSS sky130_fd_pr__res_generic_nd w=0.42 l=45.9
+XRA YN VSS VSS sky130_fd_pr__res_generic_nd w=3 l=316
+XRB Y E3 VSS sky130_fd_pr__res_high_po w=2.85 l=410
+XT2 T2 PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2 Q Y OUT2 T2 VDD VSS pa_ref_amp2
-* 0.39 pF with a 2.8 kohm zero, kicked from EN like loop 1
-XRZ2 OUT2 OUT2Z VSS sky130_fd_pr__res_high_po w=1.41 l=12
-XC2 OUT2Z VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XK2 ENK OUT2Z sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-X2Y1 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-X2Y2 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.65 pF with a 7 kohm zero, kicked from EN like loop 1
+XRZ2 OUT2 OUT2Z VSS sky130_fd_pr__res_high_po w=1.41 l=30
+XC2 OUT2Z VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XK2 ENK OUT2Z sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* Loop 2's sinks, IBIAS and IDRV included, are 16/4 um for matching. Their
+* gates load only OUT2, which the compensation loads anyway.
+X2Y1 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+X2Y2 C2 OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 X2YC1 PG2 VCN C2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 X2YC2 PG2 VCN C2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPY PYD PG2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPY PYD PG2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPYC PG2 PCAS PYD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPO POD PG2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPO POD PG2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPOC Y PCAS POD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDR1 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDR2 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDR3 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDR1 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDR2 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDR3 DRS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDRC1 IDRV VCN DRS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDRC2 IDRV VCN DRS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDRC3 IDRV VCN DRS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBI1 BIS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBI2 BIS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBI1 BIS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBI2 BIS OUT2G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBIC1 IBIAS VCN BIS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBIC2 IBIAS VCN BIS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
@@ -219,8 +244,8 @@ XBIC2 IBIAS VCN BIS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 * OUT1 up, until V_EB of Q1 exceeds that of QS, that is until Q1 itself
 * carries current. The injector is long, so its current is limited and the
 * core does not overshoot far.
-XPS ES PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS ES PG1 VDDS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQS VSS VSS ES sky130_fd_pr__pnp_05v5_W0p68L0p68
 XCS CD ES VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

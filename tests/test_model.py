@@ -293,3 +293,50 @@ def test_detector_error_takes_the_worst_end_of_either_sign(offset, worst):
     assert low > 0 > high
     assert (abs(low) > abs(high)) == (worst == "low")
     assert model.detector_error_db(params, k_cal) == pytest.approx(max(abs(low), abs(high)), abs=1e-9)
+
+
+# Block-only route: printed figures and the supply power at P1dB
+
+def test_printed_reads_named_figures_and_fails_on_missing_or_garbled():
+    output = "noise\niq_ma = 36.5\npdc_idle_mw = 1.4e2\nother = 3\n"
+    assert model_bench.printed(output, ("iq_ma", "pdc_idle_mw"), "bias") == {"iq_ma": 36.5, "pdc_idle_mw": 140.0}
+    with pytest.raises(ValueError, match="printed no vbg_v"):
+        model_bench.printed(output, ("iq_ma", "vbg_v"), "bias")
+    with pytest.raises(ValueError, match="not a number"):
+        model_bench.printed("iq_ma = 3x6\n", ("iq_ma",), "bias")
+
+
+def test_rise_at_interpolates_and_refuses_a_level_outside_the_steps():
+    levels, currents = [0.1, 0.2, 0.4], [0.037, 0.038, 0.042]
+    assert model_bench.rise_at(levels, currents, 0.036, 0.3, "x") == pytest.approx(0.004)
+    assert model_bench.rise_at(levels, currents, 0.036, 0.1, "x") == pytest.approx(0.001)
+    with pytest.raises(ValueError, match="outside the steps"):
+        model_bench.rise_at(levels, currents, 0.036, 0.5, "x")
+    with pytest.raises(ValueError, match="do not rise"):
+        model_bench.rise_at(levels[::-1], currents, 0.036, 0.3, "x")
+
+
+def stepped(t, idle, step, steps, first, ratio):
+    index = np.clip(np.floor((t - idle) / step), -1, steps - 1)
+    return np.where(index >= 0, first * ratio**index, 0.0)
+
+
+def test_power_at_p1db_adds_both_supplies_at_the_right_drive(tmp_path):
+    # stage: antenna = 20 x gate, VDD_PA current rises 10 mA a volt of antenna
+    t = np.linspace(0, 250e-9, 12501)
+    wave = np.sin(2 * math.pi * 1.7e9 * t)
+    gate = stepped(t, 10e-9, 15e-9, 16, 0.05, 10 ** (1.5 / 20))
+    write(tmp_path / "model_stage.dat", {"time": t, "gate": 0.9 + gate * wave, "ant": 20 * gate * wave,
+                                         "drain": 3 + 0 * t, "idrain": 0.036 + 0 * t, "ipa": 0.036 + 0.01 * 20 * gate})
+    # driver: VDD current rises 1 mA a volt of gate swing
+    t = np.linspace(0, 106e-9, 5301)
+    wave = np.sin(2 * math.pi * 1.7e9 * t)
+    gate = stepped(t, 10e-9, 8e-9, 12, 0.05, 10 ** (2 / 20))
+    write(tmp_path / "model_driver_tran.dat", {"time": t, "src": gate * wave, "gate": 0.9 + gate * wave,
+                                               "idrain": 0 * t, "ivdd": 0.005 + 0.001 * gate})
+    antenna = 2.0
+    p1db = 10 * math.log10(antenna**2 / (2 * model.Z0) / 1e-3)
+    added = model_bench.power_at_p1db(tmp_path, p1db, 1.8, 3.3)
+    assert added == pytest.approx(3.3 * 0.01 * antenna + 1.8 * 0.001 * antenna / 20, rel=0.01)
+    with pytest.raises(ValueError, match="outside the steps"):
+        model_bench.power_at_p1db(tmp_path, p1db + 20, 1.8, 3.3)
