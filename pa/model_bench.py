@@ -152,11 +152,23 @@ def printed(output, names, where):
     return values
 
 
+def rising(levels, *series):
+    """The steps up to the first one whose amplitude no longer rises, since a stage in hard
+    compression can give back a little at its top steps."""
+    levels = np.asarray(levels, dtype=float)
+    falls = np.flatnonzero(np.diff(levels) <= 0)
+    end = falls[0] + 1 if falls.size else levels.size
+    if end < 2:
+        raise ValueError("step amplitudes do not rise")
+    return [levels[:end]] + [np.asarray(values, dtype=float)[:end] for values in series]
+
+
 def rise_at(levels, values, idle, level, what):
     """Rise of a supply current over its idle value at one drive level, between the steps around it."""
-    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError(f"{what}: step amplitudes do not rise")
+    try:
+        levels, values = rising(levels, values)
+    except ValueError as error:
+        raise ValueError(f"{what}: {error}") from None
     if not levels[0] <= level <= levels[-1]:
         raise ValueError(f"{what}: {level:.4g} V lies outside the steps, {levels[0]:.4g} to {levels[-1]:.4g} V")
     return float(np.interp(level, levels, values)) - idle
@@ -177,6 +189,7 @@ def power_at_p1db(folder, p1db_model_dbm, vdd, vdd_pa):
     ends = idle + step * (np.arange(steps) + 1)
     current = [measure.window_mean(t, ipa, end - step / 2, end) for end in ends]
     rise_pa = rise_at(output, current, measure.window_mean(t, ipa, 6e-9, idle), antenna_p1db, path)
+    output, drive = rising(output, drive)
     gate_p1db = float(np.interp(antenna_p1db, output, drive))
 
     path = Path(folder) / "model_driver_tran.dat"

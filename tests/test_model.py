@@ -316,6 +316,13 @@ def test_rise_at_interpolates_and_refuses_a_level_outside_the_steps():
         model_bench.rise_at(levels[::-1], currents, 0.036, 0.3, "x")
 
 
+def test_rise_at_drops_the_steps_past_the_top():
+    levels, currents = [0.1, 0.2, 0.4, 0.39], [0.037, 0.038, 0.042, 0.5]
+    assert model_bench.rise_at(levels, currents, 0.036, 0.3, "x") == pytest.approx(0.004)
+    with pytest.raises(ValueError, match="outside the steps"):
+        model_bench.rise_at(levels, currents, 0.036, 0.45, "x")
+
+
 def stepped(t, idle, step, steps, first, ratio):
     index = np.clip(np.floor((t - idle) / step), -1, steps - 1)
     return np.where(index >= 0, first * ratio**index, 0.0)
