@@ -586,7 +586,8 @@ Larger units and inputs made both loops unstable
    loop 2, and the block never left its start-up state. PG1 carried about 2 pF behind a diode of
    0.1 mS, and RB's junction capacitance (half of 6600 um^2 at each end) sat on Y. Fix: 4/1.5 um
    units in triode, a diode of two units, RB in ``res_high_po``, the narrow part of RA on Y's side,
-   and 1.6 and 0.8 pF on the two loops. The margins are now 53.1 deg and more at tt.
+   and 1.6 and 0.65 pF on the two loops. The margins are now 51.0 deg and more at the three corners
+   and 50.2 deg and more in the eight samples.
 
 Wide RA left I_Q outside its row at the locked corners
    With RA all 3 um wide and IBIAS flat over temperature, I_Q read 29.6 mA at slow and 42.4 mA at
@@ -605,6 +606,21 @@ IDET from a longer sink read 17 % high
    An IDET sink of 16/4 um against core sinks of 8/2 um, the same W/L, gave 11.95 uA against 10.21
    (ref bench, tt). The threshold depends on L, so a copy with another length is not a copy. Fix:
    every sink is a repeat of the unit that it copies.
+
+Loop 2 too slow for the wake-up at slow
+   With 16/4 um sinks on OUT2 and 8/4 um inputs, loop 2 crossed over at 3.0 MHz at slow, pa_ref
+   settled in 215 ns there, the 10 ns supply ramp did not end within 1 % (start-up flag 0 at slow)
+   and the whole amplifier woke in 103.8 ns against 100 (wakeup bench, slow). Halving the loop's
+   capacitor only took the crossover to 3.5 MHz, because the sinks' gates load OUT2 more than the
+   capacitor does. Fix: 16/2 um inputs, twice the gm, with 0.65 pF. Loop 2 now crosses over at 7.8
+   MHz at slow with 66 deg, and the whole amplifier wakes in 77.2 ns there.
+
+RB's share doubles Y's error in IBIAS
+   Raising RB's share of RA's current from about 11 to 17 %, for the hot crossings, widened IBIAS's
+   spread over the eight samples from -5.2 and +5.9 % to -6.8 and +7.5 % (ref bench, tt, the first
+   figures with the earlier loop 2 amplifier). IBIAS is Y /
+   RA less (V_E3 - Y) / RB, and V_E3 - Y is only about 0.1 V, so an error in Y reaches IBIAS about
+   2.4 times. Not fixed. RB from a higher, flat voltage would keep the share with less gain.
 
 Logic flow
 ----------

@@ -134,6 +134,36 @@ current at that amplitude (between its steps), and the driver deck gives the VDD
 gate swing. The sum is added to the idle power. Both decks have every supply behind the bond wires
 and decaps of pa_top, and the rise is taken against each deck's own idle current.
 
+The rows ``p1db_mismatch`` (at least 10 dBm, at fast) and ``active_power_mismatch`` (at most 160
+mW, at tt) judge its figures on the eight fixed seeds. The runs ``signoff sim signoff/pa.toml
+model_blocks --corner fast --samples 8`` and ``--corner tt --samples 8`` on 748bc09 gave:
+
+======  ===========  ===========  ==============  ===============
+Sample  P1dB, fast   P1dB, tt     Power, tt (mW)  I_Q, tt (mA)
+        (dBm)        (dBm)        at most 160     bias deck
+======  ===========  ===========  ==============  ===============
+1       11.68        12.01        151.8           37.76
+2       11.89        12.17        140.2           35.23
+3       11.87        12.21        134.2           33.11
+4       12.53        12.76        134.2           33.25
+5       12.60        12.86        147.8           37.45
+6       11.72        11.97        147.8           36.78
+7       12.08        12.48        143.2           35.53
+8       11.69        11.80        137.6           34.20
+======  ===========  ===========  ==============  ===============
+
+A run takes about 60 s on one core (bias deck 5 to 7 s, driver deck 18 to 20 s, stage deck 38 to
+40 s), against about 135 s for the p1db bench alone. At tt the power at P1dB sits 4.6 to 6.0 mW
+above the idle power in every sample, as in the p1db bench (138.9 mW idle and 144.1 mW at P1dB,
+``signoff sim signoff/pa.toml p1db --corner tt`` on caed314). At fast it sits 2.3 to 4.5 mW below.
+
+Note that ngspice draws a seed's mismatch device by device in netlist order, so the bias deck,
+the driver deck and the stage deck each see their own draw of the same seed. A sample's P1dB is
+therefore the model's on the block decks' transistors, not on the whole IP's, and its power adds
+the bias deck's idle to the block decks' rise. Both are honest mismatch samples, but the I_Q that
+the stage deck reports (``stage_iq_ma``) differs from the bias deck's (``iq_ma``) in the same
+sample.
+
 Flatness across the band
 ------------------------
 
@@ -175,7 +205,8 @@ transistors by 1.09 dB. The model holds only while each block is linear at the l
 What was not run
 ----------------
 
-* The model was not run at the crossings of ``signoff/crossings.toml`` nor with mismatch.
+* The model was not run at the crossings of ``signoff/crossings.toml``. With mismatch it runs only
+  on its block decks (``model_blocks``), and the model bench itself was not run on the samples.
 * P1dB across the band was not simulated on transistors. The model is the only source for it.
 * The detector error of the model was not compared with the detector bench on this revision.
 * The model bench under the planted fault was run at tt only, and the p1db bench at slow and fast
