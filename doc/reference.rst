@@ -7,8 +7,10 @@ Design
 ``pa_ref`` is the IP's one reference. It is a current-mode bandgap on the 1.8 V rail. It gives the
 driver and the output stage's bias a current that is flat over temperature. It gives the detector
 and the comparator a current that, times a ``res_high_po``, gives a flat voltage. It also gives
-those two blocks a bandgap voltage VBG of about 0.6 V. It is sized to settle within a few tens of
-nanoseconds of EN, which is why it runs at 20 uA a branch and draws about 350 uA.
+those two blocks a bandgap voltage VBG of about 0.6 V. It runs at 20 uA a branch and draws about
+390 uA, so that it settles quickly after EN. Its mirrors and amplifiers are sized for matching, since
+I_Q copies IBIAS, and it settles into 1 % in about 145 ns, which the whole amplifier's wake-up
+allows.
 
 The core has two branches, fed by matched cascoded PMOS copies of one 20 uA unit (low-VT, 4/1.5 um).
 Branch A is one small vertical PNP (``pnp_05v5_W0p68L0p68``) with a 55 kohm divider across it.
@@ -193,7 +195,11 @@ IBIAS and IDRV now move with RA's sheet and with temperature on purpose, and the
 typical at fast ("Quiescent current against resistor spread"). The old goal of 5 % around 20 uA is
 replaced by the quiescent-current row, which is what these currents feed. The whole amplifier
 wakes in 47.8, 77.2 and 60.3 ns at tt, slow and fast (``signoff sim signoff/pa.toml wakeup --corner
-C --samples 0`` on 748bc09), against 100 ns.
+C --samples 0`` on 748bc09), against 100 ns. On the same revision, one corner a run, the whole IP
+draws 1.37 uA in power-down at fast (pdown), reaches its quiescent current 173.5 ns after the
+supplies at slow (startup), and its detector error is 0.52, 0.81 and 1.36 dB at tt, slow and fast
+(detector), against 0.25, 1.67 and 0.63 dB with the earlier pa_ref, which the detector's typical
+calibration constant was taken with.
 
 Mismatch
 --------
@@ -260,9 +266,9 @@ fourth recorded attempt. The three before it were a 5 uA core (settling 163, 226
 slow and fast), the same with a stronger start-up, and the 20 uA core with small PNPs and kicks
 from a buffered enable (55.3, 64.0 and 67.8 ns). The fourth kept that core and sized its devices
 for matching, with the compensation sized again for the slower gate nodes (1.6 and 0.65 pF). It
-settles in 143.0, 143.3 and 153.3 ns. The larger units put PG1 and the taps near 20 to 30 MHz, so
-both loops have to cross over near 10 MHz, and settling into 1 % takes about 14 of their time
-constants. The row stays unmet. The whole amplifier's wake-up (100 ns) still holds, because the
+settles in 143.0, 143.3 and 153.3 ns. The larger units and inputs slow the gate node PG1 and the
+taps, and with the loops crossing over near 20 MHz the margins fell below 15 deg, so both loops now
+cross over near 10 MHz, and settling into 1 % takes about 14 of their time constants. The row stays unmet. The whole amplifier's wake-up (100 ns) still holds, because the
 bias needs pa_ref within a few percent, not within 1 %.
 
 The block now draws about 390 uA with its outputs at tt and 421 uA at fast, above the 300 uA that
