@@ -593,8 +593,8 @@ Wide RA left I_Q outside its row at the locked corners
    With RA all 3 um wide and IBIAS flat over temperature, I_Q read 29.6 mA at slow and 42.4 mA at
    fast (bias bench). The narrow RA's width had cancelled its sheet at the locked corners, which
    pair resistors high with ss and cold, and a wide one shows the sheet's 10 % in full. Fix: half of
-   RA stays 0.42 um wide, and RB's share makes I_Q rise by about 0.06 %/K, which uses the room
-   below 39.6 mA at fast for the crossings.
+   RA stays 0.42 um wide, and RB's share (about 17 % of RA's current) keeps I_Q flat over
+   temperature, which uses the room below 39.6 mA at fast for the hot crossings.
 
 Bigger sinks on the core loop slowed it
    16/4 um sinks on OUT1 (in place of 8/2 um), with the loop capacitor cut to 0.8 pF, moved loop 1's

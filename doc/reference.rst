@@ -40,11 +40,12 @@ their sources, which keeps their gate node low enough for the cascoded copies at
 IDRV and IBIAS must not follow the 14 % corner spread of ``res_high_po``. A second loop forces VBG
 onto node Y, which carries an n-diffusion resistor RA (``res_generic_nd``) to VSS and RB
 (``res_high_po``) to the emitter of a spare large PNP fed with one unit. RA sets the current. RB
-draws about a sixth of RA's current towards the falling emitter voltage, which turns RA's tc1 of
-1.4e-3 into a slight rise of IBIAS with temperature. The loop's output gate (OUT2) drives the IDRV
-sink (three units) and the IBIAS sink (two units), which are 16/4 um like the loop's own sinks.
-Why RA is mostly wide with a narrow part, and why IBIAS rises with temperature, is explained in
-"Quiescent current against resistor spread" below.
+draws about a sixth of RA's current towards the falling emitter voltage, which cancels RA's tc1 of
+1.4e-3, so I_Q reads 36.20, 35.85 and 35.93 mA at -40, 27 and 85 C (``signoff sim signoff/pa.toml
+bias --corner tt --samples 0 --at temp=T`` on 748bc09). The loop's output gate (OUT2) drives the
+IDRV sink (three units) and the IBIAS sink (two units), which are 16/4 um like the loop's own
+sinks. Why RA is mostly wide with a narrow part is explained in "Quiescent current against
+resistor spread" below.
 
 Both amplifiers are 5T stages with nfet_01v8 loads at about the current density of the sinks, so
 their mirror node sits near the level of the output and the systematic offset stays small at
@@ -308,8 +309,9 @@ that room:
 
 * RAN, the narrow half of RA, keeps some of the width's share. It raises I_Q at ss by about 4 %
   and lowers it at ff by about as much, which lifts slow and slow_hot.
-* RB's share of about 17 % of RA's current makes IBIAS rise slightly with temperature, which lifts
-  the hot corners (fast, slow_hot, fast_passives_high) against the cold ones.
+* RB's share of about 17 % of RA's current keeps I_Q flat over temperature. With an 11 % share it
+  fell by 8 % from -40 to 85 C at tt, which lowered the hot corners (slow_hot, fast_passives_high)
+  more than the quiescent row needed at fast.
 * RB is ``res_high_po``. A longer ``res_generic_nd`` put several pF of junction capacitance on Y.
 
 These runs give the figures below (``signoff sim signoff/pa.toml p1db --corner C --samples 0`` for

@@ -185,8 +185,7 @@ XCMC ICMP VCN CMS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 * kit widens it at ss and narrows it at ff, which lifts I_Q at the slow
 * corners by about 4 %. It sits on Y's side, so the wide part's junction
 * capacitance is behind its 13 kohm. RB draws about 17 % of RA's current
-* towards the CTAT emitter E3, which makes I_Q rise by 0.06 %/K, and being
-* poly it spreads more than RA, which softens I_Q's fall at resistors high.
+* towards the CTAT emitter E3, which cancels RA's tc1.
 XPQ E3 PG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ3 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40
