@@ -29,7 +29,7 @@ CVBG VBG VSS 0.5p
 
 * output stage with its bias and coil
 XBIAS EN IBIAS G CAS VDD VDD_PA VSS pa_bias
-XOUT G CAS DS VSS_PA pa_out
+XOUT G CAS DS VDD_PA VSS_PA pa_out
 VSENSE D DS 0
 XCOIL D VDD_PA pa_coil
 CWG G VSS 50f

@@ -6,7 +6,7 @@ pa_out alone: drain current at the typical gate bias, drain capacitance at I_Q
 .param vdd_pa=3.3 vcas=2.4
 
 * stage under test; VSENSE reads the current into its drain alone
-XDUT G CAS DI 0 pa_out
+XDUT G CAS DI PAQ 0 pa_out
 VSENSE D DI 0
 
 * gate through the driver's output resistance, cascode gate through the bias network's,
@@ -17,6 +17,8 @@ RG GB G 50
 VCAS CB 0 {vcas}
 RCAS CB CAS 1k
 VPA PA 0 DC {vdd_pa} AC 1
+* C_X returns to VDD_PA, which the decaps hold quiet, so it gets a supply without the test signal
+VPAQ PAQ 0 {vdd_pa}
 XCOIL D PA pa_coil
 
 .control

@@ -22,6 +22,8 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 
 .save v(SRCOC) v(ANT) v(xb.xtop.g) v(xb.xtop.cas) v(xb.xtop.d) v(xb.xtop.xout.x1_x) v(VDD) v(VDD_PA)
 + i(VDDB) i(VPAB) l.xb.lbpa#branch
++ v(xb.xtop.xout.cxr) v(xb.xtop.xout.cbt) v(xb.vdd_pap) v(xb.vss_pap) v(xb.xtop.pad1)
++ v(xb.xtop.xdet.xcore.g) v(xb.vssp)
 .tran 20p 220n 0 20p
 
 .control
@@ -35,8 +37,16 @@ let vx = v(xb.xtop.xout.x1_x)
 * chip current in the VDD_PA bonds, so the board decoupling is left out
 let ipa = l.xb.lbpa#branch
 let pdc = -v(vdd) * i(vddb) - v(vdd_pa) * i(vpab)
+
+* MIMs on the RF side: C_X, the CAS bypass, the VDD_PA decaps and the detector tap
+let mim_cx = drain - v(xb.xtop.xout.cxr)
+let mim_cas = v(xb.xtop.xout.cbt) - v(xb.vss_pap)
+let mim_decap = v(xb.vdd_pap) - v(xb.vss_pap)
+let mim_decap_damped = v(xb.vdd_pap) - v(xb.xtop.pad1)
+let mim_tap = drain - v(xb.xtop.xdet.xcore.g)
+let mim_tap_shunt = v(xb.xtop.xdet.xcore.g) - v(xb.vssp)
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.dat src ant gate cas drain vx pdc ipa
+wrdata p1db.dat src ant gate cas drain vx pdc ipa mim_cx mim_cas mim_decap mim_decap_damped mim_tap mim_tap_shunt
 .endc
 .end

@@ -24,7 +24,7 @@ LBL RFL RFINL 1n
 XREFL ENL IDRVL IBIASL IDETL ICMPL VBGL VDDL 0 pa_ref
 XDRVL RFINL GL FBL GOL ENL IDRVL VDDL 0 pa_driver
 XBIASL ENL IBIASL GOL CASL VDDL VDD_PAL 0 pa_bias
-XOUTL GOL CASL DL 0 pa_out
+XOUTL GOL CASL DL VDD_PAL 0 pa_out
 XCOILL DL VDD_PAL pa_coil
 CDL DL DLL 100p
 RDL DLL 0 32

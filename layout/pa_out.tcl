@@ -12,18 +12,20 @@ set cx_w 6
 set cx_l 6
 set rx_w 2
 set rx_l 4
-set cb_w 32
-set cb_l 32
+set cb_w 205
+set cb_l 34
 set rcb_w 12
 set rcb_l 1
 
 # wiring
-# VSS_PA is m1, m2 and m3 of strap width (2.8 + 2.8 + 6.8 mA/um at 90 C) and D a m5 bus
-# of d_bus width (10.17 mA/um), so each carries 60 mA DC. M2's drains and sources are picked up on m2 in a band
-# at the far ends of the fingers, to keep D's m2 off the X fingers.
-set strap 5.0
-set d_bus 6.0
-set band 1.4
+# M2's drains and sources are picked up in a band at the far ends of the fingers, to keep
+# D's m2 off the X fingers. The band is 2 um so that each strip gets five via1 cuts.
+set strap 16.0
+set strap_core 5.0
+set d_bus 8.0
+set band 2.0
+set m1_strip 0.33
+set m2_strip 0.42
 set gap 1.0
 set bus 1.0
 set out build/gds/pa_out.gds
@@ -64,6 +66,7 @@ box values 0 0 0 0
 set top [expr {max($b1, $b2)}]
 set strap_top [expr {-$top - 0.5}]
 set strap_bottom [expr {$strap_top - $strap}]
+set core_bottom [expr {$strap_top - $strap_core}]
 set g_bus [expr {$top + 0.6}]
 set cas_bus [expr {$g_bus + $bus + 0.6}]
 set d_low [expr {-$m2_f / 2 + 0.1}]
@@ -116,9 +119,15 @@ for {set s 0} {$s < $slices} {incr s} {
     # X: M1's drains and M2's sources, joined beside M2
     set x_high [expr {$m2_f / 2 - 0.1}]
     set x_low [expr {$x_high - $band}]
-    rect m2 [expr {$c1 - $m1_half - 0.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] [expr {$m1_f / 2 - 0.1}]
-    rect m2 [expr {$c2 - $m2_half - 1.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] $x_high
-    rect m2 [expr {$c2 - $m2_half - 0.2}] $x_low [expr {$c2 + $m2_half + 0.2}] $x_high
+    set x_plate [list [expr {$c1 - $m1_half - 0.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] [expr {$m1_f / 2 - 0.1}]]
+    set x_riser [list [expr {$c2 - $m2_half - 1.2}] 0.25 [expr {$c2 - $m2_half + 0.2}] $x_high]
+    set x_band [list [expr {$c2 - $m2_half - 0.2}] $x_low [expr {$c2 + $m2_half + 0.2}] $x_high]
+    foreach piece [list $x_plate $x_riser $x_band] {
+        lassign $piece xa ya xb yb
+        rect m2 $xa $ya $xb $yb
+        rect m3 $xa $ya $xb $yb
+        stack [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}] 2 3
+    }
     box values [um [expr {$c2 - $m2_half - 1.0}]]um [um 0.5]um [um [expr {$c2 - $m2_half}]]um [um 1.0]um
     label x[expr {$s + 1}]_x c m2
 
@@ -131,6 +140,26 @@ for {set s 0} {$s < $slices} {incr s} {
             stack [expr {$xs - 0.13}] [expr {$d_low + 0.1}] [expr {$xs + 0.13}] [expr {$d_low + $band - 0.1}] 1 2
         }
     }
+
+    # Strips widened on m1, because the current of a finger's far part runs in the m1 to
+    # the vias, and the generator's 0.26 um would carry 62 % of its rating in M1 and 73 %
+    # in M2. M2's strips stay narrow under the other net's band, to keep D off X.
+    for {set k 0} {$k <= $m1_nf} {incr k} {
+        set xs [expr {$c1 - $m1_half + $k * $m1_pitch}]
+        rect m1 [expr {$xs - $m1_strip / 2}] [expr {-$m1_f / 2}] [expr {$xs + $m1_strip / 2}] [expr {$m1_f / 2}]
+    }
+    for {set k 0} {$k <= $m2_nf} {incr k} {
+        set xs [expr {$c2 - $m2_half + $k * $m2_pitch}]
+        if {$k % 2 == 0} {
+            set ya [expr {$d_low + $band + 0.3}]
+            set yb [expr {$m2_f / 2}]
+        } else {
+            set ya [expr {-$m2_f / 2}]
+            set yb [expr {$x_low - 0.3}]
+        }
+        rect m1 [expr {$xs - $m2_strip / 2}] $ya [expr {$xs + $m2_strip / 2}] $yb
+    }
+
     set left [expr {$c2 - $m2_half - 0.2}]
     set right [expr {$c2 + $m2_half + 0.2}]
     rect m2 $left $d_low $right [expr {$d_low + $band}]
@@ -148,12 +177,10 @@ for {set s 0} {$s < $slices} {incr s} {
 set last [expr {($slices - 1) * $slice}]
 rect m2 0 $g_bus [expr {$last + 0.4}] [expr {$g_bus + $bus}]
 
-# CAS bypass: MIM left of the row, its damping resistor above the first slice
-set cb_x [expr {-1.5 - $cb_w / 2 - $cap_margin}]
-set cb_y [expr {$strap_top + 1.6 + $cb_l / 2}]
-place pa_out_cb $cb_x $cb_y h
-rect m3 [expr {$cb_x - $cb_w / 2 - $cap_margin}] [expr {$strap_top - 0.5}] [expr {$cb_x + $cb_w / 2 + $cap_margin}] [expr {$cb_y - $cb_l / 2}]
-
+# CAS bypass: its damping resistor above the first slice, and the MIM over the row above it,
+# with its bottom plate brought down to the strap by an m3 column left of the row
+set column_left -7.5
+set column_right -1.5
 set rcb_x [expr {0.5 + $rcb_w / 2}]
 set rcb_y [expr {$cas_bus + $bus + 0.3 + $rcb_l / 2 + $contact_out}]
 place pa_out_rcb $rcb_x $rcb_y
@@ -165,21 +192,28 @@ stack $rcb_left $low_contact $rcb_right [expr {$low_contact + 1.7}] 1 3
 rect m3 [expr {$rcb_left - 0.1}] $cas_bus [expr {$rcb_right + 0.1}] [expr {$low_contact + 1.7}]
 rect m3 [expr {$rcb_left - 0.1}] $cas_bus [expr {$last + $cas_off + 0.4}] [expr {$cas_bus + $bus}]
 stack $rcb_left $high_contact $rcb_right [expr {$high_contact + 1.7}] 1 4
-set cb_plate [expr {$cb_x + $cap_shift + $cb_w / 2 - 0.195}]
-rect m4 [expr {$cb_plate - 3.0}] [expr {$high_contact - 0.1}] [expr {$rcb_right + 0.1}] [expr {$high_contact + 1.8}]
 
-# C_X right of the row, its series resistor under it, down onto the strap
-set cx_x [expr {$row_end + 2.0 + $cx_w / 2 + $cap_margin}]
+set cb_x [expr {$column_left + $cap_margin + $cb_w / 2}]
+set cb_y [expr {$high_contact + 1.8 + 1.5 + $cap_margin + $cb_l / 2}]
+place pa_out_cb $cb_x $cb_y h
+rect m3 $column_left [expr {$strap_top - 0.5}] $column_right [expr {$cb_y - $cb_l / 2}]
+rect m4 [expr {$rcb_left - 0.1}] [expr {$high_contact - 0.1}] [expr {$rcb_right + 0.1}] [expr {$cb_y - $cb_l / 2 + 1.0}]
+
+# C_X right of the row, its series resistor under it and returned to VDD_PA, clear of the strap
+set cx_x [expr {$row_end + 3.0 + $cx_w / 2 + $cap_margin}]
 set rx_x [expr {$cx_x - $cap_shift}]
 set rx_y [expr {$strap_top + $rx_l / 2 + $contact_in + 1.0}]
 place pa_out_rx $rx_x $rx_y
 set rx_left [expr {$rx_x - $rx_w / 2 + 0.2}]
 set rx_right [expr {$rx_x + $rx_w / 2 - 0.2}]
 set rx_contact [expr {$rx_y + $rx_l / 2 + $contact_in + 0.15}]
+set rx_low [expr {$rx_y - $rx_l / 2 - $contact_out + 0.15}]
 set cx_y [expr {$rx_contact + $contact_out - $contact_in + 0.4 + $cx_l / 2 + 0.2}]
 place pa_out_cx $cx_x $cx_y
 stack $rx_left $rx_contact $rx_right [expr {$rx_contact + 1.7}] 1 3
 rect m3 [expr {$rx_left - 0.1}] $rx_contact [expr {$rx_right + 0.1}] [expr {$cx_y - $cx_l / 2}]
+stack $rx_left $rx_low $rx_right [expr {$rx_low + 1.7}] 1 3
+rect m3 [expr {$rx_left - 0.1}] $core_bottom [expr {$rx_right + 0.1}] [expr {$rx_low + 1.7}]
 
 # D bus on m5 along the row and over C_X's top plate
 set cx_left [expr {$cx_x - $cap_shift - $cx_w / 2 + 0.195}]
@@ -190,14 +224,34 @@ rect m5 [expr {$c2_off - $m2_half - 0.2}] [expr {$d_high - $d_bus}] $cx_right $d
 rect m5 $cx_left [expr {$d_high - $d_bus}] $cx_right $cx_high
 stack [expr {$cx_left + 0.3}] [expr {$cx_low + 0.3}] [expr {$cx_right - 0.3}] [expr {$cx_high - 0.3}] 4 5
 
-# VSS_PA strap: m1 to m3 over a substrate tap
-set strap_left [expr {$cb_x - $cb_w / 2 - $cap_margin}]
-set strap_right [expr {$rx_x + $rx_w / 2 + 1.0}]
-foreach layer {m1 m2 m3} {
+# VSS_PA strap: m1 to m5, with the m5 kept 1.6 um off the D bus. The strap is fully stacked
+# where M1's sources land, and joined top to bottom by via stripes under every M1 and at the
+# pickups, which keeps the cut count far below a stack over the whole plate.
+set strap_left $column_left
+set strap_right [expr {$row_end + 1.0}]
+set strap_m5 [expr {$d_high - $d_bus - 1.6}]
+foreach layer {m1 m2 m3 m4} {
     rect $layer $strap_left $strap_bottom $strap_right $strap_top
 }
-stack [expr {$strap_left + 0.1}] [expr {$strap_bottom + 0.1}] [expr {$strap_right - 0.1}] [expr {$strap_top - 0.1}] 1 3
-box values [um [expr {$strap_left + 0.5}]]um [um [expr {$strap_bottom + 0.6}]]um [um [expr {$strap_right - 0.5}]]um [um [expr {$strap_bottom + 0.9}]]um
+rect m5 $strap_left $strap_bottom $strap_right $strap_m5
+stack [expr {$strap_left + 0.1}] [expr {$core_bottom + 0.1}] [expr {$strap_right - 0.1}] [expr {$strap_top - 0.1}] 1 3
+
+# stripes 3 um wide under every M1 and 6 um wide at the pickups
+set strap_middle [expr {($strap_left + $strap_right) / 2}]
+set pickups [list [expr {$strap_left + 3.0}] $strap_middle [expr {$strap_right - 3.0}]]
+set stripes {}
+foreach xs $pickups {
+    lappend stripes $xs 3.0
+}
+for {set s 0} {$s < $slices} {incr s} {
+    lappend stripes [expr {$s * $slice + $c1_off}] 1.5
+}
+foreach {xs half} $stripes {
+    stack [expr {$xs - $half}] [expr {$strap_bottom + 0.1}] [expr {$xs + $half}] [expr {$strap_top - 0.1}] 1 4
+    stack [expr {$xs - $half}] [expr {$strap_bottom + 0.1}] [expr {$xs + $half}] [expr {$strap_m5 - 0.1}] 4 5
+}
+
+box values [um [expr {$strap_left + 0.5}]]um [um [expr {$core_bottom + 0.6}]]um [um [expr {$strap_right - 0.5}]]um [um [expr {$core_bottom + 0.9}]]um
 sky130::subconn_draw
 paint mcon
 
@@ -205,7 +259,12 @@ paint mcon
 label_port G m2 0 $g_bus 2.0 [expr {$g_bus + $bus}] 1
 label_port CAS m3 [expr {$last + $cas_off - 2.0}] $cas_bus [expr {$last + $cas_off + 0.4}] [expr {$cas_bus + $bus}] 2
 label_port D m5 [expr {$cx_right - 3.0}] $d_low $cx_right $d_high 3
-label_port VSS_PA m1 $strap_left $strap_bottom [expr {$strap_left + 3.0}] $strap_top 4
+label_port VDD_PA m3 [expr {$rx_left - 0.1}] $core_bottom [expr {$rx_right + 0.1}] [expr {$core_bottom + 1.0}] 4
+
+# VSS_PA pickups at both ends and the middle of the strap, on m5
+foreach xs $pickups {
+    label_port VSS_PA m5 [expr {$xs - 3.0}] $strap_bottom [expr {$xs + 3.0}] [expr {$strap_bottom + 6.0}] 5
+}
 
 file mkdir [file dirname $out]
 gds write $out

@@ -24,7 +24,13 @@ def load(folder, name, columns):
 
 def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
     columns = ["time", "src", "ant", "gate", "cas", "drain", "vx", "pdc", "ipa"]
-    t, src, ant, gate, cas, drain, vx, pdc, ipa = load(folder, "p1db.dat", columns)
+    path = Path(folder) / "p1db.dat"
+    table = measure.read_wrdata(path)
+    t, src, ant, gate, cas, drain, vx, pdc, ipa = [measure.column(table, column, path) for column in columns]
+    # voltage across each MIM on the RF side, one column a capacitor
+    mims = {name: values for name, values in table.items() if name.startswith("mim_")}
+    if not mims:
+        raise ValueError(f"{path}: no mim_ columns, so no MIM voltage to read")
 
     ends = idle + step * (np.arange(steps) + 1)
     windows = [(end - step / 2, end) for end in ends]
@@ -68,6 +74,7 @@ def p1db(folder, freq=1.7e9, idle=20e-9, step=15e-9, steps=12):
         "pdc_mw": max(idle_power, at_point(power)) * 1e3,
         "iq_ma": idle_current * 1e3,
         "vx_min_v": measure.window_min(t, vx, first, first + 2 * step),
+        "mim_max_v": max(-measure.window_min(t, -np.abs(values), ends[-2], ends[-1]) for values in mims.values()),
         "vd_min_v": measure.window_min(t, drain, first, first + 2 * step),
         "driver_swing_v": at_point(drive),
         "cas_swing_v": at_point(cascode),

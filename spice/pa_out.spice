@@ -12,7 +12,7 @@ XM2 D CAS X VSS_PA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12
 + ad=17.4 as=20.9 pd=140 ps=163
 .ends pa_cell
 
-.subckt pa_out G CAS D VSS_PA
+.subckt pa_out G CAS D VDD_PA VSS_PA
 * ten slices, 36 mA at G near 1.0 V (3.6 mA a slice); each X is named at this
 * level, so that benches reach it on the schematic and the extracted stage alike
 X1 G CAS D VSS_PA X1_X pa_cell
@@ -29,13 +29,17 @@ X10 G CAS D VSS_PA X10_X pa_cell
 * C_X is only a damper. The match's C1 is what M2, the drawn wiring, the pad,
 * the tap and the coil bring anyway, so C_X is small, and its 100 ohm keeps
 * the drain lossy above 10 GHz, where the output network is nearly lossless
-* seen from the antenna and mu comes within 1e-4 of 1.
+* seen from the antenna and mu comes within 1e-4 of 1. It returns to VDD_PA,
+* which the decaps hold to VSS_PA at those frequencies, because from D to
+* VSS_PA it would see the drain's whole peak, past the MIM's 5.0 V.
 XCX D CXR sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XRX CXR VSS_PA sky130_fd_pr__res_generic_po w=2 l=4
+XRX CXR VDD_PA sky130_fd_pr__res_generic_po w=2 l=4
 
 * CAS bypass at the cascode. Returned to VSS_PA, so the drain current coupled
 * through M2's C_gd stays off the quiet VSS bonds (mu 0.90 at 2.5 GHz otherwise).
-* About 4 ohm in series damps the bypass against the VSS_PA wires.
+* About 4 ohm in series damps the bypass against the VSS_PA wires. It is 14 pF
+* because M2's C_gd drags CAS along with the drain, and while M1 is off X rises to
+* CAS less M2's threshold. With 2 pF, X reached 1.95 V into a VSWR 3:1 antenna at fast.
 XRCB CAS CBT sky130_fd_pr__res_generic_po w=12 l=1
-XCB CBT VSS_PA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCB CBT VSS_PA sky130_fd_pr__cap_mim_m3_1 w=205 l=34
 .ends pa_out

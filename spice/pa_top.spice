@@ -7,7 +7,7 @@ XREF PA_EN IDRV IBIAS IDET ICMP VBG VDD VSS pa_ref
 * signal path
 XDRV RFIN GD GD G PA_EN IDRV VDD VSS pa_driver
 XBIAS PA_EN IBIAS G CAS VDD VDD_PA VSS pa_bias
-XOUT G CAS D VSS_PA pa_out
+XOUT G CAS D VDD_PA VSS_PA pa_out
 XCOIL D VDD_PA pa_coil
 
 * detector, window comparator and test path

@@ -43,7 +43,7 @@ def amplifier(pin):
 
 
 def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0, driver_db_per_db=None,
-               idle_drift=0.0, ipa_sign=1.0):
+               idle_drift=0.0, ipa_sign=1.0, tap_growth=0.1, mims=True):
     t = uneven_time(IDLE + STEPS * STEP)
     step = np.clip(np.floor((t - IDLE) / STEP), -1, STEPS - 1).astype(int)
     pin = -20.0 + 2 * step
@@ -62,11 +62,18 @@ def write_p1db(folder, pdc_steps, vx_swing, compressed=True, pdc_sign=1.0, drive
     swing = np.where(on, np.asarray(vx_swing)[np.maximum(step, 0)], 0.0)
     # deep dips of vx in the steps just before and after the two that bracket P1dB
     dips = sum(0.3 * np.exp(-(((t - IDLE - (k + 0.5) * STEP) / 0.1e-9) ** 2)) for k in (7, 10))
-    write_wrdata(Path(folder) / "p1db.dat", {
+    columns = {
         "time": t, "src": source * wave, "ant": -antenna * np.cos(2 * math.pi * FREQ * t + 0.4),
         "gate": 0.9 + gate * wave, "cas": 2.3 + np.where(on, 0.05 + 0.01 * step, 0.0) * wave,
         "drain": 2.9 - np.where(on, 0.1 * (step + 1), 0.0) * np.cos(2 * math.pi * FREQ * t),
-        "vx": 0.45 + swing * wave - dips, "pdc": pdc_sign * pdc, "ipa": ipa})
+        "vx": 0.45 + swing * wave - dips, "pdc": pdc_sign * pdc, "ipa": ipa}
+    if mims:
+        # one MIM swinging about 0.5 V, 2.9 V at its peak in the last step, after a 6 V spike
+        # in the step before, and one held negative, -(1 + 12 tap_growth) V in the last step
+        spike = 5.5 * np.exp(-(((t - IDLE - 10.5 * STEP) / 0.05e-9) ** 2))
+        columns["mim_cx"] = 0.5 + np.where(on, 0.2 * (step + 1), 0.0) * wave + spike
+        columns["mim_tap"] = -(1.0 + np.where(on, tap_growth * (step + 1), 0.0))
+    write_wrdata(Path(folder) / "p1db.dat", columns)
 
 
 RISING_PDC = 0.1 + 0.005 * np.arange(STEPS)
@@ -98,6 +105,26 @@ def test_p1db_compression_split_between_driver_and_stage(tmp_path, capsys, drive
     assert figures["p1db_dbm"] == pytest.approx(16.0, abs=0.02)
     assert figures["driver_comp_db"] == pytest.approx(driver_comp, abs=0.02)
     assert figures["stage_comp_db"] == pytest.approx(1.0 - driver_comp, abs=0.02)
+
+
+def test_p1db_mim_voltage_in_the_last_step(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["mim_max_v"] == pytest.approx(2.9, abs=0.01)
+
+
+def test_p1db_mim_voltage_of_the_negative_capacitor(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, tap_growth=0.3)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code == 0
+    assert figures["mim_max_v"] == pytest.approx(4.6, abs=0.01)
+
+
+def test_p1db_without_mim_columns_fails(tmp_path, capsys):
+    write_p1db(tmp_path, RISING_PDC, VX_SWING, mims=False)
+    code, figures = run(capsys, "p1db", "--dir", tmp_path, *P1DB_OPTIONS)
+    assert code != 0 and figures == {}
 
 
 # idle power still moving, supply current or power of the wrong sign, no compression
