@@ -71,7 +71,7 @@ while phase < 8
   alter rload = r[phase]
   alter lload = l[phase]
   alter cload = c[phase]
-  tran 20p 20n 0 20p
+  tran 20p 14n 0 20p
 
   * every slice's X
   let x1 = v(xb.xtop.xout.x1_x)

@@ -12,8 +12,8 @@ set cx_w 6
 set cx_l 6
 set rx_w 2
 set rx_l 4
-set cb_w 205
-set cb_l 34
+set cb_w 45
+set cb_l 23
 set rcb_w 12
 set rcb_l 1
 

@@ -31,9 +31,12 @@ XRB VG G VSS sky130_fd_pr__res_high_po w=2 l=3
 
 * cascode replica: M1B is a diode like M1A, so XB sits at VG whatever small
 * error the CAS current has, and the diode M2B puts CAS one cascode V_GS above
-* it. M1 then runs at V_X = VG, the drain voltage that M1A is mirrored at.
-XM2B CAS CAS XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1
-+ ad=3.48 as=3.48 pd=24.6 ps=24.6
+* it. M2B runs at 0.4 of M2's current density, so CAS, and with it V_X, sit
+* about 0.1 V lower than a matched replica would put them. While the drain
+* swings high M1 is off and X rises to CAS less M2's threshold, and the lower
+* CAS keeps it under 1.8 V into a VSWR 3:1 antenna.
+XM2B CAS CAS XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3
++ ad=5.8 as=5.8 pd=42.3 ps=42.3
 XM1B XB XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 

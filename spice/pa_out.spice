@@ -37,9 +37,9 @@ XRX CXR VDD_PA sky130_fd_pr__res_generic_po w=2 l=4
 
 * CAS bypass at the cascode. Returned to VSS_PA, so the drain current coupled
 * through M2's C_gd stays off the quiet VSS bonds (mu 0.90 at 2.5 GHz otherwise).
-* About 4 ohm in series damps the bypass against the VSS_PA wires. It is 14 pF
-* because M2's C_gd drags CAS along with the drain, and while M1 is off X rises to
-* CAS less M2's threshold. With 2 pF, X reached 1.95 V into a VSWR 3:1 antenna at fast.
+* About 4 ohm in series damps the bypass against the VSS_PA wires. It stays near
+* 2 pF. A larger bypass holds CAS against the drain swing, but it leaves the
+* cascode's gain up to 5.6 GHz, and 14 pF put mu at 0.91 there on the drawn stage.
 XRCB CAS CBT sky130_fd_pr__res_generic_po w=12 l=1
-XCB CBT VSS_PA sky130_fd_pr__cap_mim_m3_1 w=205 l=34
+XCB CBT VSS_PA sky130_fd_pr__cap_mim_m3_1 w=45 l=23
 .ends pa_out
