@@ -84,6 +84,34 @@ Pull-down length out of the model bins
    use L 8 um. In the test mux, 0.42/20 um failed the model check at slow and 0.5/20 um stalled the
    transient at fast, so its pull-down uses three 0.42/15 um devices in series.
 
+C_X past the MIM's rating into a mismatched antenna
+   C_X ran from D to VSS_PA, so it saw the drain's whole peak. With 0 dBm available into a VSWR
+   3:1 antenna at fast, D reached 6.04 V and C_X 6.04 V in the worst of eight phases, against the
+   MIM model's 5.0 V, and X reached 1.949 V (``signoff sim signoff/pa.toml rugged --corner fast``
+   with the ruggedness deck on the circuit of caed314). Fix: C_X returns to VDD_PA, where it sees
+   3.09 V at most in the same run on 8cbba4d.
+
+X followed the cascode gate's swing
+   In the same run CAS swung from 1.69 to 2.85 V about its 2.26 V level, dragged by M2's C_gd, and
+   X rose to CAS less M2's threshold while M1 was off. A 14 pF bypass above the row held CAS within
+   2.03 to 2.47 V and X to 1.69 V, and P1dB rose to 12.05 dBm at fast (rugged and p1db benches on
+   8cbba4d). But it left the cascode's gain up to 5.6 GHz, with |S21| 8.5 there, and mu fell to
+   0.909, 0.934 and 0.988 at slow, tt and fast (stability bench on 8cbba4d). A 4 pF bypass still
+   gave 0.998 at slow, and 8 ohm in place of 4 ohm in series, or 200 and 400 ohm behind C_X, gave
+   0.944 at most (stability bench at slow, on copies of 8cbba4d with those values). Fix: the bypass
+   is back at 2 pF (mu 1.0005, least at 20 GHz), and the cascode replica M2B runs at a lower
+   current density, so CAS sits lower. At 0.5, 0.4 and 0.33 of M2's
+   density X reached 1.776, 1.729 and 1.701 V and P1dB 10.86, 10.66 and 10.54 dBm at fast, with
+   I_Q 34.55, 33.91 and 33.52 mA (rugged and p1db benches at fast, on 112ca6f and on copies of it
+   with only M2B's width changed). 0.4 was kept.
+
+Wider M2 strips coupled D into X
+   With the 14 pF bypass of the time, widening M2's finger strips to 0.6 um on m1 for their whole
+   length, for their current rating, put D's and X's strips 0.19 um apart, and X rose from 1.716
+   to 1.750 V in the worst phase at fast (a copy of the ruggedness deck at its 315 degree phase
+   alone, on the working tree before 8cbba4d). Fix: 0.42 um, and the generator's 0.26 um under the
+   other net's band.
+
 Benches
 -------
 

@@ -16,104 +16,228 @@ Floorplan
 ---------
 
 The ten slices sit in one row, about 213 um long. In each slice M1 (ten fingers of 5 um) is placed
-beside M2 (twelve fingers of 10 um), each in its own substrate guard ring from the generator, and
-X is one short m2 plate that picks up M1's drains and M2's sources. G and CAS leave the gate bars
-of each device through a vertical m1 riser to a bus above the row (G on m2, CAS on m3).
+beside M2 (twelve fingers of 10 um), each in its own substrate guard ring from the generator. X
+picks up M1's drains and M2's sources with a plate over M1, a riser beside M2 and a band across
+the top of M2, each drawn on m2 and m3 with via2 between them. G and CAS leave the gate bars of
+each device through a vertical m1 riser to a bus above the row (G on m2, CAS on m3).
 
-M1's sources go down on an m2 plate to the VSS_PA strap under the row, which is m1, m2 and m3
-over a substrate tap, and the bottom sides of both guard rings are tied into it. M2's drains go
-up through m2, m3 and m4 to a m5 bus along the row, which is D. At the right end the D bus
-covers C_X, whose bottom plate goes down to its series resistor and on into the strap. At the
-left end the CAS bypass MIM returns its bottom plate to the strap on m3, and its top plate goes
-on m4 to the damping resistor, which sits above the first slice and joins the CAS bus.
+M1's sources go down on an m2 plate to the VSS_PA strap under the row, and the bottom sides of
+both guard rings are tied into it. M2's drains go up through m2, m3 and m4 to an 8 um m5 bus
+along the row, which is D. At the right end the D bus covers C_X, whose bottom plate goes down to
+its series resistor. The resistor's lower end is the VDD_PA port, clear of the strap. The CAS
+bypass MIM (45 by 23 um, about 2 pF) lies above the first two slices. Its top plate comes down on
+m4 to the damping resistor above the first slice, which joins the CAS bus, and its bottom plate
+comes down to the strap's left end through an m3 column beside the first slice.
 
-M2's drains and sources are picked up in a 1.4 um band at the far ends of the fingers rather than
+M2's drains and sources are picked up in a 2 um band at the far ends of the fingers rather than
 by plates over the whole device. With full plates the D plate lay over X's strips and the X plate
-over D's, which put 19 fF between D and X in every slice. The bands bring it to 14 fF, and most
-of what is left is the coupling between neighbouring strips of the generator's device.
+over D's, which put 19 fF between D and X in every slice. The bands brought it to 14 fF, and
+most of what is left is the coupling between neighbouring strips, now 17 fF with the wider
+strips (first slice, extracted on 112ca6f). That
+coupling matters, because while M1 is off X rises with D through it. The script widens the m1 of
+every finger strip to carry its current (see below), but M2's strips stay at the generator's
+0.26 um under the other net's band, and at 0.42 um elsewhere ("Design failures", wider M2 strips).
 
 Every port is labelled on metal in the top cell.
 
-======  =======  =====================================================
+======  =======  ===========================================================
 Port    Layer    Where
-======  =======  =====================================================
+======  =======  ===========================================================
 G       met2     left end of the G bus
 CAS     met3     right end of the CAS bus
 D       met5     D bus over C_X, where the pad connection is made
-VSS_PA  met1     left end of the strap
-======  =======  =====================================================
+VDD_PA  met3     lower end of C_X's series resistor, right of the strap
+VSS_PA  met5     three pickups on the strap, at both ends and the middle
+======  =======  ===========================================================
 
-The wires are sized for 36 mA DC and about 60 mA peak, using the DC ratings of the kit's
-technology LEF at 90 C.
+VSS_PA strap
+------------
 
-==================  =============================  ============
-Wire                Drawn                          DC rating
-==================  =============================  ============
-D bus               met5, 6 um                     61 mA
-VSS_PA strap        met1, met2 and met3, 5 um      62 mA
-==================  =============================  ============
+The strap is 221 um long and 16 um wide on m1 to m4, with m5 12.9 um wide, kept 1.6 um off the
+D bus. Where M1's sources land (the top 5 um) it is stacked from m1 to m3 over its whole length
+over a substrate tap. Under every M1 and at each pickup a stripe of vias joins all five metals. A
+stack over the whole plate would have added tens of thousands of cuts.
+
+From the sheet resistances of the kit's technology LEF (0.125 ohm per square for m1 and m2,
+0.047 for m3 and m4, 0.0285 for m5) the strap measures 0.159 ohm end to end. It was 1.37 ohm as
+m1 to m3 of 5 um over 255 um with one port at its left end. Each slice's source is at most 0.2 mV
+above the pickups at 39.6 mA, by a one-off calculation on a line of sections with the slices'
+currents at their M1s and the three pickups held at ground. The same calculation puts the far
+slices of the old strap 26 mV high at 36 mA.
+
+pa_bias is not drawn. Its replicas M1A and M1B must take their sources from the middle pickup of
+the strap, on a wire of their own that carries only their current, so that they sit where the
+stage's sources sit. On VSS they would differ from the stage by the drop in the VSS_PA and VSS
+down-bonds.
+
+Currents and ratings
+--------------------
+
+Every strap and via array carries its DC current at half its rating or less. The ratings are the
+DC averages of the kit's technology LEF at 90 C (``sky130_fd_sc_hd__nom.tlef``): 2.8 mA/um for m1
+and m2, 6.8 for m3 and m4, 10.17 for m5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA a cut for mcon
+and via1 to via4. The currents are at the top of the quiescent-current row, 39.6 mA, or 3.96 mA
+a slice. The cut counts were read from the GDS that ``make layout`` writes, in the first slice.
+
+A finger strip collects its current along the finger, and its vias sit in the band at one end
+(or in one half of M1's finger), so the m1 carries the current of the rest of the finger, 57 % of
+it in M1 and 80 % in M2. The generator's 0.26 um strip would carry 62 % of its rating in M1 and
+73 % in M2, so the script widens it to 0.33 um in M1 and 0.42 um in M2.
+
+=====================================  ======================================  ==========  ===========  =====
+Strap or via array                     Drawn                                   DC (mA)     Rating (mA)  Share
+=====================================  ======================================  ==========  ===========  =====
+D bus, at the pad                      met5, 8 um                              39.6        81.4         49 %
+VSS_PA strap                           met1 to met4 16 um, met5 12.9 um        39.6        438.8        9 %
+D band, each slice                     met2 and met3 2 um, met4 4.65 um        3.96        50.8         8 %
+X plate over M1                        met2 and met3, 2.15 um                  3.96        20.6         19 %
+X riser                                met2 and met3, 1.4 um                   3.96        13.4         30 %
+X band across M2                       met2 and met3, 2 um                     3.96        19.2         21 %
+M1 source plate                        met2, 5.2 um                            3.96        14.6         27 %
+M1 finger strip                        met1, 0.33 um                           0.45        0.92         49 %
+M2 finger strip                        met1, 0.42 um                           0.53        1.18         45 %
+M1 finger strip, contacts              14 mcon                                 0.79        5.04         16 %
+M2 finger strip, contacts              28 mcon                                 0.66        10.1         7 %
+M1 finger strip to m2                  6 via1                                  0.79        1.74         45 %
+M2 finger strip to m2                  5 via1                                  0.66        1.45         46 %
+X plate, m2 to m3                      64 via2                                 3.96        30.7         13 %
+X riser and band, m2 to m3             122 via2                                3.96        58.6         7 %
+D band, m2 to m4                       96 via2, 96 via3                        3.96        46.1         9 %
+D band to the D bus                    12 via4                                 3.96        29.9         13 %
+Strap under each M1, m1 to m3          247 via1, 150 via2                      3.96        71.6         6 %
+Strap stripe under each M1             469 via1, 295 via2, 273 via3, 7 via4    3.96        17.4         23 %
+Strap pickup                           896 via1, 557 via2, 585 via3, 21 via4   19.8        52.3         38 %
+=====================================  ======================================  ==========  ===========  =====
+
+A finger strip's current is the two fingers that share it (0.79 mA in M1, 0.66 mA in M2), and in
+its m1 the share of the finger beyond the vias. Each pickup is sized for half the stage's current,
+since the three share it only as evenly as their bonds allow. G, CAS, C_X and the bypass carry no
+DC current.
 
 Sign-off
 --------
 
 ``signoff run signoff/pa_out.toml`` ends SIGNOFF PASS. The KLayout deck (``sky130A_mr.drc``, one
 thread) and Magic's full rules both find zero errors, and netgen matches the extracted layout to
-the schematic. The cell is 10213 um2, and Magic extracts 730 fF of wiring capacitance
-(``pa_out.wiring_fF``), with parasitics "c".
+the schematic. The cell is 14295 um2 (231 by 62 um), and Magic extracts 825 fF of wiring
+capacitance (``pa_out.wiring_fF``), with parasitics "c". It was 10213 um2 and 730 fF before the
+strap grew to 16 um.
 
 The configuration has one row of its own, on the drain current with the gate held at 0.96 V,
 the bias that gives about 36 mA on the schematic at typical. The fast corner draws the most
-there, and the row holds it under the 60 mA that the drawn D bus and VSS_PA strap carry.
+there, and the row holds it under 60 mA.
 
-==========  ==============  ==============
-Corner      Extracted (mA)  Schematic (mA)
-==========  ==============  ==============
-tt          35.74           35.74
-slow        24.48           24.91
-fast        47.04           46.64
-==========  ==============  ==============
+==========  ==============
+Corner      Extracted (mA)
+==========  ==============
+tt          35.76
+slow        24.49
+fast        47.09
+==========  ==============
 
-The extracted figures are from ``signoff run signoff/pa_out.toml`` and the schematic ones from
-``signoff sim signoff/pa_out.toml out --corner tt,slow,fast --schematic``. The limit is 60 mA.
+The figures are from ``signoff run signoff/pa_out.toml -j 2`` on 112ca6f. The limit is 60 mA.
 
 Drain capacitance
 -----------------
 
 The same bench biases the stage at 36 mA at each corner and reads the capacitance at D at
-1.7 GHz, with C_X included. C_X is now a 6 um square damper with 100 ohm (it was 11.6 um with
-40 ohm), because the stage brought more than the match's first C1 on its own.
+1.7 GHz, with C_X included. C_X is a 6 um square damper with 100 ohm, returned to VDD_PA, which
+the bench holds at a quiet supply of its own.
 
-==========  ==============  ==============
-Corner      Extracted (pF)  Schematic (pF)
-==========  ==============  ==============
-tt          0.877           0.714
-slow        0.903           0.743
-fast        0.832           0.666
-==========  ==============  ==============
+==========  ==============
+Corner      Extracted (pF)
+==========  ==============
+tt          0.929
+slow        0.953
+fast        0.887
+==========  ==============
 
-The extracted figures are from ``signoff run signoff/pa_out.toml`` and the schematic ones from
-``signoff sim signoff/pa_out.toml out --corner tt,slow,fast --schematic``. With the pad
-(0.15 pF), the detector tap (0.05 pF) and the coil (0.05 pF) the drain carries about 1.13 pF, and
-the match is now sized for exactly that C1 ("Output match").
+The figures are from ``signoff run signoff/pa_out.toml -j 2`` on 112ca6f. They are 50 to 55 fF
+over those of the previous drawing (0.877, 0.903 and 0.832 pF), mostly between D and VSS_PA
+(97 fF of wiring against 50 fF), from the wider D bus and strap and the wider strips. The
+drain then carries about 1.18 pF against the 1.13 pF that the match is sized for ("Output
+match"). The ac bench on 112ca6f reads a least gain of 20.91, 21.66 and 18.88 dB and a ripple
+of 1.67, 1.74 and 1.34 dB at tt, slow and fast (21.14, 21.81 and 19.36 dB and 1.70, 1.76 and
+1.42 dB before), and S11 of -10.44, -9.97 and -10.88 dB, so the match was left as it is.
+
+Drain stress
+------------
+
+The drain idles about 0.4 V under VDD_PA and swings past 5.7 V into a mismatched antenna. C_X
+used to run from D to VSS_PA, so it saw the drain's whole peak, past the 5.0 V to which the
+kit's MIM model is valid (SKY130 device documentation, MiM capacitor, operating voltages). It now
+returns to VDD_PA, and sees only the drain's swing about the supply. At RF the decaps hold VDD_PA
+to VSS_PA, so its damping is the same.
+
+M1's drain is held by the cascode. While the drain swings high M1 is off, and X rises until M2
+stops conducting, to about CAS less M2's threshold. M2's C_gd drags CAS up with the drain, by
+about 0.56 V at fast in the worst phase with the 2 pF bypass, and X reached 1.95 V. A 14 pF
+bypass held X to 1.69 V but left the cascode's gain up to 5.6 GHz, where mu fell to 0.91
+("Design failures"). The bypass stays at 2 pF, and CAS is set lower instead. The cascode replica
+M2B in pa_bias runs at 0.4 of M2's current density, which puts CAS and the idle X about 0.1 V
+lower than a matched replica. P1dB and I_Q fall with it (see below).
+
+The ruggedness bench (``benches/rugged.sp``, bench ``rugged``) drives 0 dBm available at 1.7 GHz
+into the board network of ``benches/board.spice``, with the 50 ohm antenna replaced by a load of
+reflection 0.5 (VSWR 3:1). The load is R, L and C in series, set for each of eight phases 45
+degrees apart, and one ngspice run steps through the phases with ``alter``, 14 ns each. It prints
+the largest D, the highest X of every slice, M2's largest V_DS, V_GS and V_GD, and the largest
+voltage across C_X, the CAS bypass, the VDD_PA decaps and the detector tap.
+
+===========================  =========  ======  ======  ======
+Figure                       Limit      tt      slow    fast
+===========================  =========  ======  ======  ======
+D, highest (V)                          5.73    5.50    5.80
+X, highest (V)               1.8        1.70    1.61    1.73
+M2 V_DS, largest (V)         10.5       4.33    4.08    4.34
+M2 V_GS, largest (V)         5.5        1.70    1.76    1.56
+M2 V_GD, largest (V)                    3.17    2.80    3.30
+C_X (V)                                 2.74    2.64    2.60
+CAS bypass (V)                          2.65    2.70    2.57
+VDD_PA decaps (V)                       3.35    3.05    3.65
+Detector tap (V)                        4.12    3.72    4.36
+Any MIM, largest (V)         5.0        4.12    3.72    4.36
+===========================  =========  ======  ======  ======
+
+The figures are from ``signoff sim signoff/pa.toml rugged --corner C`` on 112ca6f. The rows
+(``rugged_vx``, ``rugged_mim``, ``rugged_m2_vds``, ``rugged_m2_vgs``) are judged at fast only,
+where every figure but M2's V_GS is highest. The runs took 159, 156 and 129 s of CPU at tt, slow
+and fast. With 20 ns a phase in place of 14 ns the deck gave the same figures at fast within
+2 mV (8cbba4d), because every largest value falls in the first cycles after the ramp.
+
+The detector tap has the largest MIM voltage. Its upper MIM still runs from D to the detector's
+gate. On the previous drawing the same deck at fast read D 6.04 V, X 1.949 V and C_X 6.04 V
+(C_X from D to VSS_PA, on caed314).
+
+The p1db bench prints the largest MIM voltage in its last step, 0 dBm available into 50 ohm
+(``p1db.mim_max_v``, row ``p1db_mim``).
 
 Whole amplifier
 ---------------
 
 ``signoff/pa.toml`` gives pa_out and pa_det_core their layouts, so the benches of the whole
-amplifier simulate the extracted cells. The ac bench at typical, against the schematic:
+amplifier simulate the extracted cells.
 
-==================================  =========  =========
-Figure                              Extracted  Schematic
-==================================  =========  =========
-Least gain, 1.2 to 2.4 GHz (dB)     20.20      20.59
-Greatest gain (dB)                  21.60      21.93
-Gain ripple (dB)                    1.41       1.33
-S11, greatest (dB)                  -10.56     -10.59
-==================================  =========  =========
+=====================================  ======  ======  ======
+Figure                                 tt      slow    fast
+=====================================  ======  ======  ======
+P1dB at 1.7 GHz (dBm)                  11.64   12.05   10.66
+Quiescent current (mA)                 34.53   33.93   33.91
+Largest MIM voltage, p1db (V)          3.33    3.03    3.63
+X at idle (V)                          0.83    0.84    0.83
+Wake-up (ns)                                   51.8
+=====================================  ======  ======  ======
 
-The extracted column is from ``signoff run signoff/pa.toml`` and the schematic column from
-``signoff sim signoff/pa.toml ac --corner tt --schematic``, both with the match sized for the
-drawn stage's C1 of 1.13 pF.
+P1dB, I_Q, the MIM voltage and X at idle are from ``signoff sim signoff/pa.toml p1db --corner C``
+and the wake-up from ``signoff sim signoff/pa.toml wakeup --corner slow``, on 112ca6f. The p1db
+runs took 143, 165 and 150 s of CPU at tt, slow and fast (the wake-up run 262 s, 52.0 ns
+before). The supply-order bench at fast reads X at 1.29 V at most (1.39 V on 8cbba4d), and the
+stability bench mu of 1.0005 to 1.0006, least at 20 GHz. The largest MIM voltage at P1dB is the
+VDD_PA decap's. On 1e81199, with the matched cascode replica, P1dB was 12.21, 12.38 and
+12.42 dBm and I_Q 36.06, 34.82 and 36.99 mA. With X about 0.1 V lower, M1 leaves saturation
+earlier at the current peaks and idles 3 to 8 % under the current that M1A is mirrored at, so
+both fall. A larger I_Q mirror would bring both back. It belongs to the bias, and is not part of
+this revision.
 
 Planted fault
 -------------
