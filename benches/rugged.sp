@@ -66,12 +66,20 @@ set mim_cx_max_v = 0
 set mim_cas_max_v = 0
 set mim_decap_max_v = 0
 set mim_tap_max_v = 0
+set complete = 1
 let phase = 0
 while phase < 8
   alter rload = r[phase]
   alter lload = l[phase]
   alter cload = c[phase]
+
+  * A tran that fails leaves the last phase's plot behind, so every plot is
+  * dropped first and a missing one stops the run on its first vector.
+  destroy all
   tran 20p 14n 0 20p
+  if vecmax(time) lt 13.99n
+    set complete = 0
+  end
 
   * every slice's X
   let x1 = v(xb.xtop.xout.x1_x)
@@ -148,6 +156,11 @@ foreach name $mim_cas_max_v $mim_decap_max_v $mim_tap_max_v
   end
 end
 
+* nothing is printed unless every phase ran to its end
+if $complete = 0
+  echo "rugged: a phase stopped early"
+  quit 1
+end
 echo "phases = $&phase"
 echo "vd_max_v = $vd_max_v"
 echo "vx_max_v = $vx_max_v"

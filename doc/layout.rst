@@ -203,7 +203,10 @@ The figures are from ``signoff sim signoff/pa.toml rugged --corner C`` on 112ca6
 (``rugged_vx``, ``rugged_mim``, ``rugged_m2_vds``, ``rugged_m2_vgs``) are judged at fast only,
 where every figure but M2's V_GS is highest. The runs took 159, 156 and 129 s of CPU at tt, slow
 and fast. With 20 ns a phase in place of 14 ns the deck gave the same figures at fast within
-2 mV (8cbba4d), because every largest value falls in the first cycles after the ramp.
+2 mV (8cbba4d), because every largest value falls in the first cycles after the ramp. The deck
+prints nothing unless every phase ran to its end, and it drops each phase's plot before the
+next, so a failed phase can't leave stale vectors. That version gave the same figures at fast
+in 118 s.
 
 The detector tap has the largest MIM voltage. Its upper MIM still runs from D to the detector's
 gate. On the previous drawing the same deck at fast read D 6.04 V, X 1.949 V and C_X 6.04 V
