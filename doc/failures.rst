@@ -89,7 +89,7 @@ C_X past the MIM's rating into a mismatched antenna
    3:1 antenna at fast, D reached 6.04 V and C_X 6.04 V in the worst of eight phases, against the
    MIM model's 5.0 V, and X reached 1.949 V (``signoff sim signoff/pa.toml rugged --corner fast``
    with the ruggedness deck on the circuit of caed314). Fix: C_X returns to VDD_PA, where it sees
-   3.09 V at most in the same run on 8cbba4d.
+   3.09 V at most in the same run on 8cbba4d, and 2.60 V on 112ca6f.
 
 X followed the cascode gate's swing
    In the same run CAS swung from 1.69 to 2.85 V about its 2.26 V level, dragged by M2's C_gd, and
