@@ -242,6 +242,15 @@ earlier at the current peaks and idles 3 to 8 % under the current that M1A is mi
 both fall. A larger I_Q mirror would bring both back. It belongs to the bias, and is not part of
 this revision.
 
+The top bench on 639289f reads ``function_ok`` 1 at tt in the nominal run and in all eight
+mismatch samples (``signoff sim signoff/pa.toml top --corner tt --samples 8 -j 2``, 3839 s of
+CPU for the nine runs), with 6.04 to 6.81 dBm at the antenna at the test drive (6.59 dBm on
+58a7ec6). At fast the nominal run reads 1, with 4.19 dBm at the test drive against 4.73 dBm
+before and the window's low edge at 3.40 dBm (``--corner fast`` on ed53676, whose circuit is
+the same). Mismatch samples at fast are no row, but of seven that were run, samples 2, 3 and 4
+missed HIGH at the strong drive (``dc_test_fails`` 1). The same samples were not run on an
+earlier revision, so whether the lower gain at fast causes this is open.
+
 Planted fault
 -------------
 
