@@ -40,7 +40,7 @@ LBL RFL RFINL 1n
 XREFL ENL IDRVL IBIASL IDETL ICMPL VBGL VDDL VSSL pa_ref
 XDRVL RFINL GL FBL GOL ENL IDRVL VDDL VSSL pa_driver
 XBIASL ENL IBIASL GOL CASL VDDL VDD_PAL VSSL pa_bias
-XOUTL GOL CASL DL VSS_PAL pa_out
+XOUTL GOL CASL DL VDD_PAL VSS_PAL pa_out
 XCOILL DL VDD_PAL pa_coil
 CDL DL DLL 100p
 RDL DLL 0 32
