@@ -20,10 +20,11 @@ XMPU IREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 XCK ENB IREF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * gate replica: M1A is 1/100 of M1, diode-connected, so VG is the gate
-* voltage of that density with the drain at VG. 400 uA rather than 360,
-* because the single-finger M1A runs about 10 % above its share of M1.
-XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
-+ ad=11.6 as=13 pd=90 ps=100
+* voltage of that density with the drain at VG. 440 uA rather than 360,
+* because the single-finger M1A runs about 10 % above its share of M1, and
+* M1's drain sits about 0.1 V below VG under the lowered CAS.
+XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8
++ ad=12.76 as=14.3 pd=99 ps=110
 XM1A VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
