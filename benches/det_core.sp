@@ -7,7 +7,7 @@ det_core: pa_det_core alone, reading at two drain amplitudes 6 dB apart at 1.7 G
 
 * supply and the shared load header, on as in the wrapper
 Vdd vdd 0 {vdd}
-XMhd vh 0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.7
+XMhd vh 0 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.4 pd=73.2 ps=82.4
 
 * B from 1.5 uA into one diode-connected finger, so the overdrive follows V_T as the loop keeps it
 Ib vdd b 1.5u

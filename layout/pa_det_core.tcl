@@ -1,25 +1,24 @@
 # pa_det_core drawn from the kit's Magic device generators into build/gds/pa_det_core.gds
 
 # sizes, as in spice/pa_det_core.spice (w is the total of a device's fingers)
-set det_w 4
+set det_w 16
 set det_l 2
-set det_nf 2
-set win_w 2
+set det_nf 8
+set win_w 8
 set win_l 2
-set win_nf 1
-set load_w 4
+set win_nf 4
+set load_w 16
 set load_l 2
-set load_nf 2
-set tap_w 5.6
-set tap_l 5.6
-set shunt_w 6.6
-set shunt_l 6.6
+set load_nf 8
+set tap_w 9.8
+set tap_l 9.8
 set avg_w 6
 set avg_l 6
 set filter_w 4.8
 set filter_l 4.8
 set res_w 0.35
 set rg_l 14
+set rt_l 20
 set rf_l 5
 
 # wiring
@@ -44,7 +43,8 @@ set half [lindex [device pa_det_core_unit sky130_fd_pr__nfet_01v8 [list w $unit_
 set res [string map {. p} [format %.2f $res_w]]
 device pa_det_core_rg sky130_fd_pr__res_high_po_$res [list l $rg_l guard 0]
 device pa_det_core_rf sky130_fd_pr__res_high_po_$res [list l $rf_l guard 0]
-foreach {name w l} [list tap $tap_w $tap_l shunt $shunt_w $shunt_l avg $avg_w $avg_l filter $filter_w $filter_l] {
+device pa_det_core_rt sky130_fd_pr__res_high_po_$res [list l $rt_l guard 0]
+foreach {name w l} [list tap $tap_w $tap_l avg $avg_w $avg_l filter $filter_w $filter_l] {
     device pa_det_core_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]
 }
 
@@ -67,7 +67,7 @@ load pa_det_core -silent
 box values 0 0 0 0
 
 # bus rows
-set gate_nets {G GR LP HP HM LM}
+set gate_nets {G GR LP HP HM LM TAP TAPR}
 set drain_nets {X Y XL XH}
 set index 0
 foreach net $gate_nets {
@@ -80,16 +80,25 @@ foreach net $drain_nets {
     incr index
 }
 
-# matched row: detector and replica ABBA, then the window pairs, each group between dummies
-set row {dummy}
-for {set k 0} {$k < $det_nf} {incr k} {
-    lappend row {*}[expr {$k % 2 ? {mr md} : {md mr}}]
+# Matched row, common centroid: half the fingers of every device in an interleaved sequence,
+# then the same sequence mirrored, with two dummies at each end. The detector and replica
+# alternate on every other finger, and the window copies fill the places between them.
+set half_row {}
+set window_order {lp hp hm lm lm hm hp lp}
+set window_index 0
+for {set k 0} {$k < $det_nf / 2} {incr k} {
+    lappend half_row {*}[expr {$k % 2 ? {mr md} : {md mr}}]
+    for {set j 0} {$j < $win_nf / 2 * 4 / ($det_nf / 2)} {incr j} {
+        lappend half_row [lindex $window_order [expr {$window_index % [llength $window_order]}]]
+        incr window_index
+    }
 }
-lappend row dummy dummy
-for {set k 0} {$k < $win_nf} {incr k} {
-    lappend row {*}[expr {$k % 2 ? {lm hm hp lp} : {lp hp hm lm}}]
+set row [list dummy dummy {*}$half_row {*}[lreverse $half_row] dummy dummy]
+foreach kind {md mr lp hp hm lm} fingers [list $det_nf $det_nf $win_nf $win_nf $win_nf $win_nf] {
+    if {[llength [lsearch -all $row $kind]] != $fingers} {
+        error "the matched row holds the wrong number of $kind fingers"
+    }
 }
-lappend row dummy
 set gate {md G mr GR lp LP hp HP hm HM lm LM}
 set drain {md X mr Y lp XL lm XL hp XH hm XH}
 
@@ -196,23 +205,26 @@ foreach xd $vh_risers {
 }
 rect m2 -1.5 $vh_y [expr {[lindex $vh_risers end] + 0.5}] [expr {$vh_y + $bus}]
 
-# taps, left of the row: shunt, tap, dummy tap, shunt, with plates above the gate buses
-# and Rg, Rgr lying under the G and GR buses
+# Taps, left of the row: dummy tap (Csr2, Csr1), then the tap (Cs1, Cs2), with plates above
+# the gate buses and each tap's resistor across its upper MIM lying above the pair. Rg and
+# Rgr lie under the G and GR buses.
 proc plate {w} {
     global cap_margin
     return [expr {$w / 2.0 + $cap_margin}]
 }
-set cap_y 9.5
+set cap_y 11.5
 set right -3.0
-foreach {name w l bottom top} [list shunt $shunt_w $shunt_l VSS GR tap $tap_w $tap_l GR VSS tap $tap_w $tap_l G D shunt $shunt_w $shunt_l VSS G] {
-    set c [expr {$right - [plate $w]}]
-    set y [expr {$cap_y + $l / 2 + 0.2}]
-    place pa_det_core_$name $c $y
-    set strip_left [expr {$c + $w / 2 + 0.3}]
-    set yb [expr {$bottom eq "VSS" ? $strap_low : [dict get $bus_y $bottom]}]
+set plate_top [expr {$cap_y + 0.2 + $tap_l}]
+foreach {bottom top} {GR TAPR TAPR VSS TAP D G TAP} {
+    set c [expr {$right - [plate $tap_w]}]
+    set y [expr {$cap_y + $tap_l / 2 + 0.2}]
+    place pa_det_core_tap $c $y
+    set strip_left [expr {$c + $tap_w / 2 + 0.3}]
+    set yb [dict get $bus_y $bottom]
     rect m3 $strip_left [expr {$yb + 0.05}] [expr {$strip_left + 0.6}] $cap_y
     stack_landed $strip_left [expr {$yb + 0.05}] [expr {$strip_left + 0.6}] [expr {$yb + 0.45}] 2 3
     set xt [expr {$c - $cap_shift}]
+    dict set plate_x $top $xt
     if {$top eq "D"} {
         set d_plate [list [expr {$xt - 1.0}] [expr {$y - 1.0}] [expr {$xt + 1.0}] [expr {$y + 1.0}]]
     } else {
@@ -220,9 +232,26 @@ foreach {name w l bottom top} [list shunt $shunt_w $shunt_l VSS GR tap $tap_w $t
         rect m4 [expr {$xt - 0.3}] [expr {$yt + 0.05}] [expr {$xt + 0.3}] [expr {$cap_y + 1.0}]
         stack_landed [expr {$xt - 0.3}] [expr {$yt + 0.05}] [expr {$xt + 0.3}] [expr {$yt + 0.45}] 2 4
     }
-    set right [expr {$c - [plate $w] - 2.5}]
+    set right [expr {$c - [plate $tap_w] - 2.5}]
 }
 set left_end [expr {$right + 1.5}]
+set taps_right -1.5
+
+# tap resistors, from the upper plate's m4 to the other plate of the pair
+set rt_y [expr {$plate_top + 3.0}]
+foreach {first second} {TAPR VSS D TAP} {
+    set x [expr {([dict get $plate_x $first] + [dict get $plate_x $second]) / 2.0}]
+    place pa_det_core_rt $x $rt_y 90
+    foreach sign {-1 1} net [list $second $first] {
+        set inner [expr {$x + $sign * ($rt_l / 2.0 + $contact_in)}]
+        set outer [expr {$x + $sign * ($rt_l / 2.0 + $contact_out)}]
+        set low [expr {min($inner, $outer)}]
+        set high [expr {max($inner, $outer)}]
+        rect m1 $low [expr {$rt_y - 0.2}] $high [expr {$rt_y + 0.2}]
+        stack_landed [expr {$low + 0.3}] [expr {$rt_y - 0.2}] [expr {$high - 0.3}] [expr {$rt_y + 0.2}] 1 4
+        rect m4 [expr {$low + 0.2}] [expr {$plate_top - 1.5}] [expr {$high - 0.2}] [expr {$rt_y + 0.3}]
+    }
+}
 
 set rg_half [expr {$rg_l / 2.0 + $contact_out + 0.2}]
 set rg_x [expr {-$half - 2.0 - $rg_half}]
@@ -290,8 +319,9 @@ foreach {net output} $outputs {
 # gate buses and the VSS strap
 foreach net $gate_nets {
     set y [dict get $bus_y $net]
-    set start [expr {$net in {G GR} ? $left_end : -1.0}]
-    rect m2 $start $y [expr {$row_end + 2.5}] [expr {$y + $bus}]
+    set start [expr {$net in {G GR TAP TAPR} ? $left_end : -1.0}]
+    set stop [expr {$net in {TAP TAPR} ? $taps_right : $row_end + 2.5}]
+    rect m2 $start $y $stop [expr {$y + $bus}]
 }
 rect m2 $left_end $strap_low $plane_left $strap_high
 

@@ -4,23 +4,26 @@
 * copies and the loop's reference device share one V_T.
 .subckt pa_det_core D B VH HP LP LM HM VDET VREF VLO VHI VSS
 
-* tap on D, about 0.36 of the drain swing at G, 45 fF on D
-XCs D G sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCsh G VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+* Tap on D, two MIMs in series so that neither sees more than half of D - G. TAP has no
+* other DC path, so a resistor across the upper MIM holds it at D's DC level.
+XCs1 D TAP sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCs2 TAP G sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XRtap D TAP VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRg B G VSS sky130_fd_pr__res_high_po w=0.35 l=14
 
 * dummy tap, so the replica gate sees the same capacitance and bias pole
-XCsr VSS GR sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCshr GR VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XCsr1 VSS TAPR sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCsr2 TAPR GR sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XRtapr VSS TAPR VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRgr B GR VSS sky130_fd_pr__res_high_po w=0.35 l=14
 
-* detector and replica, ABBA with dummies
-XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* detector and replica, in one common-centroid row with the window copies
+XMd X G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
+XMr Y GR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
 
 * diode loads in an isolated p-well, body tied to source
-XMld VH VH X X sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMld VH VH X X sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
+XMlr VH VH Y Y sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
 
 * averaging, then one RC section each for the 1.7 GHz ripple
 XCx X VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -34,14 +37,14 @@ XCfr VREF VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 * B - dV with drains joined, so the pair draws what the detector draws at sqrt(2) dV peak.
 
 * low edge pair and its load
-XMlp XL LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlm XL LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMll VH VH XL XL sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMlp XL LP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+XMlm XL LM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+XMll VH VH XL XL sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
 
 * high edge pair and its load
-XMhp XH HP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhm XH HM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlh VH VH XH XH sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMhp XH HP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+XMhm XH HM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+XMlh VH VH XH XH sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
 
 * same filters as the detector, so kickback and settling match
 XCxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
