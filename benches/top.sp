@@ -3,13 +3,14 @@ PA whole circuit: power-up, DC test at four drives, then self-test after a chang
 
 * RF envelope: test drive, off, 10 dB low, 6 dB high, then the test drive
 * again for self-test until RF goes off while frame 1 shifts. The test drive
-* is -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
-* centres slow and fast, whose gains sit 0.7 dB above and 1.9 dB below
-* typical, in the self-test window of 3 to 9 dBm. RF off is held longest in
-* DC test because TEST has the tester's 10 pF to settle.
-VENV AMP 0 pwl(0 0 50n 0 50.2n 0.10602 260n 0.10602 260.2n 0 410n 0
-+ 410.2n 0.033527 500n 0.033527 500.2n 0.21154 590n 0.21154 590.2n 0.10602
-+ 850n 0.10602 850.2n 0)
+* is -15.55 dBm available, 6.5 dBm on the antenna at typical. It sits midway
+* between the window's high edge at slow and its low edge at fast, whose
+* gains are 0.7 dB above and 1.9 dB below typical; 1.2 dB from either edge is
+* the most that one drive can give there. RF off is held longest in DC test
+* because TEST has the tester's 10 pF to settle.
+VENV AMP 0 pwl(0 0 50n 0 50.2n 0.10541 260n 0.10541 260.2n 0 410n 0
++ 410.2n 0.033334 500n 0.033334 500.2n 0.21032 590n 0.21032 590.2n 0.10541
++ 850n 0.10541 850.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna

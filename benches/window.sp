@@ -11,15 +11,12 @@ Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
 Ren en_src en 50
 
-* stand-in for the reference: VBG through 10 kohm, and IDET = VBG / 60 kohm of res_high_po,
-* mirrored into the pin so that it follows the resistor corner
-Vbg vbg_src 0 0.6
-Rbg vbg_src vbg 10k
-Cbg vbg 0 0.5p
-Ebg vbg_copy 0 vbg 0 1
-Vrref vbg_copy rref 0
-Xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=258.9
-Fidet idet 0 Vrref 1
+* reference and its other users, a PMOS diode on each sink and the gates on VBG
+Xref en idrv ibias idet icmp vbg vdd 0 pa_ref
+Xudrv idrv idrv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+Xubias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+Xucmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cvbg vbg 0 0.5p
 
 * strobe, 100 MHz with 1 ns edges
 Vstb stb_src 0 PULSE(0 {vdd} 5n 1n 1n 4n 10n)

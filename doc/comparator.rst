@@ -125,37 +125,48 @@ other six samples were not run. The window samples below give the comparator's s
 Window
 ------
 
-pa_det and pa_cmp together, from ``signoff sim signoff/pa.toml window --corner C``. The drain is
-driven at 1.7 GHz through 32 ohm, vd0 = 0.2625 V peak standing for 0 dBm at the antenna. The
-testbench reads the bits at RF off and at the 6 dBm test drive, then ramps the drive from 0 to
-6 dBm and back and from 6 to 12 dBm and back at 0.2 dB a strobe. Each edge is the mean of the
-level at which its bit changes going up and coming down, so the delay of the detector and the
-strobe cancels. Half the difference (the lag) is 0.53 to 0.55 dB in these runs, against 0.13 to
-0.26 dB with the bare latches, because of the preamplifier gates.
+pa_det and pa_cmp together, from ``signoff sim signoff/pa.toml window --corner C``. pa_ref sets
+IDET, with a PMOS diode on each of its other outputs, so its corner moves both edges as it does
+in the amplifier. The drain is driven at 1.7 GHz through 32 ohm, vd0 = 0.2625 V peak standing
+for 0 dBm at the antenna. The testbench reads the bits at RF off and at the 6 dBm test drive,
+then ramps the drive from 0 to 6 dBm and back and from 6 to 12 dBm and back at 0.2 dB a strobe.
+Each edge is the mean of the level at which its bit changes going up and coming down, so the
+delay of the detector and the strobe cancels. Half the difference (the lag) is 0.43 to 0.55 dB.
 
 =======================  ======  ======  ======
 Figure                   tt      slow    fast
 =======================  ======  ======  ======
-window_low_dbm           3.00    2.40    3.40
-window_high_dbm          9.00    8.60    9.40
-low edge against tt, dB  0       -0.60   +0.40
-high edge against tt, dB 0       -0.40   +0.40
-reading_test_mv          22.9    26.4    20.5
+window_low_dbm           3.10    2.20    3.50
+window_high_dbm          9.00    8.40    9.70
+low edge against tt, dB  0       -0.90   +0.40
+high edge against tt, dB 0       -0.60   +0.70
+reading_test_mv          19.8    24.6    16.7
 window_ok                1       1       1
 =======================  ======  ======  ======
 
-Both edges stay within 0.6 dB of typical at every corner. The edges are read to about 0.1 dB.
-In the first cut's runs, the tap's MIM capacitors, which grow by 11.5 % at the high capacitor
-corner while the gate capacitance does not, took about 0.3 dB off the low edge at slow, and the
-string current (the mirrors' channel-length modulation) 0.14 dB. The upper edge stays below
-9.4 dBm, under the 10.5 dBm P1dB that the amplifier has everywhere by design. The crossings
-(slow at 85 C, fast at 1.62 V and -40 C) were not run on revision 265a61c. With the first taps
-and the bare latches they moved the edges by -0.7 to +0.6 dB against tt.
+The figures are from the drawn core of revision 919e811 with the string of revision @@REV@@
+(``--corner tt``, ``slow`` and ``fast``, ``--samples 0``), 296 to 323 s of CPU a run. The edges
+are read to about 0.1 dB. Both edges move more over the corners than on the first cut (-0.60
+and +0.40 dB for the low edge). We take it that the tap's shunt side is now mostly the larger
+detector's gate, which does not follow the MIM corner, so the tap ratio follows the MIM corner
+more than before. That was not separated in a run. The upper edge stays
+below 9.7 dBm, under the 10.5 dBm P1dB that the amplifier has everywhere by design.
+
+The edges bench, which reads the core at DC with pa_ref and idle comparator inputs, puts the low
+edge 1.0 dB lower at tt (2.11 dBm) and 0.4 and 0.5 dB lower at slow and fast, while its upper edge
+agrees with the window bench within 0.2 dB. The window bench's bit changes at 3.53 dBm going up and
+at 2.67 dBm coming down at tt, both above the edges bench's level, so this is not the ramp's lag.
+It is not traced. A reading of about 2.5 mV at the low edge is what it takes, so a systematic
+offset of the LOW preamplifier or latch with this core's lower output impedance is the first
+suspect.
 
 Mismatch
 --------
 
-With mismatch the window spreads far more than over the corners. The eight samples of
+The table below is from the first cut's core, with the 2/2 um window copies and the 4/2 um
+detector in separate groups. The spread of this revision's core is given in "Envelope detector",
+and ``window --samples 8`` was not run on it. With mismatch the window spread far more than over
+the corners. The eight samples of
 ``signoff sim signoff/pa.toml window --corner tt --samples 8`` were run with the bodies of the
 preamplifiers' bias diode and tails on VDD instead of VDDI (29 uA tails, gain about 10.8), the
 variant under the stuck comparator in "Design failures". The window bench starts enabled, and

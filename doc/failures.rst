@@ -189,8 +189,45 @@ Detector wake at slow kicked by the preamplifiers
    71 mV above VREF at the end of the 150 ns RF-off span, so every step was read against a wrong
    zero. VDET had risen to 1.08 V and settled just in time before (detector bench, slow). Fix
    for the measurement: the bench idles 250 ns, after which the error is 0.25, 1.64 and 0.63 dB
-   at tt, slow and fast. Open for the design: the detector needs about 200 ns after EN at slow,
-   so a self-test strobe must come later than that.
+   at tt, slow and fast. The detector then needed about 200 ns after EN at slow. The bench now
+   idles 130 ns, after the wake described in "Detector bias settled on the loop's slow mode".
+
+Window low edge set by mismatch
+   In eight samples of the window bench the low edge spread from 1.2 to 5.0 dBm, with the 2/2 um
+   window copies and the 4/2 um detector in separate groups of the row. Fix: the detector, its
+   replica and the four window copies share one common-centroid row with four times the fingers
+   ("Layout of the detector core"). In eight samples of the edges bench the low edge now lies
+   between 1.21 and 3.09 dBm against 2.11 dBm typical (``signoff sim signoff/pa.toml edges
+   --corner tt --samples 8`` on @@REV@@). The upper edge reaches 10.21 dBm against 8.94 dBm in the
+   sample whose VBG is 12 % high, which is pa_ref's spread and not the core's.
+
+Detector bias settled on the loop's slow mode
+   The first cut kicked B 0.3 to 0.6 V above its level, and B took 100 to 200 ns to come back,
+   so the detector bench read on a drift. Four designs were tried against B within 1 % of its
+   level 100 ns after EN at slow (edges bench, B against its enabled operating point). The string
+   at 20 uA with no kick left B near 0.45 V for more than 100 ns at slow, since the loop starts
+   slowly from its weak-inversion state. A kick on the IDET mirror's gates as well landed them
+   0.35 V past their level at fast, and they came back over about 45 ns. A precharge of B from a
+   diode of twelve unit fingers fed from VDD through 9.7 kohm for 20 ns landed B 77 mV low at
+   slow, 88 mV low at tt and 4 mV low at fast, because the diode's overdrive follows VDD and K
+   while the loop's does not. The design kept has the mirror's gates pulled low in power-down, the
+   string at 20 uA and an 18 um MIM kick on B: 49.2, 110.3 and 117.6 ns at tt, slow and fast on
+   the drawn core (``signoff sim signoff/pa.toml edges --corner C --samples 0`` on @@REV@@).
+   Open: near its operating point the overdrive loop's gain is close to 1, so any landing error
+   on B dies out over about 50 ns, and at slow pa_ref's IDET itself arrives about 40 ns after EN.
+
+Loop rested at zero current with the sink mirror at 1 um
+   With the sink side of the IDET mirror drawn at L = 1 um against 2 um for the top side, the
+   operating point at slow came out with B at 0.35 V and the low window tap reading 59 mV, because
+   the shorter device carried more than its share and the sink took all of the string current,
+   leaving nothing for Mb. Fix: both copies at L = 2 um (edges bench, slow, schematic).
+
+Window edges read lower on the edges bench than on the window bench
+   The edges bench puts the low edge at 2.11 dBm at tt, the window bench at 3.10 dBm; at slow and
+   fast the difference is 0.4 and 0.5 dB, and the upper edges agree within 0.2 dB (both benches
+   at tt, slow and fast on @@REV@@). Longer RF steps in the edges bench (200 ns) moved its low
+   edge by 0.12 dB, so it is not the bench's settling. Open, not traced. The mismatch rows are
+   set about the edges bench's own typical edges.
 
 Comparator
 ----------

@@ -128,7 +128,7 @@ Layout of the detector core
 
 pa_det_core is the matched part of the detector: the tap on D and its dummy, the detector and
 replica with their diode loads and filters, and the four window copies with theirs. The bias loop,
-mirrors and power-down devices of pa_det stay schematic around it. ``layout/pa_det_core.tcl``
+mirrors, kick and power-down devices of pa_det stay schematic around it. ``layout/pa_det_core.tcl``
 draws it from the kit's generators the same way as pa_out and writes
 ``build/gds/pa_det_core.gds`` (``make layout``, never committed). Every size is a variable at the
 top of the script and matches ``spice/pa_det_core.spice``.
@@ -140,14 +140,14 @@ The picture is made by ``make picture`` (``layout/plot.py``).
 ==========================  ===============================  ==========================
 Schematic                   Script variable                  Drawn as
 ==========================  ===============================  ==========================
-XMd, XMr (4/2, nf 2)        ``det_w det_l det_nf``           2 unit fingers each
-XMlp, XMlm, XMhp, XMhm      ``win_w win_l win_nf``           1 unit finger each
-XMld, XMlr, XMll, XMlh      ``load_w load_l load_nf``        2 unit fingers each
-XCs, XCsr                   ``tap_w tap_l``                  MIM
-XCsh, XCshr                 ``shunt_w shunt_l``              MIM
+XMd, XMr (16/2, nf 8)       ``det_w det_l det_nf``           8 unit fingers each
+XMlp, XMlm, XMhp, XMhm      ``win_w win_l win_nf``           4 unit fingers each
+XMld, XMlr, XMll, XMlh      ``load_w load_l load_nf``        8 unit fingers each
+XCs1, XCs2, XCsr1, XCsr2    ``tap_w tap_l``                  MIM
 XCx, XCy, XCxl, XCxh        ``avg_w avg_l``                  MIM
 XCfd, XCfr, XCfl, XCfh      ``filter_w filter_l``            MIM
 XRg, XRgr                   ``res_w rg_l``                   res_high_po_0p35
+XRtap, XRtapr               ``res_w rt_l``                   res_high_po_0p35
 XRfd, XRfr, XRfl, XRfh      ``res_w rf_l``                   res_high_po_0p35
 ==========================  ===============================  ==========================
 
@@ -157,26 +157,34 @@ error if the three groups stop sharing that finger size.
 Floorplan and matching
 ----------------------
 
-The matched row holds twelve fingers on one 2.85 um pitch, each on its own diffusion:
-a dummy, the detector and replica as A B B A, two dummies, the window copies as LP HP HM LM, and
-a last dummy. Both window pairs share the row's centre of the group, and every active finger has
-a neighbour on each side. Dummies have gate, source and drain on VSS, so LVS drops them. The
-gates leave upwards to six m2 buses (G, GR, LP, HP, HM, LM), the sources go down to the VSS strap
-on m2, and the drains run on m1 under the strap to the four drain buses X, Y, XL and XH.
+The detector, the replica and the four window copies share one row of 36 fingers on a 2.85 um
+pitch, each finger on its own diffusion. The script builds half of the active sequence and
+appends its mirror image, so every device has its centroid at the middle of the row:
+
+    D D | md mr lp hp mr md hm lm md mr lm hm mr md hp lp | (the same, mirrored) | D D
+
+Detector and replica alternate on every other place and the window copies fill the places
+between them, so the detector and each window pair see the same gradients. Two dummies stand at
+each end, with gate, source and drain on VSS, so LVS drops them. The script checks the finger
+count of every device in the row. The gates leave upwards to six m2 buses (G, GR, LP, HP, HM,
+LM), the sources go down to the VSS strap on m2, and the drains run on m1 under the strap to the
+four drain buses X, Y, XL and XH.
 
 The diode loads sit under the drain buses in one deep n-well. Nwell walls cut it into four
 isolated p-wells, one for each load, and each p-well has a p-tap strip that is tied to the load's
-source, so the body follows the source as in the schematic. Each well holds its load's two fingers
+source, so the body follows the source as in the schematic. Each well holds its load's eight fingers
 between two dummies tied to the well, and the four wells are identical. The deep n-well's ring is
 tied to VH, where the load drains cross it on their way down to the VH bus. The load fingers sit
 half a pitch off the matched row, so their source risers pass between the row's drain risers.
 
-The taps are on the left, with their MIMs in a row above the gate buses: shunt, tap, dummy tap,
-shunt. The tap XCs and the dummy tap XCsr are side by side with the same size and orientation,
-and the two bias resistors lie under the G and GR buses with their B ends joined. The averaging
-caps, filter resistors and filter caps are on the right in one column per drain bus, over an m2
-VSS plane that takes their bottom plates. VSS taps the substrate only at the row's end ties and a
-strip under the row, which is picked up where the VSS risers cross it.
+The taps are on the left, with their MIMs in a row above the gate buses: the dummy tap (XCsr2,
+XCsr1) and then the tap (XCs1, XCs2), all four the same size and orientation. The middle node of
+each tap, TAP and TAPR, has a short m2 bus of its own under the MIMs, and each tap's resistor
+lies above its pair and reaches both top plates on m4. The two bias resistors lie under the G and
+GR buses with their B ends joined. The averaging caps, filter resistors and filter caps are on
+the right in one column per drain bus, over an m2 VSS plane that takes their bottom plates. VSS
+taps the substrate only at the row's end ties and a strip under the row, which is picked up where
+the VSS risers cross it.
 
 Ports
 -----
@@ -184,7 +192,7 @@ Ports
 ======  =======  ===============================================
 Port    Layer    Where
 ======  =======  ===============================================
-D       met4     top plate of XCs
+D       met4     top plate of XCs1
 B       met1     the joined ends of XRg and XRgr
 VH      met2     left end of the VH bus
 HP      met2     right end of its gate bus
@@ -201,10 +209,11 @@ VSS     met2     left end of the strap
 Sign-off
 --------
 
-``signoff run signoff/pa_det.toml --out build/signoff/pa_det_core`` ends SIGNOFF PASS. The
-KLayout deck (one thread) and Magic's full rules find zero errors, and netgen matches the 28
-devices and 12 ports. The cell is 4849 um2 and Magic extracts 243 fF of wiring capacitance.
-G and GR carry 24.4 and 25.3 fF of it, X and Y 29.3 and 31.5 fF.
+``signoff run signoff/pa_det.toml --out build/signoff/pa_det_core`` ends SIGNOFF PASS on
+revision 919e811. The KLayout deck (one thread) and Magic's full rules find zero errors, and
+netgen matches the 30 devices and 12 ports. The cell is 9527 um2, against 4849 um2 for the first
+cut, and Magic extracts 543 fF of wiring capacitance. G and GR carry 44.7 and 48.9 fF of it, TAP
+and TAPR 32.0 and 31.8 fF, X and Y 65.7 and 68.5 fF.
 
 The configuration's row is the departure of the reading VREF - VDET from square law between drain
 amplitudes of 0.131 and 0.263 V at 1.7 GHz (-6 and 0 dBm at the antenna), at most 1 dB. The
@@ -213,22 +222,15 @@ overdrive follows V_T over the corners much as the wrapper's loop holds it, and 
 the wrapper's PMOS header. An offset row with RF off was not chosen, because it reads zero on any
 extraction of a symmetric layout.
 
-==========  ===============  ================  =============  =================
-Corner      Low (mV)         High (mV)         Law (dB)       Schematic (dB)
-==========  ===============  ================  =============  =================
-tt          4.34             16.03             -0.35          -0.40
-slow        5.14             18.61             -0.43          -0.48
-fast        3.75             14.02             -0.29          -0.33
-==========  ===============  ================  =============  =================
+==========  ===============  ================  =============
+Corner      Low (mV)         High (mV)         Law (dB)
+==========  ===============  ================  =============
+tt          5.20             19.02             -0.38
+slow        6.57             23.45             -0.49
+fast        4.09             15.25             -0.30
+==========  ===============  ================  =============
 
-The extracted columns are from ``signoff run signoff/pa_det.toml --out build/signoff/pa_det_core``
-and the schematic column from ``signoff sim signoff/pa_det.toml det_core --corner tt,slow,fast
---schematic --out build/sim-lay2-sch``. The readings of the extracted core are about 12 % under
-the schematic's (4.93 and 17.99 mV at tt), because the wiring at G adds to the shunt side of the
-tap.
-
-At the test drive the law does not hold as well with this bias. Between 0 and 6 dBm
-(0.263 and 0.525 V at the drain) the same testbench reads 18.0 and 52.0 mV and a departure of
--1.41 dB at tt on the schematic (``--at a_low=0.2625 --at a_high=0.525``). The gate then swings
-0.19 V peak against an overdrive of about 0.2 V, so this is set by the overdrive that the
-wrapper's loop chooses and not by the drawing.
+The figures are from ``signoff run signoff/pa_det.toml --out build/signoff/pa_det_core`` on
+revision 919e811. B sits lower in this testbench than in the wrapper (0.66 V at tt against
+0.82 V), because one finger at 1.5 uA is far from the detector's overdrive, so the row checks the
+drawing and not the detector's gain.

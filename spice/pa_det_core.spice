@@ -4,8 +4,9 @@
 * copies and the loop's reference device share one V_T.
 .subckt pa_det_core D B VH HP LP LM HM VDET VREF VLO VHI VSS
 
-* Tap on D, two MIMs in series so that neither sees more than half of D - G. TAP has no
-* other DC path, so a resistor across the upper MIM holds it at D's DC level.
+* Tap on D, two MIMs in series, which share the drain's swing. TAP has no other DC path, so
+* a resistor across the upper MIM holds it at D's DC level and the lower one takes D - B.
+* With the detector's gate as the shunt side the tap passes about 0.3 of the swing.
 XCs1 D TAP sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XCs2 TAP G sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XRtap D TAP VSS sky130_fd_pr__res_high_po w=0.35 l=20
