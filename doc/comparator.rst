@@ -8,8 +8,9 @@ VDET is below VHI. Both bits are sampled on the rising edge of STROBE and held u
 one. The window itself is set in the detector, so the comparator needs no reference, and neither
 VBG nor a current from pa_ref.
 
-The self-test window runs from 3 to 9 dBm at the antenna around the 6 dBm test drive. At tt
-these edges are VDET 11.5 mV and 43.7 mV below its RF-off level (det bench, tt).
+The self-test window runs from 3 to 9 dBm at the antenna around the 6.5 dBm test drive. At tt
+these edges are VDET 10.1 mV and 39.1 mV below its RF-off level (operating point of the edges
+bench at tt on revision 5b30dd2).
 
 Preamplifiers and latches
 -------------------------
@@ -133,18 +134,18 @@ then ramps the drive from 0 to 6 dBm and back and from 6 to 12 dBm and back at 0
 Each edge is the mean of the level at which its bit changes going up and coming down, so the
 delay of the detector and the strobe cancels. Half the difference (the lag) is 0.43 to 0.55 dB.
 
-=======================  ======  ======  ======
-Figure                   tt      slow    fast
-=======================  ======  ======  ======
-window_low_dbm           3.10    2.20    3.50
-window_high_dbm          9.00    8.40    9.70
-low edge against tt, dB  0       -0.90   +0.40
-high edge against tt, dB 0       -0.60   +0.70
-reading_test_mv          19.8    24.6    16.7
-window_ok                1       1       1
-=======================  ======  ======  ======
+========================  ======  ======  ======
+Figure                    tt      slow    fast
+========================  ======  ======  ======
+window_low_dbm            3.10    2.20    3.50
+window_high_dbm           9.00    8.40    9.70
+low edge against tt, dB   0       -0.90   +0.40
+high edge against tt, dB  0       -0.60   +0.70
+reading_test_mv           19.8    24.6    16.7
+window_ok                 1       1       1
+========================  ======  ======  ======
 
-The figures are from the drawn core of revision 919e811 with the string of revision @@REV@@
+The figures are from the drawn core of revision 919e811 with the string of revision 5b30dd2
 (``--corner tt``, ``slow`` and ``fast``, ``--samples 0``), 296 to 323 s of CPU a run. The edges
 are read to about 0.1 dB. Both edges move more over the corners than on the first cut (-0.60
 and +0.40 dB for the low edge). We take it that the tap's shunt side is now mostly the larger

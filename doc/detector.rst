@@ -4,14 +4,33 @@ Envelope detector (pa_det)
 Design
 ------
 
-The detector reads the output stage's drain through a capacitive tap. A series MIM capacitor
-from D and a shunt MIM capacitor to VSS put 0.32 of the drain swing on the gate of an NMOS in
-square law, so the gate sees 85 mV peak at 0 dBm antenna power and 0.27 V peak at 10 dBm. The
-tap loads D with 45 fF. The gate takes its DC level from the bias node B through 15 kohm. We
-first had 100 kohm there, but the gate's capacitance is nonlinear, so after every change of RF
-level the gate's mean moved by a few millivolts and came back with a 20 ns time constant (see
-"Design failures"). B carries a 0.5 pF bypass, so the RF that comes back through the gate
-resistor does not reach the replica.
+The detector reads the output stage's drain through a capacitive tap. Two equal MIM capacitors
+in series (XCs1 from D to TAP, XCs2 from TAP to G) feed the gate of an NMOS in square law, and
+the gate's own capacitance and wiring form the shunt side of the divider. The ratio is about 0.3
+on the extracted core, so the gate sees about 80 mV peak at 0 dBm antenna power and 0.26 V peak
+at 10 dBm, and the tap loads D with about 70 fF. The gate takes its DC level from the bias node
+B through 15 kohm. We first had 100 kohm there, but the gate's capacitance is nonlinear, so after
+every change of RF level the gate's mean moved by a few millivolts and came back with a 20 ns
+time constant (see "Design failures").
+
+The tap is split because D sits at 3.0 to 3.6 V DC and swings several volts, and the kit's MIM
+model is valid to 5.0 V across a capacitor (SKY130 device documentation, MiM capacitor, operating
+voltages). TAP has no other DC path, so XRtap (21 kohm, against 470 ohm for XCs1 at 1.7 GHz)
+holds it at D's DC level. XCs1 then carries only its share of the swing, and XCs2 carries
+D - B (2.2 to 2.8 V) plus the same share. With the tap ratio of 0.3 each MIM takes 0.35 of the
+drain's swing, so at the 5.78 V peak on D quoted in the design review (finding 17) XCs1 sees
+about 0.8 V and XCs2 about 3.6 V, where the single MIM saw about 4.4 V. These are hand figures
+from the divider. The ruggedness testbench reads the same nodes, which are named plainly:
+
+====================  ===================================  ============================
+MIM                   Nodes                                Carries
+====================  ===================================  ============================
+XCs1 (upper, tap)     ``xcore.d``, ``xcore.tap``           swing share, no DC
+XCs2 (lower, tap)     ``xcore.tap``, ``xcore.g``           D - B and the swing share
+XCsr1, XCsr2 (dummy)  VSS, ``xcore.tapr``, ``xcore.gr``    B at DC only
+====================  ===================================  ============================
+
+(``xcore`` is the core's instance in pa_det, so in pa_top the tap node is ``xdet.xcore.tap``.)
 
 The detector's drain current rises with the square of the gate swing. A capacitor on its drain
 averages it, and a diode-connected NMOS of the same size turns the average into VDET, which falls
@@ -28,21 +47,20 @@ Overdrive loop
 --------------
 
 What is left is V_ov, and a flat bias current would bring K back as K^1/2. So V_ov is held by a
-loop instead. Ma (one finger) has its gate on B, Mb (four fingers) is diode-connected at GB, and
-a PMOS mirror makes their currents equal. In square law that forces
+loop instead. Ma (four fingers) has its gate on B, Mb (sixteen fingers) is diode-connected at GB,
+and a PMOS mirror makes their currents equal. In square law that forces
 
     V_ov = (B - GB) sqrt(m) / (sqrt(m) - 1) = 2 (B - GB)    for m = 4
 
 and B - GB is a resistor drop carrying a copy of IDET, that is a resistor ratio of VBG. Every
 finger whose gate sits at B (detector, replica, Ma) then runs at that overdrive whatever K does.
-The loop gain around Ma, the mirror and Mb is 1/sqrt(m) in strong inversion and well above 1 in
-weak inversion, so the loop has one operating point, and the 0.5 uA that the string leaves in Mb
-(below) starts it.
+The loop gain around Ma, the mirror and Mb is 1/sqrt(m) in strong inversion and approaches 1 in
+weak inversion, and the tenth of the string current that the sink leaves in Mb (below) keeps the
+loop off zero current.
 
-The forced difference is 122 mV. In operating-point runs of the detector alone (a private deck
-with the det bench's stand-in for pa_ref) V_ov, taken as 2 I / g_m of the detector, came out at
-0.256 V at tt, 0.240 V at slow and 0.267 V at fast, so it stays within -6 % and +4 % of typical.
-A flat 13.8 uA in the same device moved it by -14 % and +11 %. Mb sits in moderate inversion,
+The forced difference is 130 mV at tt (operating point of the edges bench on the drawn core).
+On the first cut, operating-point runs of the detector alone put V_ov, taken as 2 I / g_m of the
+detector, at 0.256 V at tt, 0.240 V at slow and 0.267 V at fast. Mb sits in moderate inversion,
 where the V_GS difference also depends on the thermal voltage, so the loop takes out most but not
 all of the spread.
 
@@ -57,60 +75,155 @@ settle whether a real channel this long still rectifies fully, which only silico
 Bias string and window copies
 -----------------------------
 
-IDET (10 uA, VBG / R_REF) enters a low-VT PMOS diode. Low VT keeps the pin at 0.73 V at slow,
-above the 0.4 V that pa_ref needs. Two 1:2 copies give 5 uA each. One feeds the top of a single
-res_high_po string, and the other, through an NMOS mirror, sinks 0.9 of it at the bottom. From the
-top, the string's taps are (at tt, B from an operating point and the steps from the resistor
-ratios):
+IDET (10 uA, VBG / R_REF) enters a low-VT PMOS diode (32/2 um). Low VT keeps the pin well above
+the 0.4 V that pa_ref needs at slow. A 2:1 copy gives 20 uA to the top of a single res_high_po
+string, and a 1:1 copy feeds an NMOS mirror that sinks 0.9 of the string current at the bottom.
+From the top, the string's taps are (operating point of the edges bench at tt, drawn core):
 
-====  =========  ================================================
-Tap   At tt      Use
-====  =========  ================================================
-HP    B + 157 mV  gate of the high edge's upper copy
-LP    B + 78 mV   gate of the low edge's upper copy
-B     0.806 V     detector and replica bias, gate of Ma
-LM    B - 78 mV   gate of the low edge's lower copy
-GB    B - 122 mV  Mb, the loop's four-finger device
-HM    B - 157 mV  gate of the high edge's lower copy
-====  =========  ================================================
+====  ===========  ================================================
+Tap   At tt        Use
+====  ===========  ================================================
+HP    B + 158 mV   gate of the high edge's upper copy
+LP    B + 78 mV    gate of the low edge's upper copy
+B     0.822 V      detector and replica bias, gate of Ma
+LM    B - 78 mV    gate of the low edge's lower copy
+GB    B - 130 mV   Mb, the loop's sixteen-finger device
+HM    B - 162 mV   gate of the high edge's lower copy
+====  ===========  ================================================
 
 Only gates hang on the taps above GB, so one current flows through all of them and B + dV and
 B - dV are equal to resistor matching. The piece below GB carries 0.9 of that current, which its
-length makes up for. The tenth left over runs into Mb, so the loop never rests at zero current.
-Every step is a resistor ratio of VBG. The mirrors' channel-length modulation still moves the
-steps by -1.6 % at slow and +1.1 % at fast (same operating-point runs).
+length makes up for. Every step is a resistor ratio of VBG.
 
-Each window edge is a pair of half-width copies of the detector (one 2/2 finger each) with gates
-at B + dV and B - dV and drains joined into a load like the detector's, with the same filter. The
-pair draws K/2 (V_ov^2 + dV^2) in a detector's width, and the detector draws K/2 (V_ov^2 +
-V_pk^2 / 2), so the pair's output equals VDET at V_pk = sqrt(2) dV whatever K and V_ov are. The
-linear term K V_ov dV cancels within the pair, which is why a single step can't be used. The
-outputs VLO and VHI are compared with VDET in pa_cmp. dV is 78 mV for the low edge (3 dBm) and
-157 mV for the high edge (9 dBm), a little under sqrt(2) apart in amplitude because the detector
-compresses near 9 dBm. The first values, 84 and 165 mV, put the edges at 3.70 and 9.50 dBm on the
-drawn core (window bench, tt), where the reading at the test drive was 23.0 mV against the
-24.7 mV of the earlier window table, so both taps were brought in by the resistor lengths.
+Each window edge is a pair of half-width copies of the detector (four 2/2 fingers each) with
+gates at B + dV and B - dV and drains joined into a load like the detector's, with the same
+filter. The pair draws K/2 (V_ov^2 + dV^2) in a detector's width, and the detector draws K/2
+(V_ov^2 + V_pk^2 / 2), so the pair's output equals VDET at V_pk = sqrt(2) dV whatever K and V_ov
+are. The linear term K V_ov dV cancels within the pair, which is why a single step can't be used.
+The outputs VLO and VHI are compared with VDET in pa_cmp. The resistor lengths were set on the
+drawn core so that the window bench puts the edges near 3 and 9 dBm at tt.
 
 The window copies live in pa_det because they hang on the same string as B, so B + dV and B - dV
-are exact to resistor matching. Taken to pa_cmp they would need a second string whose midpoint
-had to equal B. They also share the loads' header, so a header drop moves VDET, VLO and VHI
-together, and they are copies of the detector device, so they belong in its matched array. pa_cmp
-stays a plain comparator and needs neither VBG nor ICMP.
+are exact to resistor matching. They also share the loads' header, so a header drop moves VDET,
+VLO and VHI together, and they are copies of the detector device, so they share its matched
+array. pa_cmp stays a plain comparator and needs neither VBG nor ICMP.
 
-Filters and power-down
-----------------------
+The detector, its replica and the four window copies sit in one common-centroid row of 36
+fingers with two dummies at each end ("Layout of the detector core"). Each device has four times
+the fingers of the first cut (detector and replica 16/2 um, each window copy 8/2 um, each load
+16/2 um). At the low edge the reading is VDET - VLO of about 10 mV, and four terms of V_T
+mismatch (detector, its load, the pair, the pair's load) move it. With the kit's 3.36 mV um for
+nfet_01v8 each term is 0.59 mV at eight fingers, about 1.2 mV together, where the first cut's
+2/2 and 4/2 um groups left about 2.4 mV.
+
+Wake
+----
+
+In power-down the mirrors' supply switch, the header and the sink are off, B is pulled to VSS,
+the IDET mirror's gates are pulled to VSS and all four outputs are held low. The mirror's gates
+rest low because the supply switch already cuts the low-VT devices. At EN the diode then comes
+up from the conducting side, which takes a few nanoseconds, where pulling the gates down from VDD
+with pa_ref's 10 uA took about 150 ns.
+
+B and its gates (about 0.7 pF with G and GR behind their 15 kohm) are lifted by a MIM (XCkb,
+18 by 18 um) from K, which rises one inverter after ENB has let B's clamp go. The string now
+runs at 20 uA, so B sees 6 kohm of string instead of 23 kohm. What is left is set by the overdrive
+loop, whose gain is close to 1 near its operating point, so an error on B dies out over about
+50 ns. A kick from VDD lands B short of its level at slow and past it at fast, so the row on this
+settling is not met at slow and fast:
+
+=============================================  ======  ======  ======
+Figure (edges bench, drawn core)               tt      slow    fast
+=============================================  ======  ======  ======
+B within 1 % of its level after EN, ns         49.2    110.3   117.6
+VREF - VDET within 0.2 mV after EN, ns         65.8    0.4     55.1
+=============================================  ======  ======  ======
+
+The figures are from ``signoff sim signoff/pa.toml edges --corner C --samples 0`` on revision
+5b30dd2. The reading VREF - VDET settles well before B, since B moves detector and replica alike,
+but the gain does not, since it follows B's overdrive, so the detector bench reads only after B.
+The first cut's B, kicked 0.3 to 0.6 V high, was not within 1 % by 160 ns at slow in the same
+testbench (``--schematic`` on caed314). The four designs tried are listed in "Design failures".
+
+The self-test sequencer waits 16 TCK (160 ns) after it enables the amplifier before its first
+strobe ("Self-test sequencer"). That outlasts B's settling at every corner by 42 ns or more, so
+the wait was kept.
+
+Window edges in mismatch
+------------------------
+
+The edges testbench (``benches/edges.sp``) runs pa_det with pa_ref, the comparator as idle load
+and the wires on the outputs. It first takes the enabled operating point, where VDET - VLO and
+VDET - VHI with RF off are the edges in volts. It then runs the wake from power-down with RF off
+(160 ns), and from the operating point again RF steps of 3 dBm for 60 ns and 9 dBm for 50 ns. Each
+edge is turned into antenna power by the square law from the nearer step, against the fall of
+VDET - VLO or VDET - VHI there, since VLO and VHI move a little with RF as well. A run takes
+27 to 35 s of CPU.
+
+===========  ==============  ===============  ========  ===================
+Sample       Low edge, dBm   High edge, dBm   VBG, V    B within 1 %, ns
+===========  ==============  ===============  ========  ===================
+typical      2.11            8.94             0.606     49.2
+1            1.50            8.82             0.603     36.5
+2            1.78            9.32             0.602     32.6
+3            2.00            9.91             0.670     51.9
+4            3.09            10.21            0.681     27.6
+5            1.21            8.62             0.653     76.8
+6            2.83            8.92             0.601     83.4
+7            1.86            8.87             0.615     63.5
+8            1.68            8.33             0.582     38.3
+===========  ==============  ===============  ========  ===================
+
+The rows are from ``signoff sim signoff/pa.toml edges --corner tt --samples 8`` and the typical
+line from ``--samples 0``, both on revision 5b30dd2. The low edge stays within 0.98 dB of typical
+in all eight samples (1.21 to 3.09 dBm), against 1.2 to 5.0 dBm for the first cut's window
+bench. The high edge stays within 1 dB except in samples 3 and 4, whose VBG is 11 and 12 % high.
+Each edge is sqrt(2) dV at the gate, and dV is a copy of IDET, that is VBG / R_REF, so pa_ref's
+spread moves both edges by 20 log10 of its ratio. The high edge moves a little more because the
+overdrive, which follows IDET as well, lowers the detector's gain where it already compresses.
+
+The rows ``window_low_spread`` and ``window_high_spread`` hold each edge within 1 dB of the
+bench's own typical edge (1.1 to 3.1 dBm and 7.95 to 9.95 dBm) in the eight samples. The window
+bench with the comparator reads the low edge 1.0 dB higher at tt ("Window comparator"), so the
+rows are not set about the window bench's levels. The existing rows ``window_low`` and
+``window_high`` still judge the window bench at the three corners.
+
+Test drive
+----------
+
+The self-test drive is one fixed input level, so the amplifier's gain spread moves it at the
+antenna: at 1.7 GHz the gain is 22.34, 23.04 and 20.41 dB at tt, slow and fast, and -15.5 dBm
+available gave 6.59, 7.26 and 4.73 dBm (README, revision 58a7ec6). The window bench's edges move
+the other way at the binding corners: the high edge is lowest at slow (8.40 dBm) and the low edge
+highest at fast (3.50 dBm). The drive therefore has 8.40 - 3.50 = 4.90 dB to sit in, less the
+2.53 dB by which the antenna power at slow exceeds that at fast, which leaves 2.37 dB, or 1.19 dB
+on each side. Two decibels on each side would need 6.53 dB between those two edges. Even a
+window that did not move over the corners, 6 dB wide, would leave only (6 - 2.53) / 2 = 1.74 dB,
+so the target cannot be met with one drive level and a 3 to 9 dBm window.
+
+The best centring puts the drive midway between the high edge at slow and the low edge at fast,
+0.05 dB lower than before: -15.55 dBm available (0.10541 V peak of open-circuit envelope in
+``benches/top.sp``). With the antenna powers above moved by -0.05 dB, the margins are:
+
+======  =====================  ======================  =========================
+Corner  Antenna power, dBm     Above the low edge, dB  Below the high edge, dB
+======  =====================  ======================  =========================
+tt      6.54                   3.44                    2.46
+slow    7.21                   5.01                    1.19
+fast    4.68                   1.18                    5.02
+======  =====================  ======================  =========================
+
+The antenna powers are the README's scaled by the drive step, and the edges the window bench's on
+revision 5b30dd2. The top bench on this revision reads the antenna power directly (Results).
+
+Filters
+-------
 
 Each drain node has 77 fF of MIM and the load's own gate capacitance, then 6 kohm and 46 fF. VDET
 then drives two of the comparator's kickback filters, 20 kohm and 50 fF before each
-preamplifier input, whose gate adds about 0.3 pF. With that load the reading settles within 2 %
-in 48 ns at tt (det bench, whose steps are now 60 ns long). With the bare latches' gates it was
-15 ns, and with only 20 fF on the outputs 7.1 ns, against the 10 ns that the plan budgets. The
-comparator's input capacitance is what we trade for its offset and kickback
-("Window comparator").
-
-With EN low the mirrors' supply switch, the header and the IDET diode are off, B is pulled to VSS
-and all four outputs are held low. The low-VT mirrors sit behind their own supply switch, since
-with only their gates pulled up they leak at ff and 85 C.
+preamplifier input, whose gate adds about 0.3 pF. The loads now carry four times the current, so
+the outputs settle faster than on the first cut, where the reading took 48 ns to settle within
+2 % at tt (det bench, 60 ns steps).
 
 Ports
 -----
@@ -130,7 +243,7 @@ VSS    ground
 =====  =========  ==========================================================
 
 The matched part is drawn as one cell, ``pa_det_core`` (spice/pa_det_core.spice: tap and dummy
-tap, detector and replica, the window copies, their loads and filters; "Layout of the output stage").
+tap, detector and replica, the window copies, their loads and filters; "Layout of the detector core").
 ``pa_det`` (spice/pa_det.spice) wraps it with the mirrors, the loop, the string, the wake kick on
 B and the switches, which stay schematic. Because pa_det is a level above a drawn cell, it is not
 a cell of the library and the benches include its file.
@@ -139,49 +252,40 @@ Calibration
 -----------
 
 The estimate of antenna power is P = 10 log10(r / 1 V) + K_CAL_DB, with K_CAL_DB the typical
-constant at 5 dBm, held in ``pa/detector_cal.py`` (``make calibrate``). The committed constant,
-19.80 dB, belongs to the first cut's detector. The new detector reads 19.8 mV at 5 dBm in the det
-bench at tt, which would put the constant near 22 dB, so it must be regenerated from the whole
-amplifier once pa_top carries the new ports.
+constant at 5 dBm, held in ``pa/detector_cal.py`` (``make calibrate``). It is 23.28 dB for this
+detector, from the detector bench at tt on revision 5b30dd2.
+
+The detector bench idles 130 ns after EN rises at 3 ns, then reads RF off over the last 10 ns of
+that idle and steps the drive every 25 ns. B is within 1 % by 121 ns at every corner (table
+above), so the RF-off reading and every step are taken after the wake. The bench used to idle
+250 ns, and a run now simulates 480 ns instead of 600 ns.
 
 Results
 -------
 
-Detector alone, drain driven through 32 ohm, from ``signoff sim signoff/pa.toml det --corner C``
-(the crossings with ``--corner slow --at temp=85`` and ``--corner fast --at vdd=1.62 --at
-temp=-40``). The error column takes the typical run's own reading at 5 dBm as the one-point
-constant and gives the worst error over 0, 2, 4, 5, 6, 8 and 10 dBm. It leaves out the tap
-network's spread on the whole amplifier.
+Whole amplifier in DC test, from ``signoff sim signoff/pa.toml detector --corner C --samples 0``
+on revision 5b30dd2, with the typical constant above. The error is the worst over the steps that
+fall within 0 to 10 dBm at the antenna.
 
-=========================  ======  ======  ======  ========  ========
-Figure                     tt      slow    fast    slow hot  fast cold
-=========================  ======  ======  ======  ========  ========
-r at 0 dBm, mV             6.49    7.72    5.69    7.50      6.23
-r at 6 dBm, mV             24.9    28.6    22.0    28.1      23.4
-r at 10 dBm, mV            58.0    65.3    51.6    62.4      55.0
-r at 6 dBm against tt, dB  0       +0.61   -0.54   +0.53     -0.26
-Law error, own K, dB       0.34    0.46    0.31    0.57      0.33
-Error, typical K, dB       0.34    0.90    0.85    0.77      0.57
-VDET, RF off, V            0.97    0.72    1.20    0.83      0.74
-VDET at 10 dBm, V          0.91    0.65    1.15    0.76      0.69
-Settling, ns               15.3    14.7    15.9    17.6      12.9
-Ripple on r, mV pp         18.5    16.2    22.3    13.8      26.9
-VDD current, uA            99.7    111.2   96.2    76.0      132.5
-Power-down current, uA     0.045   0.002   0.085   0.059     0.013
-=========================  ======  ======  ======  ========  ========
+==============================  ======  ======  ======
+Figure                          tt      slow    fast
+==============================  ======  ======  ======
+det_err_db (at most 2)          0.09  1.87  1.26
+Own constant at 5 dBm, dB       23.28  22.00  24.32
+Steps within 0 to 10 dBm        7  7  7
+CPU a run, s                    235  283  254
+==============================  ======  ======  ======
 
-The table is from the first taps and the latches' load. On revision 265a61c only the typical run
-was repeated, with the preamplifiers' load and 60 ns steps: r at 6 dBm 23.5 mV, law error with
-its own constant 0.49 dB, settling 47.6 ns, VDD current 135 uA and 0.041 uA in power-down (det
-bench, tt). VDET - VLO and VDET - VHI with RF off are 11.5 and 43.7 mV there.
+The first cut read 0.25, 1.64 and 0.63 dB on the same testbench. The error is now worst at slow,
+where the detector reads 1.28 dB above typical, about 0.6 dB more than before. We take the larger
+share of the detector's own gate in the tap, which does not follow the MIM corner, to be the cause
+(see "Window comparator"), and it was not separated in a run.
 
-The reading at 6 dBm stays within 0.61 dB of typical at every corner and crossing, against 1 dB.
-The error with the typical constant is worst at slow (0.90 dB, reading high at 0 dBm), against
-the specification's 2 dB.
+The detector alone (``signoff sim signoff/pa.toml det --corner tt --samples 0`` on 5b30dd2, the
+first cut's stand-in for pa_ref) draws 398 uA from VDD against 135 uA before, most of it the four
+times larger core and the 20 uA string, and 0.042 uA in power-down. Its reading settles within 2 %
+in 39 ns (48 ns before), with 24 mV pp of ripple on r at 10 dBm (18.5 mV before). The power-down
+bench at fast reads 1.588 uA for the whole amplifier (``pdown --corner fast`` on 5b30dd2), as
+before.
 
-In eight mismatch samples at tt (``signoff sim signoff/pa.toml det --corner tt --samples 8``) the
-error with the typical constant is at most 0.43 dB, the reading at 6 dBm moves by at most
-0.25 dB, and VREF - VDET with RF off is at most 2.9 mV (the first cut's 2/1 um devices left up to
-14 mV).
-
-The window edges, with pa_cmp, are in "Window comparator".
+@@MM@@

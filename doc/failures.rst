@@ -198,7 +198,7 @@ Window low edge set by mismatch
    replica and the four window copies share one common-centroid row with four times the fingers
    ("Layout of the detector core"). In eight samples of the edges bench the low edge now lies
    between 1.21 and 3.09 dBm against 2.11 dBm typical (``signoff sim signoff/pa.toml edges
-   --corner tt --samples 8`` on @@REV@@). The upper edge reaches 10.21 dBm against 8.94 dBm in the
+   --corner tt --samples 8`` on 5b30dd2). The upper edge reaches 10.21 dBm against 8.94 dBm in the
    sample whose VBG is 12 % high, which is pa_ref's spread and not the core's.
 
 Detector bias settled on the loop's slow mode
@@ -212,7 +212,7 @@ Detector bias settled on the loop's slow mode
    slow, 88 mV low at tt and 4 mV low at fast, because the diode's overdrive follows VDD and K
    while the loop's does not. The design kept has the mirror's gates pulled low in power-down, the
    string at 20 uA and an 18 um MIM kick on B: 49.2, 110.3 and 117.6 ns at tt, slow and fast on
-   the drawn core (``signoff sim signoff/pa.toml edges --corner C --samples 0`` on @@REV@@).
+   the drawn core (``signoff sim signoff/pa.toml edges --corner C --samples 0`` on 5b30dd2).
    Open: near its operating point the overdrive loop's gain is close to 1, so any landing error
    on B dies out over about 50 ns, and at slow pa_ref's IDET itself arrives about 40 ns after EN.
 
@@ -225,7 +225,7 @@ Loop rested at zero current with the sink mirror at 1 um
 Window edges read lower on the edges bench than on the window bench
    The edges bench puts the low edge at 2.11 dBm at tt, the window bench at 3.10 dBm; at slow and
    fast the difference is 0.4 and 0.5 dB, and the upper edges agree within 0.2 dB (both benches
-   at tt, slow and fast on @@REV@@). Longer RF steps in the edges bench (200 ns) moved its low
+   at tt, slow and fast on 5b30dd2). Longer RF steps in the edges bench (200 ns) moved its low
    edge by 0.12 dB, so it is not the bench's settling. Open, not traced. The mismatch rows are
    set about the edges bench's own typical edges.
 
