@@ -203,18 +203,21 @@ so the target cannot be met with one drive level and a 3 to 9 dBm window.
 
 The best centring puts the drive midway between the high edge at slow and the low edge at fast,
 0.05 dB lower than before: -15.55 dBm available (0.10541 V peak of open-circuit envelope in
-``benches/top.sp``). With the antenna powers above moved by -0.05 dB, the margins are:
+``benches/top.sp``). The top bench then reads these antenna powers, and the margins to the
+window bench's edges are:
 
 ======  =====================  ======================  =========================
 Corner  Antenna power, dBm     Above the low edge, dB  Below the high edge, dB
 ======  =====================  ======================  =========================
-tt      6.54                   3.44                    2.46
-slow    7.21                   5.01                    1.19
-fast    4.68                   1.18                    5.02
+tt      6.58                   3.48                    2.42
+slow    7.25                   5.05                    1.15
+fast    4.71                   1.21                    4.99
 ======  =====================  ======================  =========================
 
-The antenna powers are the README's scaled by the drive step, and the edges the window bench's on
-revision 5b30dd2. The top bench on this revision reads the antenna power directly (Results).
+The antenna powers are from ``signoff sim signoff/pa.toml top --corner C --samples 0`` on revision
+5b30dd2 (448, 455 and 507 s of CPU), where the whole circuit passes at every corner
+(function_ok 1, no self-test frame failed), and the edges from the window bench on the same
+revision.
 
 Filters
 -------
