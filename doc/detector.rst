@@ -136,11 +136,11 @@ settling is not met at slow and fast:
 Figure (edges bench, drawn core)               tt      slow    fast
 =============================================  ======  ======  ======
 B within 1 % of its level after EN, ns         49.2    110.3   117.6
-VREF - VDET within 0.2 mV after EN, ns         65.8    0.4     55.1
 =============================================  ======  ======  ======
 
 The figures are from ``signoff sim signoff/pa.toml edges --corner C --samples 0`` on revision
-5b30dd2. The reading VREF - VDET settles well before B, since B moves detector and replica alike,
+5b30dd2. The reading VREF - VDET with RF off is within 0.2 mV of its level 65.8 and 55.1 ns after
+EN at tt and fast and never leaves that band at slow, since B moves detector and replica alike,
 but the gain does not, since it follows B's overdrive, so the detector bench reads only after B.
 The first cut's B, kicked 0.3 to 0.6 V high, was not within 1 % by 160 ns at slow in the same
 testbench (``--schematic`` on caed314). The four designs tried are listed in "Design failures".
@@ -291,4 +291,8 @@ in 39 ns (48 ns before), with 24 mV pp of ripple on r at 10 dBm (18.5 mV before)
 bench at fast reads 1.588 uA for the whole amplifier (``pdown --corner fast`` on 5b30dd2), as
 before.
 
-@@MM@@
+In eight mismatch samples at tt (``signoff sim signoff/pa.toml detector --corner tt --samples 8``
+on 5b30dd2, 2036 s of CPU for the typical run and the eight samples) the error with the typical
+constant lies between 0.06 and 0.88 dB, against 2 dB. The worst is sample 4, whose own constant
+is 0.85 dB above typical, the same sample whose VBG is 12 % high in the edges bench.
+
