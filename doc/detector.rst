@@ -294,5 +294,6 @@ before.
 In eight mismatch samples at tt (``signoff sim signoff/pa.toml detector --corner tt --samples 8``
 on 5b30dd2, 2036 s of CPU for the typical run and the eight samples) the error with the typical
 constant lies between 0.06 and 0.88 dB, against 2 dB. The worst is sample 4, whose own constant
-is 0.85 dB above typical, the same sample whose VBG is 12 % high in the edges bench.
+is 0.85 dB above typical. Sample 4 of the edges bench has the highest VBG (12 % high), and we take
+it that both testbenches draw pa_ref alike, which was not checked.
 
