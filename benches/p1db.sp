@@ -23,7 +23,7 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 .save v(SRCOC) v(ANT) v(xb.xtop.g) v(xb.xtop.cas) v(xb.xtop.d) v(xb.xtop.xout.x1_x) v(VDD) v(VDD_PA)
 + i(VDDB) i(VPAB) l.xb.lbpa#branch
 + v(xb.xtop.xout.cxr) v(xb.xtop.xout.cbt) v(xb.vdd_pap) v(xb.vss_pap) v(xb.xtop.pad1)
-+ v(xb.xtop.xdet.xcore.g) v(xb.vssp)
++ v(xb.xtop.xdet.xcore.tap) v(xb.xtop.xdet.xcore.g)
 .tran 20p 220n 0 20p
 
 .control
@@ -43,10 +43,10 @@ let mim_cx = drain - v(xb.xtop.xout.cxr)
 let mim_cas = v(xb.xtop.xout.cbt) - v(xb.vss_pap)
 let mim_decap = v(xb.vdd_pap) - v(xb.vss_pap)
 let mim_decap_damped = v(xb.vdd_pap) - v(xb.xtop.pad1)
-let mim_tap = drain - v(xb.xtop.xdet.xcore.g)
-let mim_tap_shunt = v(xb.xtop.xdet.xcore.g) - v(xb.vssp)
+let mim_tap = drain - v(xb.xtop.xdet.xcore.tap)
+let mim_tap_lower = v(xb.xtop.xdet.xcore.tap) - v(xb.xtop.xdet.xcore.g)
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.dat src ant gate cas drain vx pdc ipa mim_cx mim_cas mim_decap mim_decap_damped mim_tap mim_tap_shunt
+wrdata p1db.dat src ant gate cas drain vx pdc ipa mim_cx mim_cas mim_decap mim_decap_damped mim_tap mim_tap_lower
 .endc
 .end

@@ -25,7 +25,7 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 + v(xb.xtop.xout.x1_x) v(xb.xtop.xout.x2_x) v(xb.xtop.xout.x3_x) v(xb.xtop.xout.x4_x)
 + v(xb.xtop.xout.x5_x) v(xb.xtop.xout.x6_x) v(xb.xtop.xout.x7_x) v(xb.xtop.xout.x8_x)
 + v(xb.xtop.xout.x9_x) v(xb.xtop.xout.x10_x)
-+ v(xb.xtop.xout.cxr) v(xb.xtop.xout.cbt) v(xb.xtop.pad1) v(xb.xtop.xdet.xcore.g)
++ v(xb.xtop.xout.cxr) v(xb.xtop.xout.cbt) v(xb.xtop.pad1) v(xb.xtop.xdet.xcore.tap) v(xb.xtop.xdet.xcore.g)
 
 .control
 * load at 0, 45, ... 315 degrees: R, then L and C for the reactance at 1.7 GHz
@@ -114,8 +114,8 @@ while phase < 8
   let decap1 = vecmax(abs(v(xb.vdd_pap) - vss))
   let decap2 = vecmax(abs(v(xb.vdd_pap) - v(xb.xtop.pad1)))
   let decap = decap1 * (decap1 ge decap2) + decap2 * (decap1 lt decap2)
-  let tap1 = vecmax(abs(drain - v(xb.xtop.xdet.xcore.g)))
-  let tap2 = vecmax(abs(v(xb.xtop.xdet.xcore.g) - v(xb.vssp)))
+  let tap1 = vecmax(abs(drain - v(xb.xtop.xdet.xcore.tap)))
+  let tap2 = vecmax(abs(v(xb.xtop.xdet.xcore.tap) - v(xb.xtop.xdet.xcore.g)))
   let tap = tap1 * (tap1 ge tap2) + tap2 * (tap1 lt tap2)
   echo "phase $&phase: D $&vd X $&vx M2 V_DS $&vds V_GS $&vgs V_GD $&vgd C_X $&cx CAS bypass $&cb decap $&decap tap $&tap"
 

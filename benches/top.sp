@@ -3,12 +3,13 @@ PA whole circuit: DC test at four drives, then self-test after a change from DC 
 
 * RF envelope: test drive, off, 10 dB low, 6 dB high, then the test drive
 * again for self-test until RF goes off while frame 1 shifts. The test drive
-* is -15.5 dBm available, which puts 6.6 dBm on the antenna at typical. That
-* centres slow and fast, whose gains sit 0.7 dB above and 1.9 dB below
-* typical, in the self-test window of 3 to 9 dBm. RF off is held longest in
-* DC test because TEST has the tester's 10 pF to follow.
-VENV AMP 0 pwl(0 0.10602 80n 0.10602 80.2n 0 160n 0 160.2n 0.033527 220n 0.033527
-+ 220.2n 0.21154 280n 0.21154 280.2n 0.10602 534n 0.10602 534.2n 0)
+* is -15.55 dBm available, 6.5 dBm on the antenna at typical. It sits midway
+* between the window's high edge at slow and its low edge at fast, whose
+* gains are 0.7 dB above and 1.9 dB below typical; 1.2 dB from either edge is
+* the most that one drive can give there. RF off is held longest in DC test
+* because TEST has the tester's 10 pF to follow.
+VENV AMP 0 pwl(0 0.10541 80n 0.10541 80.2n 0 160n 0 160.2n 0.033334 220n 0.033334
++ 220.2n 0.21032 280n 0.21032 280.2n 0.10541 534n 0.10541 534.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
