@@ -50,7 +50,7 @@ picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_det_core.gds doc/layout_pa_det_core.png 1400 340
 
 # datasheet runs at the three corners, then its curves: make -j7 datasheet
-DATASHEET_BENCHES := ac p1db detector model top wakeup pdown window
+DATASHEET_BENCHES := ac p1db detector model top wakeup pdown window bias edges entry rugged stability
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt slow fast,build/ds/$(bench)-$(corner)))
 
 datasheet: $(DATASHEET_RUNS)
@@ -80,7 +80,7 @@ bench:
 # runs outside CI whose results are recorded in doc/crossings.rst
 CROSSINGS := slow_hot,fast_cold_low,slow_passives_low,fast_passives_high
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings.toml ref det cmp window mux wakeup ac p1db stability detector top ramps \
+	$(SIGNOFF) sim signoff/crossings.toml ref det cmp window edges bias mux wakeup ac p1db stability detector top entry ramps \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
 	$(SIGNOFF) sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low --out build/crossings/mim
 	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh

@@ -64,13 +64,23 @@ let vbg_level = $op_values[5]
 * B into 1 % of its enabled level after EN, the last crossing of the band's edge
 let b_off = abs(v(xdet.b) - b_level) - 0.01*b_level
 let start = ten + 0.5n
+* A measure that finds no crossing leaves its start value, so the level at
+* the end decides between settled from the start and never settled.
+let b_last = start
 meas tran b_last when b_off=0 cross=last from=$&start to=$&twake
 let b_settle_ns = (b_last - start)*1e9
+if b_off[length(b_off) - 1] gt 0
+  let b_settle_ns = 1e3
+end
 
 * reading into 0.2 mV of its enabled level
 let r_dev = abs(v(vref) - v(vdet) - r_off) - 0.2e-3
+let r_last = start
 meas tran r_last when r_dev=0 cross=last from=$&start to=$&twake
 let r_settle_ns = (r_last - start)*1e9
+if r_dev[length(r_dev) - 1] gt 0
+  let r_settle_ns = 1e3
+end
 
 * a run that stopped early counts as unsettled
 if wake_end lt twake - 1p

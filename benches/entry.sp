@@ -2,7 +2,7 @@ PA self-test entered straight from power-down, the tester's first entry
 .include benches/board.spice
 
 * RF at the test drive from the start, off after the second strobe
-VENV AMP 0 pwl(0 0.10541 272n 0.10541 272.2n 0)
+VENV AMP 0 pwl(0 0.12103 272n 0.12103 272.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna

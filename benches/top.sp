@@ -3,13 +3,13 @@ PA whole circuit: DC test at four drives, then self-test after a change from DC 
 
 * RF envelope: test drive, off, 10 dB low, 6 dB high, then the test drive
 * again for self-test until RF goes off while frame 1 shifts. The test drive
-* is -15.55 dBm available, 6.5 dBm on the antenna at typical. It sits midway
-* between the window's high edge at slow and its low edge at fast, whose
-* gains are 0.7 dB above and 1.9 dB below typical; 1.2 dB from either edge is
-* the most that one drive can give there. RF off is held longest in DC test
-* because TEST has the tester's 10 pF to follow.
-VENV AMP 0 pwl(0 0.10541 80n 0.10541 80.2n 0 160n 0 160.2n 0.033334 220n 0.033334
-+ 220.2n 0.21032 280n 0.21032 280.2n 0.10541 534n 0.10541 534.2n 0)
+* is -14.35 dBm available, 7.6 dBm on the antenna at typical. The reading at
+* the test drive sits about 0.9 dB above the low edge at fast and below the
+* high edge at slow, and the 6 dB high case as far above the high edge at
+* fast, which is the most that one drive gives across the corners. RF off is
+* held longest in DC test because TEST has the tester's 10 pF to follow.
+VENV AMP 0 pwl(0 0.12103 80n 0.12103 80.2n 0 160n 0 160.2n 0.038275 220n 0.038275
++ 220.2n 0.24149 280n 0.24149 280.2n 0.12103 534n 0.12103 534.2n 0)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna

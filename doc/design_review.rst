@@ -7,7 +7,9 @@ each finding, what was done about it, and where it is covered now. Findings 9 to
 runs of the whole amplifier and changed the plan, so they are listed the same way. Findings 14 to 19
 come from the review of the plan's revision after the first cut (one reference for the IP, the
 window made a copy of the reading), and findings 20 to 22 from a second reading of the plan
-against the specification, whose cases were each run on the blocks as they now stand.
+against the specification, whose cases were each run on the blocks as they now stand. Findings
+23 to 33 come from a review of the drawn core and of the plan's revision for production, which
+worked what a tester and a customer see through mismatch, resistor spread and stress.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,8 @@ against the specification, whose cases were each run on the blocks as they now s
        degeneration is 1.7 to 3.0 over the band (10.9 dB gain at 2.4 GHz, 3.8 dB ripple) and the
        bounce reaches the driver's input with a loop gain of 1.5 to 3.
      - serious
-     - M1's source, C_X, the CAS bypass and the VDD_PA decap sit on VSS_PA (four down-bonds,
-       0.16 nH, counted in L2). Everything else is on the quiet VSS. Every bench carries every bond
+     - M1's source, the CAS bypass and the VDD_PA decap sit on VSS_PA (four down-bonds,
+       0.16 nH, counted in L2), and C_X returns to VDD_PA (finding 25). Everything else is on the quiet VSS. Every bench carries every bond
        wire from benches/board.spice.
      - ac and stability benches at every corner. The run with VSS_PA at 1 nH is recorded in
        "Recorded runs outside CI".
@@ -190,4 +192,99 @@ against the specification, whose cases were each run on the blocks as they now s
        is low, which it also is without VDD.
      - ramps bench (row supply_order_vx: the operating point with VDD absent, VDD_PA first, VDD
        first, both down and up, EN toggles), pdown bench (row pdown_vx).
-
+   * - 23
+     - pa_ref's mismatch sets I_Q. IBIAS ran 16.4 to 23.6 uA over eight seeds at tt and VBG 0.553
+       to 0.652 V, and I_Q is 1800 IBIAS, so I_Q ran 29.6 to 42.6 mA (about 9.7 dBm of P1dB at
+       fast for the low samples, about 165 mW at tt for the high ones).
+     - serious
+     - pa_ref's PMOS units are 4/1.5 um in triode under their cascodes, loop 2's sinks 16/4 um,
+       and pa_bias's reference mirror runs at L 1 um. IDRV and IDET still miss 6 % by about
+       0.05 uA in one sample each (signoff/pending).
+     - bias bench in 8 samples (rows quiescent_current_mismatch, vbg_mismatch, idrv_mismatch,
+       idet_mismatch), ref bench in 8 samples (ref_start_mismatch, ref_loop_mismatch), model's
+       block runs in 8 samples (p1db_mismatch at fast, active_power_mismatch at tt).
+   * - 24
+     - The window's low edge is set by mismatch. In 8 samples it lay anywhere from 1.2 to 5.0 dBm,
+       because the 2/2 um window copies and the 4/2 um detector sat in separate groups, and at
+       fast the test drive sat 1.33 dB above the low edge.
+     - serious
+     - The detector, its replica and all four window copies share one mirror-symmetric row of 36
+       fingers with dummies, at four times the matched area. One drive level can sit at most about
+       1.2 dB inside the binding edges, because the gain moves 2.5 dB between slow and fast
+       ("Envelope detector"), and the drive is centred there.
+     - edges bench in 8 samples (rows window_low_spread and window_high_spread), window bench at
+       every corner (window_low, window_high), top and entry benches at every corner.
+   * - 25
+     - MIMs on the drain past their rating. C_X ran from D to VSS_PA and the tap's upper MIM from D
+       to the detector gate, with D at 3.2 to 3.6 V DC. Into a VSWR 3:1 antenna at 0 dBm and fast
+       the drain reached 6.04 V and X 1.95 V.
+     - serious
+     - C_X returns to VDD_PA, the tap is two MIMs in series with a resistor holding their middle
+       at D's DC, and the cascode replica runs at 0.4 of M2's current density, which holds X lower
+       while the drain swings high. The gate replica's current was raised to keep I_Q.
+     - ruggedness bench at fast (rows rugged_vx, rugged_mim, rugged_m2_vds, rugged_m2_vgs), p1db
+       bench at every corner (p1db_mim).
+   * - 26
+     - The X riser of each slice carried 3.6 mA through 1.4 um of met2, 2.57 mA/um against the
+       2.8 mA/um at 90 C of the kit's technology LEF.
+     - serious
+     - X's plate, riser and band are on met2 and met3, and every strap and via array carries at
+       most half its rating at the top of the I_Q row.
+     - strap and via table in "Layout", from the script's widths and the GDS's cut counts.
+   * - 27
+     - Stability evidence is thin at the top of the sweep. mu is least at the sweep's last point
+       (1.0005 at 20 GHz), and the driver's loop margin is taken on a copy with ideal supplies.
+     - minor
+     - The sweep runs on to 40 GHz, and the driver's copy takes its supplies and grounds through
+       the package's bond wires and the chip's decaps.
+     - stability bench (rows stability, stability_wide and driver_loop).
+   * - 28
+     - The VSS_PA strap is not extracted. It was about 1.4 ohm end to end with one port, so the far
+       slices' sources sat up to 26 mV high.
+     - serious
+     - The strap is met1 to met5 and picked up at both ends and the middle, 0.16 ohm end to end by
+       the kit's sheet resistances. The bias replicas take their ground from the middle pickup.
+     - "Layout" (strap resistance by hand), drain_current row of the drawn stage.
+   * - 29
+     - The detector bench read on a wake transient. The kick landed B 0.3 to 0.6 V high and B
+       recovered over 100 to 200 ns, and an entry into self-test from power-down at slow read
+       40.5 mV at 250 ns falling to 32.9 mV at 580 ns.
+     - serious
+     - The detector's mirror gates rest low, its string runs at 20 uA and the kick on B is resized.
+       B still needs more than 100 ns at slow and fast (signoff/pending), inside the sequencer's
+       160 ns wait.
+     - edges bench (row detector_wake), detector bench reading after 250 ns, entry deck at every
+       corner (row selftest_entry).
+   * - 30
+     - The DC-test reading has no reference on TEST. TEST carries VDET alone, which follows VDD
+       about one to one, while the detector row is computed from VREF - VDET inside the chip.
+     - minor
+     - The tester's reading is the change of TEST between RF off and RF on at the same VDD, and
+       the datasheet states how still VDD must hold between the two readings.
+     - top bench (TEST's change must follow VDET's within 1 mV), datasheet.
+   * - 31
+     - A temperature share cannot cure resistor spread. Crossing pairs at one temperature differ
+       only in their resistors (I_Q 36.93 against 29.69 mA at 85 C), and RA was n-diffusion
+       0.42 um wide, whose width the kit's corners move by 0.048 um.
+     - serious
+     - RA is mostly 3 um wide n-diffusion, the kit's resistor with the least sheet spread, and RB
+       is 2.85 um wide poly. P1dB is at least 10 dBm at every corner and crossing. The 10.5 dBm
+       target is missed at fast_passives_high, where the quiescent row at fast caps I_Q
+       (signoff/pending).
+     - p1db bench at the corners (p1db, quiescent_current) and at the crossings ("Recorded runs
+       outside CI").
+   * - 32
+     - The new rows overrun CI. Samples on the long benches, entry from power-down inside the top
+       deck and every power code at every corner would add about 9,000 s of CPU to about 10,200 s.
+     - serious
+     - Samples come from short benches (bias, edges) and the model's block runs, entry from
+       power-down has a deck of its own, and the top bench starts in DC test at its operating point
+       and runs 700 ns at 50 ps steps.
+     - CI time and each bench's CPU seconds in the README, from a clean clone.
+   * - 33
+     - pa_ref's amplifier offset is outside the 4 % target. The 32/1 um low-VT input pair gives
+       about 2 mV, which the taps turn into about 2.3 % of core current (one sigma).
+     - minor
+     - Loop 1's inputs are 96/2 um, and the target is 6 %.
+     - bias bench in 8 samples (rows vbg_mismatch, idrv_mismatch, idet_mismatch), ref bench in 8
+       samples (ref_loop_mismatch).

@@ -239,8 +239,11 @@ stability bench mu of 1.0005 to 1.0006, least at 20 GHz. The largest MIM voltage
 VDD_PA decap's. On 1e81199, with the matched cascode replica, P1dB was 12.21, 12.38 and
 12.42 dBm and I_Q 36.06, 34.82 and 36.99 mA. With X about 0.1 V lower, M1 leaves saturation
 earlier at the current peaks and idles 3 to 8 % under the current that M1A is mirrored at, so
-both fall. A larger I_Q mirror would bring both back. It belongs to the bias, and is not part of
-this revision.
+both fall. The gate replica in pa_bias therefore runs at 440 uA instead of 400 uA, which puts
+I_Q at 37.20, 35.73 and 38.45 mA and P1dB at 11.95, 12.24 and 11.48 dBm at tt, slow and fast
+with pa_ref's and the detector's revision in (``signoff sim signoff/pa.toml p1db --corner C`` on
+2cfbf42), and X at 1.73 V into the VSWR 3:1 antenna at
+fast (rugged bench, same revision).
 
 The top bench on 639289f reads ``function_ok`` 1 at tt in the nominal run and in all eight
 mismatch samples (``signoff sim signoff/pa.toml top --corner tt --samples 8 -j 2``, 3839 s of

@@ -14,7 +14,7 @@ from . import measure
 
 FREQ = 1.7e9
 Z0 = 50.0
-IDLE = 130e-9
+IDLE = 250e-9
 STEP = 25e-9
 STEPS = 14
 WINDOW = 10e-9
