@@ -57,6 +57,7 @@ datasheet: $(DATASHEET_RUNS)
 	$(PYTHON) -m pa.datasheet --runs build/ds --out doc
 
 $(DATASHEET_RUNS): build/ds/%: FORCE | layout
+	mkdir -p build/ds
 	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out $@ > $@.log
 
 FORCE:
@@ -80,12 +81,12 @@ bench:
 # runs outside CI whose results are recorded in doc/crossings.rst
 CROSSINGS := slow_hot,fast_cold_low,slow_passives_low,fast_passives_high
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings.toml ref det cmp window edges bias mux wakeup ac p1db stability detector top entry ramps \
+	-$(SIGNOFF) sim signoff/crossings.toml ref det cmp window edges bias mux wakeup ac p1db stability detector top entry ramps \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
-	$(SIGNOFF) sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low --out build/crossings/mim
-	$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
-	$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
+	-$(SIGNOFF) sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low --out build/crossings/mim
+	-$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8
+	-$(SIGNOFF) sim $(CONFIG) loadpull --corner slow --out build/crossings/loadpull_slow
 
 # model bench at one corner, then the model's P1dB across the band: make model CORNER=slow
 model: layout

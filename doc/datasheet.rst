@@ -48,8 +48,10 @@ EN  TEST_EN  Mode        What runs                                          TEST
 ==  =======  ==========  =================================================  =====================
 
 TEST_EN must be low while the supplies ramp. In DC test the tester reads TEST with RF off and with
-RF on, and the detector reading is the difference. Each rising TCK edge in DC test also strobes the
-comparator.
+RF on, and the detector reading is the difference. VDET hangs from VDD through the detector's diode
+loads and follows it almost one to one, so VDD must hold within 0.5 mV between the two readings.
+That keeps the error to about 0.2 dB at the window's low edge, where the reading is about 10 mV at
+typical (edges bench). Each rising TCK edge in DC test also strobes the comparator.
 
 In self-test the sequencer leaves reset two TCK edges after the mode change, waits 16 TCK, strobes
 the comparator and shifts one 8-bit frame out, MSB first, with a fresh strobe for every frame.
@@ -80,12 +82,13 @@ legal frames, so the tester can start reading at any bit and lock on the first 1
 legal payload.
 
 The window runs from 3 to 9 dBm of antenna power at 1.7 GHz at typical. The test drive is
--15.5 dBm available at RFIN, which puts 6.6 dBm on the antenna at typical.
+-14.35 dBm available at RFIN, which puts 7.5 dBm on the antenna at typical.
 
-Note that the detector settles about 200 ns after its enable at the slow corner, longer than the
-16-TCK wait. After entry into self-test from power-down the tester should therefore drop the first
-frame. After DC test the amplifier stays enabled, and every frame can be used ("Self-test
-sequencer").
+After a DC test every frame can be used. After entry from power-down the first strobe comes 173 ns
+after the mode change at 100 MHz. The whole circuit reads PASS there at tt, slow and fast (entry
+deck), but at two of the crossings (slow_hot and fast_passives_high) the first frame misread while
+pa_ref and the detector's bias were still settling ("Recorded runs outside CI"), so the tester
+should drop the first frame after power-down.
 
 Electrical characteristics
 --------------------------
@@ -96,47 +99,59 @@ where a figure comes from: "extracted" is the whole circuit on transistors with 
 and the detector core drawn and extracted (capacitance only) and the other blocks as schematics
 with estimated wire loads, and "model" is the Python model with parameters from block simulations
 at the same corner. Each figure is from ``signoff sim signoff/pa.toml BENCH --corner CORNER
---samples 0`` on revision 58a7ec6, run by ``make datasheet``, with BENCH as named in the last
-column. ``.ci/run`` repeats every row, with the mismatch samples, on each landing.
+--samples 0`` on the circuit and decks of revision 77640cd, run by ``make datasheet``, with BENCH as
+named in the last column. ``.ci/run`` repeats every row, with the mismatch samples, on each landing.
 
 =====================================================  ============  ======  ======  ======  =========  ========
 Figure                                                 Limit         tt      slow    fast    Source     Bench
 =====================================================  ============  ======  ======  ======  =========  ========
-P1dB at 1.7 GHz (dBm)                                  at least 10   12.21   12.38   11.42   extracted  p1db
-P1dB at 1.7 GHz (dBm)                                                12.39   12.61   11.57   model      model
-P1dB, model against transistors (dB)                   at most 0.5   0.18    0.23    0.15    model      model
-P1dB, least from 1.2 to 2.4 GHz (dBm)                  at least 10   12.03   12.26   11.21   model      model
-P1dB flatness, 1.2 to 2.4 GHz (dB), stretch            at most 0.5   0.65    0.62    0.63    model      model
-Gain at 1.7 GHz (dB)                                                 22.34   23.04   20.41   extracted  ac
-Gain, least from 1.2 to 2.4 GHz (dB)                   at least 12   21.14   21.81   19.36   extracted  ac
-Gain ripple, 1.2 to 2.4 GHz (dB)                       at most 2     1.70    1.76    1.42    extracted  ac
-S11, greatest from 1.2 to 2.4 GHz (dB), stretch        at most -8    -10.48  -9.99   -10.95  extracted  ac
-Quiescent current of the output stage (mA)             32.4 to 39.6  36.13   35.08   36.93   extracted  p1db
-Active DC power, both supplies (mW)                    at most 160   144.1   126.8   154.5   extracted  p1db
-Wake-up, EN to envelope within 1 dB (ns)               at most 100   19.0    52.0    13.8    extracted  wakeup
-Power-down current, both supplies, TCK running (uA)    at most 5     0.014   0.006   1.59    extracted  pdown
-Detector error, 0 to 10 dBm (dB)                       at most 2     0.25    1.67    0.63    extracted  detector
-Self-test window, low edge (dBm)                       2 to 4        3.00    2.40    3.40    extracted  window
-Self-test window, high edge (dBm)                      8 to 10       9.00    8.60    9.40    extracted  window
-Antenna power at the test drive (dBm)                                6.59    7.26    4.73    extracted  top
+P1dB at 1.7 GHz (dBm)                                  at least 10   11.95   12.24   11.48   extracted  p1db
+P1dB at 1.7 GHz (dBm)                                                12.13   12.43   11.64   model      model
+P1dB, model against transistors (dB)                   at most 0.5   0.18    0.18    0.16    model      model
+P1dB flatness, 1.2 to 2.4 GHz (dB), stretch            at most 0.5   0.65    0.63    0.64    model      model
+Gain at 1.7 GHz (dB)                                                 22.20   22.96   20.05   extracted  ac
+Gain, least from 1.2 to 2.4 GHz (dB)                   at least 12   21.03   21.75   19.08   extracted  ac
+Gain ripple, 1.2 to 2.4 GHz (dB)                       at most 2     1.66    1.74    1.27    extracted  ac
+S11, greatest from 1.2 to 2.4 GHz (dB), stretch        at most -8    -10.27  -9.80   -10.61  extracted  ac
+mu, least from 10 MHz to 20 GHz                        at least 1    1.0006  1.0005  1.0006  extracted  stability
+mu, least from 10 MHz to 40 GHz                        at least 1    1.0004  1.0004  1.0004  extracted  stability
+Quiescent current of the output stage (mA)             32.4 to 39.6  37.20   35.73   38.45   extracted  p1db
+Active DC power, both supplies (mW)                    at most 160   146.0   128.5   162.1   extracted  p1db
+Largest MIM voltage at P1dB (V)                        at most 5.0   3.33    3.03    3.63    extracted  p1db
+Wake-up, EN to envelope within 1 dB (ns)               at most 100   49.0    78.1    59.3    extracted  wakeup
+Start-up, supplies to quiescent current (ns)           at most 1000  137.7   174.2   135.3   extracted  startup
+Power-down current, both supplies, TCK running (uA)    at most 5     0.007   0.005   0.30    extracted  pdown
+Detector error, 0 to 10 dBm (dB)                       at most 2     0.06    0.72    1.02    extracted  detector
+Self-test window, low edge (dBm)                       2 to 4        3.30    2.91    3.80    extracted  window
+Self-test window, high edge (dBm)                      8 to 10       9.30    9.10    9.90    extracted  window
+Antenna power at the test drive (dBm)                                7.54    8.25    5.51    extracted  top
 Whole circuit, DC test and self-test                   passes        yes     yes     yes     extracted  top
+Self-test entered from power-down                      passes        yes     yes     yes     extracted  entry
+M1's drain into VSWR 3:1, 0 dBm available (V)          at most 1.8                   1.73    extracted  rugged
+Largest MIM voltage into VSWR 3:1 (V)                  at most 5.0                   3.65    extracted  rugged
+M2's V_DS and V_GS into VSWR 3:1 (V)                   10.5, 5.5                     4.38,   extracted  rugged
+                                                                                     1.59
 =====================================================  ============  ======  ======  ======  =========  ========
 
 The specification judges power-down current at fast only and active power at typical only. The
 other corners are given for reference. Active power is the larger of the idle power and the power
-at P1dB. The self-test rows of the whole circuit decoded four frames at each corner, two passing
-frames at the test drive and LOW once RF was off, from every starting bit of the first frame.
+at P1dB. The self-test rows of the whole circuit decoded three frames at each corner, a passing
+frame at the test drive, one read as RF went off and LOW once RF was off, from every starting bit of
+the first frame. The ruggedness rows are judged at fast, where the drain and X rise highest.
 
 The sequencer's own figures are from ``signoff sim signoff/pa.toml logic --corner tt`` and
-``signoff sim signoff/pa.toml flow --corner tt`` on the same revision: 0 failed checks on the RTL
-and on the netlist in Icarus, 0 unknown outputs after reset, and through the stock OpenROAD flow on
-sky130hd 0 violations with a worst slack of 0.015 ns at a 10 ns TCK (slow and fast, 5 % derate).
+``signoff sim signoff/pa.toml flow --corner tt`` on ccfcf74: 0 failed checks on the RTL and on the
+netlist in Icarus, 0 unknown outputs after reset, and through the stock OpenROAD flow on sky130hd 0
+violations with a worst slack of 0.122 ns at a 10 ns TCK (slow and fast, 5 % derate).
 
-Two figures are not met. The flatness stretch goal misses by 0.15 dB, because P1dB follows the
-output network's transimpedance, which the coil at Q 8 tilts across the band ("Model of the PA").
-The bias reference settles into 1 % in 55 to 68 ns against 30 ns (row ref_wake, in the pending
-list after three recorded attempts, "Bias reference"), although the whole amplifier wakes well
-inside 100 ns.
+Some figures are not met, and signoff/pending lists each with its reason. The flatness stretch
+goal misses by 0.15 dB, because P1dB follows the output network's transimpedance, which the coil at
+Q 8 tilts across the band ("Model of the PA"). The bias reference settles into 1 % in 143 to 153 ns
+against 30 ns (row ref_wake, after four recorded attempts, "Bias reference"), and the detector's
+bias is not within 1 % of its level 100 ns after EN (row detector_wake), although the whole
+amplifier wakes inside 100 ns and the first self-test strobe after power-down reads PASS at the
+three corners. In eight mismatch samples IDRV and IDET each leave 6 % of typical by about 0.05 uA
+in one sample, and the window's low edge on the edges bench leaves 1 dB of typical in one sample.
 
 Curves
 ------

@@ -219,6 +219,27 @@ The antenna powers are from ``signoff sim signoff/pa.toml top --corner C --sampl
 (function_ok 1, no self-test frame failed), and the edges from the window bench on the same
 revision.
 
+With pa_ref's revision and the drain's lower cascode gate merged in (2cfbf42), the gain at fast
+fell by about 0.4 dB and both window edges rose at fast, and the test drive read LOW there. The
+drive was centred again in the same way on the merged circuit, at -14.35 dBm available (0.12103 V
+in ``benches/top.sp`` and ``benches/entry.sp``):
+
+======  =====================  ======================  =========================
+Corner  Antenna power, dBm     Above the low edge, dB  Below the high edge, dB
+======  =====================  ======================  =========================
+tt      7.54                   4.24                    1.76
+slow    8.25                   5.34                    0.85
+fast    5.51                   1.71                    4.40
+======  =====================  ======================  =========================
+
+The antenna powers are from the top bench and the edges from the window bench (3.30, 2.91 and
+3.80 dBm low, 9.30, 9.10 and 9.90 dBm high), both ``signoff sim signoff/pa.toml BENCH --corner
+tt,slow,fast --samples 0`` on the circuit of 77640cd. The 6 dB high case gives 11.51 dBm at fast,
+1.6 dB over the high edge. Against the thresholds of the edges bench, in the comparator's own
+terms, the reading at the test drive is 12.87 mV against 9.74 mV at fast (1.2 dB) and 35.3 mV
+against 44.1 mV at slow (1.0 dB), and the 6 dB high case 43.8 mV against 38.0 mV at fast
+(0.6 dB). The whole circuit passes at every corner.
+
 Filters
 -------
 

@@ -161,7 +161,15 @@ Time step too small in one mismatch sample
    inverter as PA_EN rose at 101 ns. A copy of that sample's deck, run to 130 ns, stopped the
    same way, and went through with either gear integration or 1 Tohm from every node to ground.
    Fix: the PA's configuration passes ``rshunt=1e12`` to every run, which draws at most 2 pA
-   from a node at 1.98 V.
+   from a node at 1.98 V. Taken out again on 2cfbf42, samples 3 and 8 stopped the same way at
+   pa_ref's PNPs (top bench, tt, 8 samples), so it stays.
+
+Edges bench voided by a wake that never crossed its band
+   At tt the edges bench stopped with an error, because the reading never crossed its 0.2 mV band
+   during the wake, so its measure found nothing and a later line used it (edges bench on
+   2cfbf42). A wake that never entered its band was also read as the last time it left it. Fix:
+   each settling time starts at the enable, and a quantity still outside its band at the end of
+   the wake reads 1000 ns.
 
 Top bench over five minutes
    The top bench ran 1082 ns at 40 ps steps and took 446 s at tt on one thread while the machine
@@ -382,7 +390,9 @@ Self-test wait shorter than the detector's settling
    16-TCK wait was kept. PA_EN now stays on from DC test into self-test, and the tester drops a
    frame strobed less than 250 ns after PA_EN rose, which at 100 MHz is the first frame after
    power-down only ("Self-test sequencer"). This follows from the two figures and was not run on
-   transistors.
+   transistors then. The entry deck now runs that entry on transistors and reads PASS from the
+   first strobe at tt, slow and fast, but the first frame still misread at the crossings
+   slow_hot and fast_passives_high, so the tester keeps dropping it.
 
 Reset test summed both designs into the netlist's figure
    tests/logic/run.sh added each design's reset unknowns to a count that it never set, which the
@@ -446,7 +456,31 @@ Bias current at the passives crossings
    moved at tt, IBIAS is +11 % and -9 % (ref bench). Open: a current flat over temperature would
    still carry that resistor spread to every corner, outside the 10 % that the quiescent current
    row allows at fast, so the fix needs a reference with less spread than any of the kit's
-   resistors alone, or a trim.
+   resistors alone, or a trim. RA is now mostly 3 um wide n-diffusion, so that its width no longer
+   moves, and P1dB is 10.24 dBm there ("Bias reference").
+
+I_Q fell under the lowered cascode gate
+   With pa_ref's mirrors sized for matching and the cascode replica at 0.4 of M2's density, the
+   merged stage idled at 34.33 and 35.85 mA at tt and fast, and P1dB was 9.72 dBm at
+   fast_passives_high (p1db bench on deb8b1b). Each change alone had met 10 dBm there. M1's drain
+   now sits about 0.1 V below the replica's, so M1 draws 4 to 8 % less than M1A is mirrored at.
+   Fix: the gate replica runs at 440 uA instead of 400 uA. I_Q is 37.20, 35.73 and 38.45 mA at
+   tt, slow and fast, 34.3 to 39.1 mA in 8 samples (bias bench), and P1dB 10.24 dBm at
+   fast_passives_high (p1db bench on f60ce25).
+
+Detector read before pa_ref settled
+   With pa_ref's new mirrors the detector bench, idling 130 ns, read a negative reading at its two
+   lowest steps, because the RF-off reading was still falling (6.8 mV at 130 ns, 1.9 mV at
+   150 ns, 0.12 mV at 250 ns at tt, detector bench on 2cfbf42). pa_ref's outputs now settle in
+   about 150 ns. Fix: the bench idles 250 ns again, and the detector constant was taken anew.
+
+Test drive read LOW at fast after the merge
+   The drain's lower cascode gate cost 0.4 dB of gain at fast, and pa_ref's revision moved both
+   window edges up there, so the test drive read 9.86 mV against a low threshold of 9.74 mV and
+   the 6 dB high case did not read HIGH (top bench at fast on 2cfbf42, dc_test_fails 2). Fix: the
+   drive is -14.35 dBm available, which puts the test drive about 0.9 dB inside the low edge at
+   fast and the high edge at slow, and the 6 dB high case as far over the high edge at fast (top
+   bench at tt, slow and fast on 77640cd's circuit).
 
 Layout
 ------

@@ -56,6 +56,12 @@ maximum-Q_L point grows with n_c, and n_c = 1.275 gives C1 = 1.13 pF, at R_opt =
 5 % under the load-pull's current-limited optimum, about 0.2 dB of P1dB, which the corners can
 spare.
 
+The production revision added about 50 fF on D: the drawn stage's wider straps bring 0.93 and
+0.95 pF at tt and slow (out bench on 112ca6f), and the split detector tap about 70 fF against the
+0.05 pF allowed above, so the drain carries about 1.2 pF against the 1.13 pF that the match is
+sized for. The match was not recomputed. The ac rows still hold at every corner with margin
+(least gain, ripple and S11 in the datasheet's table).
+
 benches/match.inc carries the values into the benches as ``.param`` lines (L1_H, R1_OHM,
 L2_BOARD_H, L2_BOARD_R, CA_F, CB_F, L3_H, L3_R, C1_F). It is generated, so it is rewritten by the
 command above rather than edited.

@@ -166,14 +166,11 @@ What the tester does
    EN), with TCK running at up to 100 MHz.
 4. Read TEST at the falling edge of TCK, lock on the first 1110 followed by a
    legal payload, and check the parity of every frame.
-5. Trust a frame only if its strobe came at least 250 ns after PA_EN rose,
-   because the detector settles about 200 ns after its enable at slow
-   ("Design failures", detector wake at slow). At 100 MHz the first frame
-   after entry from power-down is strobed 170 ns after PA_EN and must be
-   dropped, and every later one can be used. After a DC test of at least
-   100 ns with TCK running every frame can be used, PA_EN having stayed
-   high. With TCK at 15 ns or slower even the first frame after power-down
-   is strobed late enough.
+5. Drop the first frame after entry from power-down. Its strobe comes 173 ns
+   after the mode change at 100 MHz, and the entry deck reads PASS there at
+   tt, slow and fast but not at the crossings slow_hot and
+   fast_passives_high, where pa_ref and the detector's bias settle later
+   ("Recorded runs outside CI"). After a DC test every frame can be used.
 
 Verification
 ------------
@@ -230,16 +227,26 @@ The sequencer's netlist alone draws 0.030 uA at fast ("Window comparator",
 control logic).
 
 The top bench runs the whole circuit on transistors through both test
-modes. It powers up into DC test, reads the comparator and TEST at four
-drives, and then lets EN fall 7 ns after a rising TCK edge, in TCK's low
-half, into self-test with RF at the test drive. RF goes off 850 ns into the
-run, while frame 1 shifts. ``python3 -m pa.post top`` samples TEST at every
-falling TCK edge after the change, checks that TEST stays low until the first
-strobe, and decodes the stream with ``pa.frame`` from each bit of the first
-frame in turn. Frames strobed before RF went off must pass, and frames
-strobed 150 ns or more after it must read LOW. From ``signoff sim
-signoff/pa.toml top --corner C --samples 0`` on revision 58a7ec6 it decoded
-four frames at tt, slow and fast (strobes 766, 846, 926 and 1006 ns at tt),
-two passing and then two LOW, with function_ok 1 at each corner. Entry into
-self-test straight from power-down is not run on transistors (pending row
-selftest_entry). The eight mismatch samples run in CI only.
+modes. It starts at its operating point in DC test, reads the comparator and
+TEST at four drives, and then lets EN fall 7 ns after a rising TCK edge, in
+TCK's low half, into self-test with RF at the test drive. RF goes off 534 ns
+into the run, 2 ns before the second strobe, while frame 1 shifts. ``python3
+-m pa.post top`` samples TEST at every falling TCK edge after the change,
+checks that TEST stays low until the first strobe, and decodes the stream
+with ``pa.frame`` from each bit of the first frame in turn. Frames strobed
+before RF went off must pass, and frames strobed 80 ns or more after it must
+read LOW. From ``signoff sim signoff/pa.toml top --corner tt,slow,fast
+--samples 0`` on the circuit of 77640cd it decoded three frames at each
+corner, strobed at 456, 536 and 616 ns, the first passing, the second read as
+RF went off, and the third LOW, with function_ok 1 at each corner. The eight
+mismatch samples run in CI.
+
+The entry deck (``benches/entry.sp``) is the tester's first entry. It starts
+at the operating point in power-down with RF at the test drive and TCK
+running, checks that TEST, PA_EN, LOW and HIGH are low there, and raises
+TEST_EN with EN low 13 ns into the run. The first strobe comes 173 ns later,
+at 186 ns, and frames strobed at 186 and 266 ns must pass. RF goes off at
+272 ns, and the frame strobed at 346 ns must read LOW. ``python3 -m pa.post
+entry`` reads the stream as for the top bench. On the circuit of 77640cd
+every frame read PASS from the first strobe at tt, slow and fast (row
+selftest_entry).

@@ -29,53 +29,76 @@ comparator turns it into pass and fail bits for the tester.
 
 Figures on transistors with the output stage and the detector core drawn and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads, from `signoff
-sim signoff/pa.toml BENCH --corner tt,slow,fast --samples 0` on revision 58a7ec6 (`make -j7
-datasheet`). The datasheet (`doc/datasheet.rst`) gives the same runs with their curves. `.ci/run`
-repeats every row, with the mismatch samples, on a clean clone. Rows that are not met are listed
-with their reasons in `signoff/pending`.
+sim signoff/pa.toml BENCH --corner tt,slow,fast --samples 0` on the circuit and decks of revision
+77640cd (`make datasheet`, and the top and window benches run the same way). The datasheet
+(`doc/datasheet.rst`) gives the same runs with their curves. `.ci/run` repeats every row, with the
+mismatch samples, on a clean clone. Rows that are not met are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| P1dB at 1.7 GHz (dBm) | at least 10 | 12.21 | 12.38 | 11.42 | yes |
-| Quiescent current (mA), own row | 32.4 to 39.6 | 36.13 | 35.08 | 36.93 | yes |
-| Gain at 1.7 GHz (dB) | | 22.34 | 23.04 | 20.41 | |
-| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.14 | 21.81 | 19.36 | yes |
-| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.70 | 1.76 | 1.42 | yes |
-| Wake-up (ns) | at most 100 | 19.0 | 52.0 | 13.8 | yes |
-| Power-down current, both supplies (uA) | at most 5, fast | 0.014 | 0.006 | 1.59 | yes |
-| Active DC power (mW) | at most 160, tt | 144.1 | 126.8 | 154.5 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.25 | 1.67 | 0.63 | yes |
-| Self-test window, low edge (dBm), own row | 2 to 4 | 3.00 | 2.40 | 3.40 | yes |
-| Self-test window, high edge (dBm), own row | 8 to 10 | 9.00 | 8.60 | 9.40 | yes |
-| Antenna power at the test drive (dBm) | in the window | 6.59 | 7.26 | 4.73 | yes |
+| P1dB at 1.7 GHz (dBm) | at least 10 | 11.95 | 12.24 | 11.48 | yes |
+| Quiescent current (mA), own row | 32.4 to 39.6 | 37.20 | 35.73 | 38.45 | yes |
+| Gain at 1.7 GHz (dB) | | 22.20 | 22.96 | 20.05 | |
+| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.03 | 21.75 | 19.08 | yes |
+| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.66 | 1.74 | 1.27 | yes |
+| Wake-up (ns) | at most 100 | 49.0 | 78.1 | 59.3 | yes |
+| Power-down current, both supplies (uA) | at most 5, fast | 0.007 | 0.005 | 0.30 | yes |
+| Active DC power (mW) | at most 160, tt | 146.0 | 128.5 | 162.1 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.06 | 0.72 | 1.02 | yes |
+| Self-test window, low edge (dBm), own row | 2 to 4 | 3.30 | 2.91 | 3.80 | yes |
+| Self-test window, high edge (dBm), own row | 8 to 10 | 9.30 | 9.10 | 9.90 | yes |
+| Antenna power at the test drive (dBm) | in the window | 7.54 | 8.25 | 5.51 | yes |
 | Whole circuit in DC test and self-test | 1 | 1 | 1 | 1 | yes |
-| S11, greatest (dB), stretch | at most -8 | -10.48 | -9.99 | -10.95 | yes |
-| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.23 | 0.15 | yes |
-| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.62 | 0.63 | no |
+| Self-test entered from power-down, own row | 1 | 1 | 1 | 1 | yes |
+| mu, least to 20 GHz | at least 1 | 1.0006 | 1.0005 | 1.0006 | yes |
+| mu, least to 40 GHz, own row | at least 1 | 1.0004 | 1.0004 | 1.0004 | yes |
+| S11, greatest (dB), stretch | at most -8 | -10.27 | -9.80 | -10.61 | yes |
+| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.18 | 0.16 | yes |
+| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.63 | 0.64 | no |
+| M1's drain into VSWR 3:1, 0 dBm available (V), own row | at most 1.8, fast | | | 1.73 | yes |
+| Largest MIM voltage into VSWR 3:1 (V), own row | at most 5.0, fast | | | 3.65 | yes |
+| Largest MIM voltage at P1dB (V), own row | at most 5.0 | 3.33 | 3.03 | 3.63 | yes |
 | Sequencer bench failures, RTL and netlist (Icarus) | 0 | 0 | | | yes |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | yes |
 | Flow violations, sequencer routed | 0 | 0 | | | yes |
-| Flow worst slack, slow and fast, 5 % derate (ns) | at least 0 | 0.015 | | | yes |
+| Flow worst slack, slow and fast, 5 % derate (ns) | at least 0 | 0.122 | | | yes |
+
+Rows of our own with eight fixed-seed mismatch samples at tt, from `signoff sim signoff/pa.toml
+bias edges --corner tt --samples 8` on the same circuit:
+
+| Row | Limit | Least | Greatest | Met |
+|---|---|---|---|---|
+| Quiescent current (mA), bias bench | 32.4 to 39.6 | 34.32 | 39.06 | yes |
+| VBG (V), bias bench | 0.5647 to 0.6368 | 0.5750 | 0.6189 | yes |
+| IDRV (uA), bias bench | 27.72 to 31.25 | 27.68 | 31.29 | no |
+| IDET (uA), bias bench | 9.643 to 10.874 | 9.605 | 10.658 | no |
+| Window low edge (dBm), edges bench | 1.25 to 3.25 | 0.95 | 2.71 | no |
+| Window high edge (dBm), edges bench | 8.2 to 10.2 | 8.58 | 9.38 | yes |
+
+P1dB at fast and active power at tt in eight samples come from the model's block runs of each
+sample's driver and stage (bench `model_blocks`), and are given by the CI run below. The
+detector's bias does not settle within 1 % of its level 100 ns after EN (row detector_wake), and
+pa_ref settles in 143 to 153 ns against 30 (row ref_wake). Both are pending with their recorded
+attempts. The first self-test strobe after power-down reads PASS at tt, slow and fast, but not at
+two crossings ("Recorded runs outside CI").
 
 The flatness row is a stretch goal and is missed, because P1dB follows the output network's
-transimpedance, which the coil at Q 8 tilts by 0.68 dB across the band ("Model of the PA"). The
-logic rows come from `signoff sim signoff/pa.toml logic --corner tt` and `signoff sim
-signoff/pa.toml flow --corner tt` on the same revision, and are judged once, in the tt column,
-since Icarus has no corner and the flow times its own slow and fast corners. Power-down current is
-judged at fast only and active power at typical only, as the specification sets them. The other
-corners are printed for reference. The stability, start-up, supply-order and reference rows were
-run at tt on the same revision. The drawn cells' own configurations, `signoff/pa_out.toml` and
-`signoff/pa_det.toml`, are run by `.ci/run` ("Layout of the output stage").
+transimpedance, which the coil at Q 8 tilts by about 0.65 dB across the band ("Model of the PA").
+The logic rows come from `signoff sim signoff/pa.toml logic --corner tt` and `signoff sim
+signoff/pa.toml flow --corner tt` on ccfcf74, and are judged once, in the tt column, since Icarus
+has no corner and the flow times its own slow and fast corners. Power-down current is judged at
+fast only, active power at typical only and the ruggedness rows at fast only. The other corners
+are printed for reference. The drawn cells' own configurations, `signoff/pa_out.toml` and
+`signoff/pa_det.toml`, are run by `.ci/run` ("Layout").
 
 Every ngspice run uses the KLU solver. On revision d96e672 it cut the detector bench at slow from
 183 s to 134 s on one core with the same detector error, 1.644 dB (`signoff sim ... detector
 --corner slow --samples 0` with and without `klu` in a copy of the configuration). The ref bench
 goes back to Sparse for its noise analysis, which KLU does not support, and its figures did not
-move. The top bench steps at 40 ps, 15 points a cycle at 1.7 GHz. The p1db bench starts at the
-operating point in transmit and idles 40 ns, in place of an EN edge and 160 ns of idle. With that
-deck on 1e81199 (`signoff sim ... p1db --corner C --samples 0`) P1dB read 12.207, 12.384 and
-12.417 dBm at tt, slow and fast, within 0.001 dB of the table, and I_Q 36.06, 34.82 and 36.99 mA,
-0.07 and 0.26 mA lower at tt and slow and 0.06 mA higher at fast. The run took 131 to 138 s.
+move. The top bench starts at its operating point in DC test and steps at 50 ps for 700 ns
+("Design failures", top bench over five minutes). The p1db bench starts at the operating point in
+transmit and idles 40 ns.
 
 ## Commands
 
