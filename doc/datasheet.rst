@@ -182,7 +182,7 @@ Layout
 The drawn core is the output stage with its drain capacitor, and the detector core with its
 matched pair. Both are clean in DRC and LVS in their own configurations, ``signoff/pa_out.toml``
 and ``signoff/pa_det.toml``, which ended SIGNOFF PASS in ``.ci/run`` on a clean clone of revision
-e5639eb ("Layout of the output stage"). The pictures are made by ``make
+95f9992 ("Layout of the output stage"). The pictures are made by ``make
 picture`` from the GDS that ``make layout`` draws.
 
 .. image:: layout_pa_out.png

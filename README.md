@@ -75,9 +75,14 @@ bias edges --corner tt --samples 8` on the same circuit:
 | IDET (uA), bias bench | 9.643 to 10.874 | 9.605 | 10.658 | no |
 | Window low edge (dBm), edges bench | 1.25 to 3.25 | 0.95 | 2.71 | no |
 | Window high edge (dBm), edges bench | 8.2 to 10.2 | 8.58 | 9.38 | yes |
+| P1dB at 1.7 GHz at fast (dBm), model's block runs | at least 10 | 11.32 | 12.13 | yes |
+| Active DC power at tt (mW), model's block runs | at most 160 | 136.5 | 154.7 | yes |
+| Detector error (dB), detector bench | at most 2 | 0.05 | 0.40 | yes |
+| Whole circuit, top bench | 1 | 1 | 1 | yes |
 
-P1dB at fast and active power at tt in eight samples come from the model's block runs of each
-sample's driver and stage (bench `model_blocks`), and are given by the CI run below. The
+The last four rows are from the CI run below. P1dB at fast and active power at tt in eight
+samples come from the model's block runs of each sample's driver and stage (bench
+`model_blocks`), with the idle power from the whole IP on the bias bench. The
 detector's bias does not settle within 1 % of its level 100 ns after EN (row detector_wake), and
 pa_ref settles in 143 to 153 ns against 30 (row ref_wake). Both are pending with their recorded
 attempts. The first self-test strobe after power-down reads PASS at tt, slow and fast, but not at
@@ -90,7 +95,7 @@ signoff/pa.toml flow --corner tt` on ccfcf74, and are judged once, in the tt col
 has no corner and the flow times its own slow and fast corners. Power-down current is judged at
 fast only, active power at typical only and the ruggedness rows at fast only. The other corners
 are printed for reference. The drawn cells' own configurations, `signoff/pa_out.toml` and
-`signoff/pa_det.toml`, are run by `.ci/run` ("Layout").
+`signoff/pa_det.toml`, are run by `.ci/run` ("Layout of the output stage").
 
 Every ngspice run uses the KLU solver. On revision d96e672 it cut the detector bench at slow from
 183 s to 134 s on one core with the same detector error, 1.644 dB (`signoff sim ... detector
@@ -119,10 +124,40 @@ transmit and idles 40 ns.
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
-clean clone of revision e5639eb with 8 cores it took 1785 s and exited 0: `signoff/pa.toml` ended
-SIGNOFF OPEN with only the pending row ref_wake failing (its rows 1472 s, its three planted faults
-284 s), and `signoff/pa_out.toml` and `signoff/pa_det.toml` ended SIGNOFF PASS. The 60 ngspice runs
-of the PA's rows took 10233 s between them, the eleven top-bench runs 420 to 480 s each.
+clean clone of revision 95f9992 with 8 cores and an empty HOME it took 1708 s and exited 0:
+`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1477 s with 45 of 50 items met and the five
+failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
+detector_wake), and its three planted faults caught in 200 s. `signoff/pa_out.toml` and
+`signoff/pa_det.toml` ended SIGNOFF PASS. The 104 runs of the PA's rows took 11,554 s between
+them, each on one thread while the 8 cores carried 8 runs. The seconds below are each run's
+wall time, from the times of the files in its run folder:
+
+| Bench | Runs | Seconds | Longest run |
+|---|---|---|---|
+| detector | 11 | 3378 | 387 |
+| top | 11 | 2941 | 308 |
+| model_blocks | 16 | 922 | |
+| window | 3 | 825 | |
+| wakeup | 3 | 661 | |
+| model | 3 | 586 | |
+| p1db | 3 | 429 | |
+| entry | 3 | 427 | |
+| ref | 11 | 384 | |
+| edges | 11 | 272 | |
+| ramps | 3 | 160 | |
+| pdown | 3 | 158 | |
+| startup | 3 | 114 | |
+| rugged | 1 | 88 | |
+| stability | 3 | 71 | |
+| flow | 1 | 63 | |
+| bias | 8 | 41 | |
+| ac | 3 | 22 | |
+| mux | 3 | 11 | |
+| logic | 1 | 2 | |
+
+The top bench's runs took 236 to 308 s, two of the eleven just over 5 minutes under that load.
+The detector bench, which idles 250 ns again so that it reads after pa_ref has settled, is now
+the longest at 241 to 387 s.
 
 ## Tools
 
