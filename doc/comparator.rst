@@ -164,10 +164,32 @@ suspect.
 Mismatch
 --------
 
+On this revision's common-centroid core, eight samples of the window bench
+(``signoff sim signoff/pa.toml window --corner tt --samples 8`` on 5b30dd2, 2494 s of CPU with the
+typical run) give these edges, against 3.10 and 9.00 dBm typical:
+
+======  =============  ==============  ===============  =========
+Sample  Low edge, dBm  High edge, dBm  Reading at test  window_ok
+                                       drive, mV
+======  =============  ==============  ===============  =========
+1       2.50           8.70            20.76            1
+2       2.90           9.40            18.77            1
+3       3.20           10.10           17.06            1
+4       4.30           10.20           16.33            1
+5       2.50           8.50            20.19            1
+6       2.90           8.90            20.47            1
+7       2.40           8.50            20.16            1
+8       1.70           8.40            21.25            1
+======  =============  ==============  ===============  =========
+
+The low edge now lies between 1.70 and 4.30 dBm (1.2 to 5.0 dBm on the first cut), -1.40 to
++1.20 dB from typical. The detector core alone keeps it within 0.98 dB in the edges bench
+("Envelope detector"), so what is left is pa_ref's spread, which lifts both edges of samples 3
+and 4, and the comparator's own offset. Samples 3 and 4 have their high edge above 10 dBm.
+
 The table below is from the first cut's core, with the 2/2 um window copies and the 4/2 um
-detector in separate groups. The spread of this revision's core is given in "Envelope detector",
-and ``window --samples 8`` was not run on it. With mismatch the window spread far more than over
-the corners. The eight samples of
+detector in separate groups. With mismatch the window spread far more than over the corners.
+The eight samples of
 ``signoff sim signoff/pa.toml window --corner tt --samples 8`` were run with the bodies of the
 preamplifiers' bias diode and tails on VDD instead of VDDI (29 uA tails, gain about 10.8), the
 variant under the stuck comparator in "Design failures". The window bench starts enabled, and

@@ -273,10 +273,10 @@ fall within 0 to 10 dBm at the antenna.
 ==============================  ======  ======  ======
 Figure                          tt      slow    fast
 ==============================  ======  ======  ======
-det_err_db (at most 2)          0.09  1.87  1.26
-Own constant at 5 dBm, dB       23.28  22.00  24.32
-Steps within 0 to 10 dBm        7  7  7
-CPU a run, s                    235  283  254
+det_err_db (at most 2)          0.09    1.87    1.26
+Own constant at 5 dBm, dB       23.28   22.00   24.32
+Steps within 0 to 10 dBm        7       7       7
+CPU a run, s                    235     283     254
 ==============================  ======  ======  ======
 
 The first cut read 0.25, 1.64 and 0.63 dB on the same testbench. The error is now worst at slow,
