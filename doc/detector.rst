@@ -279,10 +279,12 @@ The estimate of antenna power is P = 10 log10(r / 1 V) + K_CAL_DB, with K_CAL_DB
 constant at 5 dBm, held in ``pa/detector_cal.py`` (``make calibrate``). It is 23.28 dB for this
 detector, from the detector bench at tt on revision 5b30dd2.
 
-The detector bench idles 130 ns after EN rises at 3 ns, then reads RF off over the last 10 ns of
-that idle and steps the drive every 25 ns. B is within 1 % by 121 ns at every corner (table
-above), so the RF-off reading and every step are taken after the wake. The bench used to idle
-250 ns, and a run now simulates 480 ns instead of 600 ns.
+On 5b30dd2 the detector bench idled 130 ns after EN rises at 3 ns, with B within 1 % by 121 ns
+at every corner (table above). With pa_ref's revision merged, whose mirrors settle in about
+150 ns, the RF-off reading was still 6.8 mV at 130 ns and 0.12 mV at 250 ns at tt (detector
+bench on 2cfbf42), so the bench idles 250 ns again, reads RF off over the last 10 ns of that
+idle and steps the drive every 25 ns. The constant taken anew there is 23.57 dB (``make
+calibrate`` on 77640cd's circuit).
 
 Results
 -------
@@ -300,7 +302,9 @@ Steps within 0 to 10 dBm        7       7       7
 CPU a run, s                    235     283     254
 ==============================  ======  ======  ======
 
-The first cut read 0.25, 1.64 and 0.63 dB on the same testbench. The error is now worst at slow,
+On the merged circuit of 77640cd, with the constant of 23.57 dB, the error is 0.06, 0.72 and
+1.02 dB at tt, slow and fast (``make datasheet``), and 0.05 to 0.40 dB in eight samples at tt (the
+CI run of 95f9992). The first cut read 0.25, 1.64 and 0.63 dB on the same testbench. The error is now worst at slow,
 where the detector reads 1.28 dB above typical, about 0.6 dB more than before. We take the larger
 share of the detector's own gate in the tap, which does not follow the MIM corner, to be the cause
 (see "Window comparator"), and it was not separated in a run.
