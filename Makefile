@@ -56,9 +56,11 @@ DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt slow 
 datasheet: $(DATASHEET_RUNS)
 	$(PYTHON) -m pa.datasheet --runs build/ds --out doc
 
+# Exit 1 is a row missed at a corner that does not judge it (active power at fast). The curves
+# step fails on any run that wrote no figures.
 $(DATASHEET_RUNS): build/ds/%: FORCE | layout
 	mkdir -p build/ds
-	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out $@ > $@.log
+	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out $@ > $@.log || test $$? -eq 1
 
 FORCE:
 

@@ -151,7 +151,8 @@ against 30 ns (row ref_wake, after four recorded attempts, "Bias reference"), an
 bias is not within 1 % of its level 100 ns after EN (row detector_wake), although the whole
 amplifier wakes inside 100 ns and the first self-test strobe after power-down reads PASS at the
 three corners. In eight mismatch samples IDRV and IDET each leave 6 % of typical by about 0.05 uA
-in one sample, and the window's low edge on the edges bench leaves 1 dB of typical in one sample.
+in one sample, and the window's low edge on the edges bench leaves 1 dB of typical in two samples
+(the CI run of 95f9992).
 
 Curves
 ------

@@ -352,6 +352,16 @@ NMOS latch inputs at 0.6 V common mode
    NMOS inputs did not decide at the detector's slow common mode. The latches use low-threshold
    PMOS inputs.
 
+Comparator misread after a common-mode jump at slow_hot
+   The cmp bench jumps the common mode of its inputs by 0.12 and 0.32 V in 1 ns and checked the
+   next decision 37 ns later. At slow_hot the outputs came right only after 46 ns, so cmp_ok was 0
+   there (cmp bench at slow_hot on 984a0c0), and at tt they came right at 35.6 ns, 1.4 ns inside
+   the check (``signoff sim signoff/crossings.toml cmp --corner slow_hot,tt`` on 3197b6b). The detector's
+   outputs make such a jump only at a wake, and the sequencer's first strobe comes 170 ns after
+   it. Fix: the two decisions after the jumps are judged by their recovery time, 35.6 and 46.0 ns
+   at tt and slow_hot, against a row of 100 ns in signoff/crossings.toml. The circuit is
+   unchanged.
+
 Test-pin buffer
    A normal-threshold PMOS mirror had no headroom at slow (V_T about 1.1 V), so the mirror
    devices are low-threshold under normal-threshold cascodes. The bias came up too slowly after
@@ -393,6 +403,15 @@ Self-test wait shorter than the detector's settling
    transistors then. The entry deck now runs that entry on transistors and reads PASS from the
    first strobe at tt, slow and fast, but the first frame still misread at the crossings
    slow_hot and fast_passives_high, so the tester keeps dropping it.
+
+STROBE timed as data by the flow
+   The flow's worst setup slack, 0.015 ns at slow on 58a7ec6, was TEST_EN through the clock gate
+   to the STROBE pin, timed against the next rising TCK with the tester's 1 ns output delay, and
+   ASEL and DSEL followed at 0.22 and 0.35 ns. None of them is sampled on TCK: STROBE clocks the
+   comparator's latches, and PA_EN, ASEL and DSEL switch modes on the analog side. Fix: the output
+   delay stays on DATA alone, and the other four get a maximum delay of one TCK period from TCK,
+   EN and TEST_EN. The worst slack is now 0.122 ns (hold of the reset flops at fast), and the
+   worst setup 2.15 ns, the TEST_EN gating check (flow bench on ccfcf74).
 
 Reset test summed both designs into the netlist's figure
    tests/logic/run.sh added each design's reset unknowns to a count that it never set, which the

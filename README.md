@@ -129,7 +129,9 @@ clean clone of revision 95f9992 with 8 cores and an empty HOME it took 1708 s an
 failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
 detector_wake), and its three planted faults caught in 200 s. `signoff/pa_out.toml` and
 `signoff/pa_det.toml` ended SIGNOFF PASS. The 104 runs of the PA's rows took 11,554 s between
-them, each on one thread while the 8 cores carried 8 runs. The seconds below are each run's
+them, each on one thread while the 8 cores carried 8 runs. The commits after 95f9992 change only
+documents, the Makefile's datasheet target and the reasons in `signoff/pending`, which no check
+of `.ci/run` reads. The seconds below are each run's
 wall time, from the times of the files in its run folder:
 
 | Bench | Runs | Seconds | Longest run |
