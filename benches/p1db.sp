@@ -1,11 +1,12 @@
 PA output P1dB at 1.7 GHz, stepped-amplitude transient
 .include benches/board.spice
 
-* RF source: 40 ns idle, then twelve 15 ns steps from -22 to 0 dBm available
-VENV AMP 0 pwl(0 0 40n 0 40.2n 0.05024 55n 0.05024 55.2n 0.06325 70n 0.06325 70.2n 0.07962
-+ 85n 0.07962 85.2n 0.10024 100n 0.10024 100.2n 0.12619 115n 0.12619 115.2n 0.15887 130n 0.15887
-+ 130.2n 0.20000 145n 0.20000 145.2n 0.25179 160n 0.25179 160.2n 0.31698 175n 0.31698 175.2n 0.39905
-+ 190n 0.39905 190.2n 0.50238 205n 0.50238 205.2n 0.63246 220n 0.63246)
+* RF source: 40 ns idle, one 15 ns step at -40 dBm available for the small-signal
+* gain, then twelve 15 ns steps from -22 to 0 dBm
+VENV AMP 0 pwl(0 0 40n 0 40.2n 0.0063246 55n 0.0063246 55.2n 0.050238 70n 0.050238 70.2n 0.063246
++ 85n 0.063246 85.2n 0.079621 100n 0.079621 100.2n 0.10024 115n 0.10024 115.2n 0.12619 130n 0.12619
++ 130.2n 0.15887 145n 0.15887 145.2n 0.2 160n 0.2 160.2n 0.25179 175n 0.25179 175.2n 0.31698 190n
++ 0.31698 190.2n 0.39905 205n 0.39905 205.2n 0.50238 220n 0.50238 220.2n 0.63246 235n 0.63246)
 BS SRCOC 0 V = v(AMP) * sin(2 * 3.14159265358979 * 1.7e9 * time)
 RS SRCOC SRC 50
 XANT ANT pa_antenna
@@ -24,7 +25,7 @@ XB SRC ANT ENS TES TCKS TEST VDD VDD_PA pa_board
 + i(VDDB) i(VPAB) l.xb.lbpa#branch
 + v(xb.xtop.xout.cxr) v(xb.xtop.xout.cbt) v(xb.vdd_pap) v(xb.vss_pap) v(xb.xtop.pad1)
 + v(xb.xtop.xdet.xcore.tap) v(xb.xtop.xdet.xcore.g)
-.tran 20p 220n 0 20p
+.tran 20p 235n 0 20p
 
 .control
 run

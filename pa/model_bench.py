@@ -272,7 +272,7 @@ def main(arguments=None):
         driver, driver_notes = driver_figures(folder)
         stage, stage_notes = stage_figures(folder, network)
         reading, reading_notes = detector_figures(folder)
-        transistors = post.p1db(folder, freq=model.F_P1DB, idle=40e-9, step=15e-9, steps=12)
+        transistors = post.p1db(folder, freq=model.F_P1DB, idle=40e-9, step=15e-9, steps=13)
 
         params = model.Parameters(corner=options.corner, network=dataclasses.asdict(network),
                                   notes=driver_notes | stage_notes | reading_notes, **driver, **stage, **reading)
