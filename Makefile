@@ -87,6 +87,7 @@ crossings: layout
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
 	-$(SIGNOFF) sim signoff/crossings.toml p1db_band --corner slow_hot,typical_hot_low,fast_hot_low,fast_hot_low_passives_high \
 	  --samples 0 --out build/crossings/p1db_band
+	-$(SIGNOFF) sim signoff/crossings.toml p1db_ranges --corner tt,slow,fast --samples 0 --out build/crossings/p1db_ranges
 	-$(SIGNOFF) sim signoff/crossings.toml ac --corner typical_passives_high,typical_passives_low --out build/crossings/mim
 	-$(SIGNOFF) sim $(CONFIG) ac stability --corner tt --at l_vss_pa=1e-9 --out build/crossings/vss_pa_1nh
 	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --at board_q=8 --out build/crossings/coils_q8

@@ -41,6 +41,14 @@ RBSPA BSPA 0 0.02
 LBSS VSSP BSS 0.3n
 RBSS BSS 0 0.05
 
+* Die on the grounded paddle. The substrate (VSS) couples to it through about
+* 1 pF and the substrate's spreading resistance. Without this path the whole
+* die hung on its bond wires with no capacitance to ground, and at a breakpoint
+* that common mode could grow from step to step until ngspice stopped with
+* "time step too small".
+CDIE VSSP DIE 1p
+RDIE DIE 0 20
+
 * board side of the output network, coils at Q 30
 LTRACE OB N1 {L2_BOARD_H}
 RTRACE N1 N2 {L2_BOARD_R * 30 / board_q}

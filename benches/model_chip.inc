@@ -17,6 +17,8 @@ LBSPA VSS_PA BSPA 0.16n
 RBSPA BSPA 0 0.02
 LBSS VSS BSS 0.3n
 RBSS BSS 0 0.05
+CDIE VSS DIE 1p
+RDIE DIE 0 20
 
 * enable held high from the start, so the bias comes from the operating point
 VEN EN 0 {vdd}

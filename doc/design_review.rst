@@ -288,3 +288,9 @@ worked what a tester and a customer see through mismatch, resistor spread and st
      - Loop 1's inputs are 96/2 um, and the target is 6 %.
      - bias bench in 8 samples (rows vbg_mismatch, idrv_mismatch, idet_mismatch), ref bench in 8
        samples (ref_loop_mismatch).
+   * - 34
+     - P1dB 9.87 dBm at 1.2 GHz at slow_hot, 85 C with both supplies low.
+     - minor
+     - CAS raised at low VDD_PA by a 1 um mirror and a narrower M2B, so M1 stays in saturation
+       longer at the current peak.
+     - p1db_band rows in signoff/crossings.toml.

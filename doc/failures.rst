@@ -112,6 +112,47 @@ Wider M2 strips coupled D into X
    alone, on the working tree before 8cbba4d). Fix: 0.42 um, and the generator's 0.26 um under the
    other net's band.
 
+P1dB under 10 dBm at the hot end with both supplies low
+   At 85 C, 1.62 V and 3.0 V, P1dB read 9.87, 10.21 and 10.22 dBm at 1.2, 1.7 and 2.4 GHz at
+   slow_hot, 9.95, 10.39 and 10.26 at typical_hot_low and 9.96, 10.20 and 9.95 at fast_hot_low
+   (p1db_band bench on 8e97238). At tt with the idle current held, 85 C alone took P1dB at 1.7 GHz
+   from 11.95 to 11.15 dBm (p1db bench with ``--at temp=85`` on 23a2426). At the current peak X
+   falls to about 0.3 V and M1 leaves saturation, and at 85 C it then carries less. CAS sets that
+   headroom, and it sat 44 mV lower at 3.0 V of VDD_PA than at 3.6 V, because the 0.5 um CAS mirror
+   passed 15 % more current at the high supply. Fix: a 1 um mirror with a 100 uA turnaround (CAS
+   within 20 mV over VDD_PA) and M2B 22 um instead of 30, which together lift CAS by 53 mV at 3.0 V
+   and 28 mV at 3.6 V (tt), and the gate replica 87 um instead of 88, since the higher X raised I_Q
+   1.1 % at tt. The three attempts that came before are the next entries.
+
+Attempt with VBG's copy straight into R3
+   The idle current also fell 4 to 5 % from 1.98 to 1.62 V of VDD, two thirds of it in IBIAS,
+   because pa_ref's VBG copy runs out of headroom behind VR at 1.62 V. Feeding R3 from the copy
+   directly (VBG taken from R3, VR and VF removed), the CAS mirror at 1 um and RB's share raised
+   for 5 % more IBIAS at 85 C gave 10.24, 10.67 and 10.69 dBm at slow_hot, and at least 10.33 and
+   10.40 at typical_hot_low and fast_hot_low (p1db_band on a copy of 23a2426). But pa_ref then
+   settled in 206.9 ns at slow against 143.3 (ref bench), over a tenth worse on the ref_wake miss,
+   so it was left out. Loop 2 started later and overshot, and a smaller kick on OUT2Z did not bring
+   it back.
+
+Attempt with a rising IBIAS
+   On the pa_ref of 23a2426, RB's share raised for 2 % more IBIAS at 85 C, with K2 at 12 um, a 1 um
+   CAS mirror and M2B at 22 um, put the idle current at fast at 39.29 mA against the row's 39.6,
+   because it still rose 6 to 8 % from both supplies low to both high (bias bench). The signoff run
+   of the PA's configuration on that copy took the wake-up to 94.4 ns at slow and IDRV to 27.48 to
+   31.48 uA in 8 samples (27.68 to 31.29 before), and stopped two runs with "time step too small"
+   ("The die hung on its bond wires"). It was left out, and pa_ref is unchanged.
+
+Attempt with a kick on the CAS mirror's gate
+   The 1 um mirror's gates are four times as large, about 0.5 pF, which the 50 uA turnaround alone
+   slews across 1.3 V in some 15 ns on each wake (by hand). A 20 x 20 um MIM from ENB onto PC took
+   the wake-up to 44.9, 76.8 and 56.2 ns at tt, slow and fast (wakeup bench on a copy of 8e97238).
+   But the signoff run of that copy stopped the top bench's sample 1 at tt and the park_on_enb
+   fault's p1db run with "time step too small" at pa_ref's PNPs. Those stops came from the bench
+   ("The die hung on its bond wires"), but the MIM also tied ENB to the VDD_PA side. Fix: the
+   turnaround carries 100 uA instead, which keeps the wake-up within 5 ns of the kick's (81.4
+   against 76.8 ns at slow, wakeup bench on copies without the die's capacitance), and there is no
+   kick.
+
 Benches
 -------
 
@@ -125,6 +166,13 @@ Window bench too slow
    It now ramps at 0.2 dB a strobe with a 10 ps step and takes each edge as the mean of the level
    going up and coming down, so the 0.24 dB of lag cancels. It runs in 2.5 minutes, and the edges
    moved by 0.1 dB.
+
+Reference gain taken from a compressed step
+   The p1db bench took its small-signal gain at its lowest step, -22 dBm available, where the stage
+   at slow_hot is already 0.077 dB compressed at 1.2 GHz, so P1dB read high. Fix: the p1db bench
+   starts with a 15 ns step at -40 dBm, and the p1db_band bench with steps at -40 and -30 dBm,
+   whose gains agree within 0.02 dB. P1dB at tt reads 11.85 dBm on the p1db bench (8e97238),
+   against 11.95 with the old reference (23a2426).
 
 P1dB steps started before the stage was awake
    With 20 ns of idle the first steps fell inside the wake-up, and the first step read 0 dB gain.
@@ -163,6 +211,17 @@ Time step too small in one mismatch sample
    Fix: the PA's configuration passes ``rshunt=1e12`` to every run, which draws at most 2 pA
    from a node at 1.98 V. Taken out again on 2cfbf42, samples 3 and 8 stopped the same way at
    pa_ref's PNPs (top bench, tt, 8 samples), so it stays.
+
+The die hung on its bond wires
+   With the 1 um CAS mirror, the top bench stopped with "time step too small" at pa_ref's enable
+   inverter or PNPs, at fast 65 ns into the run and at tt in one sample of eight (signoff run of
+   the PA's configuration), with 1 Tohm or 100 Gohm from every node. At the failing step every node
+   of the die, VSS, VDD, VSS_PA and VDD_PA alike, swung together by 0.5, 1.0, 6.8, 23, 91 and 272 V
+   with alternating sign from step to step, while the board side of the VSS bond stayed at ground
+   (a copy of the fast run to 65 ns). The die had no capacitance to ground, only its bond wires, so
+   its common mode was left to the integrator. Fix: 1 pF with 20 ohm from VSS to ground, for the
+   substrate on the grounded paddle, in the board file, the model's chip file and the stability
+   bench's loop copy. The copy of the fast run then ran to its end.
 
 Edges bench voided by a wake that never crossed its band
    At tt the edges bench stopped with an error, because the reading never crossed its 0.2 mV band

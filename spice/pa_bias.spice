@@ -20,11 +20,11 @@ XMPU IREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 XCK ENB IREF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * gate replica: M1A is 1/100 of M1, diode-connected, so VG is the gate
-* voltage of that density with the drain at VG. 440 uA rather than 360,
+* voltage of that density with the drain at VG. About 435 uA rather than 360,
 * because the single-finger M1A runs about 10 % above its share of M1, and
-* M1's drain sits about 0.1 V below VG under the lowered CAS.
-XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8
-+ ad=12.76 as=14.3 pd=99 ps=110
+* M1's drain sits about 0.14 V below VG.
+XMPA VG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=87 l=1 nf=8
++ ad=12.6 as=14.1 pd=98 ps=109
 XM1A VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
@@ -34,29 +34,35 @@ XRB VG G VSS sky130_fd_pr__res_high_po w=2 l=3
 
 * cascode replica: M1B is a diode like M1A, so XB sits at VG whatever small
 * error the CAS current has, and the diode M2B puts CAS one cascode V_GS above
-* it. M2B runs at 0.4 of M2's current density, so CAS, and with it V_X, sit
-* about 0.1 V lower than a matched replica would put them. While the drain
-* swings high M1 is off and X rises to CAS less M2's threshold, and the lower
-* CAS keeps it under 1.8 V into a VSWR 3:1 antenna.
-XM2B CAS CAS XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3
-+ ad=5.8 as=5.8 pd=42.3 ps=42.3
+* it. M2B runs at about half of M2's current density, so CAS, and with it V_X,
+* sit lower than a matched replica would put them. CAS is a trade. While the
+* drain swings high M1 is off and X rises to CAS less M2's threshold, which must
+* stay under 1.8 V into a VSWR 3:1 antenna (1.76 V at fast with 22 um). At the
+* current peak X falls until M1 leaves saturation, and at 85 C that sets P1dB,
+* about 0.15 dB for every 20 mV of CAS.
+XM2B CAS CAS XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 nf=3
++ ad=4.25 as=4.25 pd=31.3 ps=31.3
 XM1B XB XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* 360 uA into CAS from VDD_PA, through a 50 uA turnaround (2.5 x the reference)
-XMPN NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
+* About 330 uA into CAS from VDD_PA, through a 100 uA turnaround (5 x the
+* reference). The 1 um mirror keeps the CAS current within 6 % from 3.0 to
+* 3.6 V of VDD_PA, where a 0.5 um one moved it 15 % and took CAS 46 mV lower
+* at the low supply, where P1dB needs it. The turnaround is twice what the
+* mirror needs, so that PC slews across the longer gates within the wake.
+XMPN NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=23 ps=34.5
+XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=11.5 ps=23
-XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNS NS1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMNS NS1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=11.5 ps=23
 * thick cascode keeps VDD_PA off the thin mirror device
-XMNK PC VDD NS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMPC PC PC VDD_PA VDD_PA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPO CAS PC VDD_PA VDD_PA sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 nf=8
-+ ad=10.4 as=11.7 pd=81 ps=90
+XMNK PC VDD NS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=11.5 ps=23
+XMPC PC PC VDD_PA VDD_PA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
++ ad=5.8 as=8.7 pd=41.2 ps=61.8
+XMPO CAS PC VDD_PA VDD_PA sky130_fd_pr__pfet_g5v0d10v5 w=144 l=1 nf=16
++ ad=20.9 as=23.2 pd=162 ps=180
 
 * power-down clamps
 XMCG G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
