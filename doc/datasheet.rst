@@ -5,7 +5,11 @@ The PA is a class-A cascode power amplifier for the transmit path of a duty-cycl
 radio, delivered as hard IP in SKY130. It gives at least 10 dBm at 1 dB compression from 1.2 to
 2.4 GHz into a 50 ohm antenna behind a 1 nH bond wire, wakes within 100 ns of its enable, and has
 two test modes for a production tester: a DC test that puts the detector voltage on the TEST pin,
-and a self-test that shifts a pass/fail frame out on the tester clock.
+and a self-test that shifts a pass/fail frame out on the tester clock. P1dB and the wake-up hold
+over the supply and temperature ranges with typical, slow and fast devices and their own
+passives. With the resistors and MIM high against fast devices at 85 C, P1dB falls to 8.8 to
+10.0 dBm and the wake-up at the high supplies to 104 ns, listed as unmet ("Recorded runs outside
+CI").
 
 A resistive-feedback driver on the 1.8 V rail drives a thin-oxide common-source device under a
 5 V cascode on the 3.3 V rail. The drain sees a third-order Chebyshev band-pass match whose first
@@ -82,7 +86,7 @@ legal frames, so the tester can start reading at any bit and lock on the first 1
 legal payload.
 
 The window runs from 3 to 9 dBm of antenna power at 1.7 GHz at typical. The test drive is
--14.35 dBm available at RFIN, which puts 7.5 dBm on the antenna at typical.
+-14.35 dBm available at RFIN, which puts 7.6 dBm on the antenna at typical.
 
 After a DC test every frame can be used. After entry from power-down the first strobe comes 173 ns
 after the mode change at 100 MHz. The whole circuit reads PASS there at tt, slow and fast (entry
@@ -99,38 +103,40 @@ where a figure comes from: "extracted" is the whole circuit on transistors with 
 and the detector core drawn and extracted (capacitance only) and the other blocks as schematics
 with estimated wire loads, and "model" is the Python model with parameters from block simulations
 at the same corner. Each figure is from ``signoff sim signoff/pa.toml BENCH --corner CORNER
---samples 0`` on the circuit and decks of revision 77640cd, run by ``make datasheet``, with BENCH as
-named in the last column. ``.ci/run`` repeats every row, with the mismatch samples, on each landing.
+--samples 0`` on the circuit and decks of revision 435b589, run by ``make datasheet``, with BENCH as
+named in the last column, except the start-up row, which is from the signoff run of
+``signoff/pa.toml`` on the same revision. ``.ci/run`` repeats every row, with the mismatch samples,
+on each landing.
 
 =====================================================  ============  ======  ======  ======  =========  ========
 Figure                                                 Limit         tt      slow    fast    Source     Bench
 =====================================================  ============  ======  ======  ======  =========  ========
-P1dB at 1.7 GHz (dBm)                                  at least 10   11.95   12.24   11.48   extracted  p1db
-P1dB at 1.7 GHz (dBm)                                                12.13   12.43   11.64   model      model
-P1dB, model against transistors (dB)                   at most 0.5   0.18    0.18    0.16    model      model
-P1dB flatness, 1.2 to 2.4 GHz (dB), stretch            at most 0.5   0.65    0.63    0.64    model      model
-Gain at 1.7 GHz (dB)                                                 22.20   22.96   20.05   extracted  ac
-Gain, least from 1.2 to 2.4 GHz (dB)                   at least 12   21.03   21.75   19.08   extracted  ac
-Gain ripple, 1.2 to 2.4 GHz (dB)                       at most 2     1.66    1.74    1.27    extracted  ac
-S11, greatest from 1.2 to 2.4 GHz (dB), stretch        at most -8    -10.27  -9.80   -10.61  extracted  ac
-mu, least from 10 MHz to 20 GHz                        at least 1    1.0006  1.0005  1.0006  extracted  stability
+P1dB at 1.7 GHz (dBm)                                  at least 10   11.98   12.26   11.50   extracted  p1db
+P1dB at 1.7 GHz (dBm)                                                12.28   12.64   11.72   model      model
+P1dB, model against transistors (dB)                   at most 0.5   0.30    0.39    0.22    model      model
+P1dB flatness, 1.2 to 2.4 GHz (dB), stretch            at most 0.5   0.65    0.62    0.64    model      model
+Gain at 1.7 GHz (dB)                                                 22.26   23.01   20.11   extracted  ac
+Gain, least from 1.2 to 2.4 GHz (dB)                   at least 12   21.07   21.78   19.14   extracted  ac
+Gain ripple, 1.2 to 2.4 GHz (dB)                       at most 2     1.67    1.76    1.28    extracted  ac
+S11, greatest from 1.2 to 2.4 GHz (dB), stretch        at most -8    -10.18  -9.72   -10.52  extracted  ac
+mu, least from 10 MHz to 20 GHz                        at least 1    1.0008  1.0007  1.0008  extracted  stability
 mu, least from 10 MHz to 40 GHz                        at least 1    1.0004  1.0004  1.0004  extracted  stability
-Quiescent current of the output stage (mA)             32.4 to 39.6  37.20   35.73   38.45   extracted  p1db
-Active DC power, both supplies (mW)                    at most 160   146.0   128.5   162.1   extracted  p1db
+Quiescent current of the output stage (mA)             32.4 to 39.6  37.31   35.85   38.55   extracted  p1db
+Active DC power, both supplies (mW)                    at most 160   146.8   129.4   162.6   extracted  p1db
 Largest MIM voltage at P1dB (V)                        at most 5.0   3.33    3.03    3.63    extracted  p1db
-Wake-up, EN to envelope within 1 dB (ns)               at most 100   49.0    78.1    59.3    extracted  wakeup
-Start-up, supplies to quiescent current (ns)           at most 1000  137.7   174.2   135.3   extracted  startup
+Wake-up, EN to envelope within 1 dB (ns)               at most 100   52.9    81.4    56.2    extracted  wakeup
+Start-up, supplies to quiescent current (ns)           at most 1000  138.2   174.8   136.0   extracted  startup
 Power-down current, both supplies, TCK running (uA)    at most 5     0.007   0.005   0.30    extracted  pdown
-Detector error, 0 to 10 dBm (dB)                       at most 2     0.06    0.72    1.02    extracted  detector
+Detector error, 0 to 10 dBm (dB)                       at most 2     0.06    0.73    1.02    extracted  detector
 Self-test window, low edge (dBm)                       2 to 4        3.30    2.91    3.80    extracted  window
 Self-test window, high edge (dBm)                      8 to 10       9.30    9.10    9.90    extracted  window
-Antenna power at the test drive (dBm)                                7.54    8.25    5.51    extracted  top
+Antenna power at the test drive (dBm)                                7.59    8.30    5.57    extracted  top
 Whole circuit, DC test and self-test                   passes        yes     yes     yes     extracted  top
 Self-test entered from power-down                      passes        yes     yes     yes     extracted  entry
-M1's drain into VSWR 3:1, 0 dBm available (V)          at most 1.8                   1.73    extracted  rugged
+M1's drain into VSWR 3:1, 0 dBm available (V)          at most 1.8                   1.76    extracted  rugged
 Largest MIM voltage into VSWR 3:1 (V)                  at most 5.0                   3.65    extracted  rugged
 M2's V_DS and V_GS into VSWR 3:1 (V)                   10.5, 5.5                     4.38,   extracted  rugged
-                                                                                     1.59
+                                                                                     1.60
 =====================================================  ============  ======  ======  ======  =========  ========
 
 The specification judges power-down current at fast only and active power at typical only. The
@@ -152,7 +158,7 @@ bias is not within 1 % of its level 100 ns after EN (row detector_wake), althoug
 amplifier wakes inside 100 ns and the first self-test strobe after power-down reads PASS at the
 three corners. In eight mismatch samples IDRV and IDET each leave 6 % of typical by about 0.05 uA
 in one sample, and the window's low edge on the edges bench leaves 1 dB of typical in two samples
-(the CI run of 95f9992).
+(the signoff run of ``signoff/pa.toml`` on 435b589).
 
 Curves
 ------
@@ -165,8 +171,9 @@ Antenna power against available input power at 1.7 GHz (p1db bench). The dotted 
 
 .. image:: datasheet_transfer.png
 
-P1dB across the band from the model, which is the only source for it. The dashed line is the
-specification's 10 dBm:
+P1dB across the band from the model at tt, slow and fast. On transistors it was run at the ends
+of the supply and temperature ranges, and is least at 85 C with both supplies low ("Recorded runs
+outside CI"). The dashed line is the specification's 10 dBm:
 
 .. image:: datasheet_p1db_band.png
 

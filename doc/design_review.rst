@@ -220,8 +220,8 @@ worked what a tester and a customer see through mismatch, resistor spread and st
        the drain reached 6.04 V and X 1.95 V.
      - serious
      - C_X returns to VDD_PA, the tap is two MIMs in series with a resistor holding their middle
-       at D's DC, and the cascode replica runs at 0.4 of M2's current density, which holds X lower
-       while the drain swings high. The gate replica's current was raised to keep I_Q.
+       at D's DC, and the cascode replica runs at about half of M2's current density, which holds X
+       lower while the drain swings high. The gate replica's current was raised to keep I_Q.
      - ruggedness bench at fast (rows rugged_vx, rugged_mim, rugged_m2_vds, rugged_m2_vgs), p1db
        bench at every corner (p1db_mim).
    * - 26
@@ -268,8 +268,9 @@ worked what a tester and a customer see through mismatch, resistor spread and st
        0.42 um wide, whose width the kit's corners move by 0.048 um.
      - serious
      - RA is mostly 3 um wide n-diffusion, the kit's resistor with the least sheet spread, and RB
-       is 2.85 um wide poly. P1dB is at least 10 dBm at every corner and crossing. The 10.5 dBm
-       target is missed at fast_passives_high, where the quiescent row at fast caps I_Q
+       is 2.85 um wide poly. P1dB is at least 10 dBm at every corner, and at every crossing of
+       the ranges with each device corner's own passives. With the resistors high against fast
+       devices at 85 C it is 8.8 to 10.0 dBm, where the quiescent row at fast caps I_Q
        (signoff/pending).
      - p1db bench at the corners (p1db, quiescent_current) and at the crossings ("Recorded runs
        outside CI").
@@ -289,8 +290,8 @@ worked what a tester and a customer see through mismatch, resistor spread and st
      - bias bench in 8 samples (rows vbg_mismatch, idrv_mismatch, idet_mismatch), ref bench in 8
        samples (ref_loop_mismatch).
    * - 34
-     - P1dB 9.87 dBm at 1.2 GHz at slow_hot, 85 C with both supplies low.
+     - P1dB 9.87 dBm at 1.2 GHz at slow_hot, 85 C, both supplies low.
      - minor
-     - CAS raised at low VDD_PA by a 1 um mirror and a narrower M2B, so M1 stays in saturation
-       longer at the current peak.
-     - p1db_band rows in signoff/crossings.toml.
+     - CAS raised at low VDD_PA (1 um mirror, narrower M2B), so M1 stays saturated longer at the
+       current peak.
+     - p1db_band and p1db_band_ranges rows, signoff/crossings.toml.

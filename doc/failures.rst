@@ -122,7 +122,12 @@ P1dB under 10 dBm at the hot end with both supplies low
    passed 15 % more current at the high supply. Fix: a 1 um mirror with a 100 uA turnaround (CAS
    within 20 mV over VDD_PA) and M2B 22 um instead of 30, which together lift CAS by 53 mV at 3.0 V
    and 28 mV at 3.6 V (tt), and the gate replica 87 um instead of 88, since the higher X raised I_Q
-   1.1 % at tt. The three attempts that came before are the next entries.
+   1.1 % at tt. The three attempts that came before are the next entries. After the fix the
+   p1db_band bench reads 10.13, 10.50 and 10.45 dBm at slow_hot, 10.23, 10.61 and 10.50 at
+   typical_hot_low and 10.18, 10.42 and 10.12 at fast_hot_low, and the 72 runs of p1db_ranges at
+   both ends of each range read at least 10.12 dBm (make crossings on 435b589). With the resistors
+   high against fast devices (fast_hot_low_passives_high) it reads 9.09, 9.15 and 8.83 dBm, about
+   0.1 dB above 8e97238, and stays listed.
 
 Attempt with VBG's copy straight into R3
    The idle current also fell 4 to 5 % from 1.98 to 1.62 V of VDD, two thirds of it in IBIAS,
@@ -152,6 +157,36 @@ Attempt with a kick on the CAS mirror's gate
    turnaround carries 100 uA instead, which keeps the wake-up within 5 ns of the kick's (81.4
    against 76.8 ns at slow, wakeup bench on copies without the die's capacitance), and there is no
    kick.
+
+Wake-up overshoot with the resistors high against fast devices
+   After the CAS fix above, the wake-up at fast_passives_high took 104.1 ns against 100, where
+   8e97238 read 38.6 ns (wakeup bench). Both revisions overshoot. pa_ref's kicks scale with VDD
+   ("Kicks scale with VDD, gates the other way"), so at 1.98 V VBG rises to 1.19 V about 20 ns
+   after EN, loop 2 follows it, and Y, which sets IBIAS across RA, reaches twice its level 50 ns
+   after EN and comes back over the next 60 ns. The output peaks 1.000 dB over its final level on
+   8e97238 and 1.093 dB on 435b589, about 97 ns after EN (the same deck with pa_ref's nodes saved,
+   run in ngspice under signoff's start-up file). With M2B back at 30 um the wake-up still read
+   103.7 ns, so CAS's level is not the cause. Three attempts, each on a copy of 435b589 with the
+   wakeup bench at fast_passives_high and slow, and each left out:
+
+   1. A filter between the CAS mirror's diode and MPO's gate (15 and 40 kohm of res_high_po):
+      109.3 and 111.8 ns, and 89.4 and 102.4 ns at slow. A lagging CAS raises the peak.
+   2. A smaller loop-2 kick in pa_ref, K2 at 15 and 12 um: 98.8 and 95.2 ns, but the peak stayed
+      at 1.095 dB and only came earlier, and with K2 at 12 um pa_ref settled in 171.2 ns at slow
+      against 143.3 (ref bench), over a tenth worse on the ref_wake miss.
+   3. A smaller loop-1 kick in pa_ref, K1 at 28, 24 and 20 um: 101.5, 94.2 and 70.7 ns, but the
+      wake-up at slow took 98.2, 168.7 and 251.3 ns.
+
+   The miss stays listed. A kick that follows the loops' operating point rather than VDD is the
+   remedy that the cause points to, and it has not been tried.
+
+P1dB under 10 dBm with the resistors high at the high supplies
+   The p1db bench reads 9.99 dBm at 1.7 GHz at fast_passives_high (make crossings on 435b589).
+   77640cd read 10.21 there with the small-signal gain taken at -22 dBm ("Reference gain taken
+   from a compressed step"), and 8e97238, with the gain taken at -40 dBm, 10.006 (p1db bench at
+   that crossing). The CAS fix lowered it by 0.02 dB. The resistors high take I_Q to 31.21 mA,
+   against 38.55 at fast, and the stage clips on its current. It is listed with the case at the
+   low supplies.
 
 Benches
 -------

@@ -174,8 +174,8 @@ stops conducting, to about CAS less M2's threshold. M2's C_gd drags CAS up with 
 about 0.56 V at fast in the worst phase with the 2 pF bypass, and X reached 1.95 V. A 14 pF
 bypass held X to 1.69 V but left the cascode's gain up to 5.6 GHz, where mu fell to 0.91
 ("Design failures"). The bypass stays at 2 pF, and CAS is set lower instead. The cascode replica
-M2B in pa_bias runs at 0.4 of M2's current density, which puts CAS and the idle X about 0.1 V
-lower than a matched replica. P1dB and I_Q fall with it (see below).
+M2B in pa_bias runs at about half of M2's current density, which puts CAS and the idle X lower
+than a matched replica. P1dB and I_Q fall with it (see below).
 
 The ruggedness bench (``benches/rugged.sp``, bench ``rugged``) drives 0 dBm available at 1.7 GHz
 into the board network of ``benches/board.spice``, with the 50 ohm antenna replaced by a load of
@@ -187,29 +187,27 @@ voltage across C_X, the CAS bypass, the VDD_PA decaps and the detector tap.
 ===========================  =========  ======  ======  ======
 Figure                       Limit      tt      slow    fast
 ===========================  =========  ======  ======  ======
-D, highest (V)                          5.73    5.50    5.80
-X, highest (V)               1.8        1.70    1.61    1.73
-M2 V_DS, largest (V)         10.5       4.33    4.08    4.34
-M2 V_GS, largest (V)         5.5        1.70    1.76    1.56
-M2 V_GD, largest (V)                    3.17    2.80    3.30
-C_X (V)                                 2.74    2.64    2.60
-CAS bypass (V)                          2.65    2.70    2.57
-VDD_PA decaps (V)                       3.35    3.05    3.65
-Detector tap (V)                        4.12    3.72    4.36
-Any MIM, largest (V)         5.0        4.12    3.72    4.36
+D, highest (V)                          5.71    5.49    5.86
+X, highest (V)               1.8        1.72    1.65    1.76
+M2 V_DS, largest (V)         10.5       4.31    4.01    4.38
+M2 V_GS, largest (V)         5.5        1.72    1.78    1.60
+M2 V_GD, largest (V)                    3.12    2.73    3.30
+C_X (V)                                 2.77    2.66    2.70
+CAS bypass (V)                          2.69    2.75    2.62
+VDD_PA decaps (V)                       3.36    3.05    3.65
+Detector tap (V)                        3.03    2.64    3.36
+Any MIM, largest (V)         5.0        3.36    3.05    3.65
 ===========================  =========  ======  ======  ======
 
-The figures are from ``signoff sim signoff/pa.toml rugged --corner C`` on 112ca6f. The rows
-(``rugged_vx``, ``rugged_mim``, ``rugged_m2_vds``, ``rugged_m2_vgs``) are judged at fast only,
-where every figure but M2's V_GS is highest. The runs took 159, 156 and 129 s of CPU at tt, slow
-and fast. With 20 ns a phase in place of 14 ns the deck gave the same figures at fast within
-2 mV (8cbba4d), because every largest value falls in the first cycles after the ramp. The deck
-prints nothing unless every phase ran to its end, and it drops each phase's plot before the
-next, so a failed phase can't leave stale vectors. That version gave the same figures at fast
-in 118 s.
+The figures are from ``signoff sim signoff/pa.toml rugged --corner C`` on 435b589 (``make
+datasheet``). The rows (``rugged_vx``, ``rugged_mim``, ``rugged_m2_vds``, ``rugged_m2_vgs``) are
+judged at fast only, where every figure but M2's V_GS is highest. With 20 ns a phase in place of
+14 ns the deck gave the same figures at fast within 2 mV (8cbba4d), because every largest value
+falls in the first cycles after the ramp. The deck prints nothing unless every phase ran to its
+end, and it drops each phase's plot before the next, so a failed phase can't leave stale vectors.
 
-The detector tap has the largest MIM voltage. Its upper MIM still runs from D to the detector's
-gate. On the previous drawing the same deck at fast read D 6.04 V, X 1.949 V and C_X 6.04 V
+The VDD_PA decaps have the largest MIM voltage, and the detector tap, whose upper MIM runs from D
+to the detector's gate, the next. On the previous drawing the same deck at fast read D 6.04 V, X 1.949 V and C_X 6.04 V
 (C_X from D to VSS_PA, on caed314).
 
 The p1db bench prints the largest MIM voltage in its last step, 0 dBm available into 50 ohm
@@ -224,26 +222,23 @@ amplifier simulate the extracted cells.
 =====================================  ======  ======  ======
 Figure                                 tt      slow    fast
 =====================================  ======  ======  ======
-P1dB at 1.7 GHz (dBm)                  11.64   12.05   10.66
-Quiescent current (mA)                 34.53   33.93   33.91
+P1dB at 1.7 GHz (dBm)                  11.98   12.26   11.50
+Quiescent current (mA)                 37.31   35.85   38.55
 Largest MIM voltage, p1db (V)          3.33    3.03    3.63
-X at idle (V)                          0.83    0.84    0.83
-Wake-up (ns)                                   51.8
+X, least at P1dB (V)                   0.35    0.38    0.33
+Wake-up (ns)                           52.9    81.4    56.2
 =====================================  ======  ======  ======
 
-P1dB, I_Q, the MIM voltage and X at idle are from ``signoff sim signoff/pa.toml p1db --corner C``
-and the wake-up from ``signoff sim signoff/pa.toml wakeup --corner slow``, on 112ca6f. The p1db
-runs took 143, 165 and 150 s of CPU at tt, slow and fast (the wake-up run 262 s, 52.0 ns
-before). The supply-order bench at fast reads X at 1.29 V at most (1.39 V on 8cbba4d), and the
-stability bench mu of 1.0005 to 1.0006, least at 20 GHz. The largest MIM voltage at P1dB is the
-VDD_PA decap's. On 1e81199, with the matched cascode replica, P1dB was 12.21, 12.38 and
-12.42 dBm and I_Q 36.06, 34.82 and 36.99 mA. With X about 0.1 V lower, M1 leaves saturation
-earlier at the current peaks and idles 3 to 8 % under the current that M1A is mirrored at, so
-both fall. The gate replica in pa_bias therefore runs at 440 uA instead of 400 uA, which puts
-I_Q at 37.20, 35.73 and 38.45 mA and P1dB at 11.95, 12.24 and 11.48 dBm at tt, slow and fast
-with pa_ref's and the detector's revision in (``signoff sim signoff/pa.toml p1db --corner C`` on
-2cfbf42), and X at 1.73 V into the VSWR 3:1 antenna at
-fast (rugged bench, same revision).
+The figures are from ``signoff sim signoff/pa.toml p1db --corner C`` and ``signoff sim
+signoff/pa.toml wakeup --corner C`` on 435b589 (``make datasheet``). The supply-order bench reads
+X at 1.31 V at most, at fast, and the stability bench mu of 1.0007 to 1.0008, least near 18 GHz
+(signoff run of ``signoff/pa.toml`` on the same revision). The largest MIM voltage at P1dB is the
+VDD_PA decap's. At the current peak X falls to the figure in the table and M1 leaves saturation,
+so P1dB follows CAS. The gate replica in pa_bias runs at about 435 uA against its 360 uA share of
+M1's 36 mA, because the single-finger M1A runs about 10 % above its share and M1's drain sits
+about 0.14 V below the replica's. The CAS mirror has 1 um gates, so CAS moves by less than 20 mV
+across VDD_PA's range at tt, which holds P1dB at the hot end with both supplies low ("Recorded
+runs outside CI").
 
 The top bench on 639289f reads ``function_ok`` 1 at tt in the nominal run and in all eight
 mismatch samples (``signoff sim signoff/pa.toml top --corner tt --samples 8 -j 2``, 3839 s of

@@ -82,40 +82,39 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/pa.toml model --corner C --samples 0`` at tt,
-slow and fast on revision 58a7ec6 (``make datasheet``), which gave the same figures as the runs
-on the revision that added the model. The P1dB and gain of the transistors come from the whole amplifier with the drawn and
-extracted stage and detector core.
+slow and fast on the circuit and decks of revision 435b589 (``make datasheet``). The P1dB and gain
+of the transistors come from the whole amplifier with the drawn and extracted stage and detector
+core.
 
 ===================================================  ======  ======  ======
 Figure                                               tt      slow    fast
 ===================================================  ======  ======  ======
-P1dB at 1.7 GHz, model (dBm)                         12.39   12.61   11.57
-P1dB at 1.7 GHz, transistors (dBm)                   12.21   12.38   11.42
-Model against transistors (dB), at most 0.5          0.18    0.23    0.15
-P1dB at 1.2 GHz, model (dBm)                         12.03   12.26   11.21
-P1dB at 2.4 GHz, model (dBm)                         12.68   12.88   11.85
-P1dB flatness, 1.2 to 2.4 GHz (dB), stretch 0.5      0.65    0.62    0.63
-Small-signal gain at 1.7 GHz, model (dB)             22.49   23.15   20.55
-Small-signal gain at 1.7 GHz, transistors (dB)       22.28   22.98   20.37
-I_Q (mA)                                             35.60   34.43   36.49
-I_clip / I_Q                                         1.69    1.88    1.45
-Stage knee p                                         1.32    1.28    1.43
-Driver limit V_dsat (V)                              0.60    0.54    0.60
-Driver pole f_p (GHz)                                3.94    4.02    3.98
-Detector error, model, typical constant (dB)         0.57    1.10    0.65
-Bench time on one core (s)                           213     214     183
+P1dB at 1.7 GHz, model (dBm)                         12.28   12.64   11.72
+P1dB at 1.7 GHz, transistors (dBm)                   11.98   12.26   11.50
+Model against transistors (dB), at most 0.5          0.30    0.39    0.22
+P1dB at 1.2 GHz, model (dBm)                         11.92   12.29   11.37
+P1dB at 2.4 GHz, model (dBm)                         12.57   12.92   12.01
+P1dB flatness, 1.2 to 2.4 GHz (dB), stretch 0.5      0.65    0.62    0.64
+Small-signal gain at 1.7 GHz, model (dB)             22.36   23.08   20.20
+Small-signal gain at 1.7 GHz, transistors (dB)       22.25   23.00   20.10
+I_Q (mA)                                             36.79   35.41   37.99
+I_clip / I_Q                                         1.48    1.71    1.26
+Stage knee p                                         1.48    1.39    1.69
+Driver limit V_dsat (V)                              0.59    0.53    0.64
+Driver pole f_p (GHz)                                3.91    3.97    4.10
+Detector error, model, typical constant (dB)         1.45    1.54    0.92
+Bench time, one thread, 8 runs on 8 cores (s)        193     232     229
 ===================================================  ======  ======  ======
 
-The fits are close. The stage's clip fits its 16 steps within 0.013 dB rms, the driver's within
-0.04 dB, the single pole the driver's AC gain within 0.03 dB, and the detector law its three
-readings within 0.08 dB. Of each bench's time the whole-amplifier transient takes 100 to 120 s,
-the stage deck 41 to 61 s, and the driver and detector decks about 20 s each.
+The stage's clip fits its 16 steps within 0.014 to 0.025 dB rms, the driver's within 0.03 to
+0.04 dB, the single pole the driver's AC gain within 0.04 dB, and the detector law its three
+readings within 0.20 to 0.51 dB. Of each bench's time the whole-amplifier transient takes 109 to
+149 s, the stage deck 41 to 43 s, and the driver and detector decks 13 to 25 s each.
 
-The model's small-signal gain sits 0.18 to 0.21 dB above the whole amplifier's, and its P1dB 0.15
-to 0.23 dB above, so the row is met at every corner. We have not traced the 0.2 dB. It is not the
-bond wires: with every bond of the driver and stage decks replaced by 1 mohm (a private run of
-both decks at tt), the model's gain rose by a further 0.20 dB and its clip current moved by
-0.2 %.
+The model's small-signal gain sits 0.08 to 0.12 dB above the whole amplifier's, and its P1dB 0.22
+to 0.39 dB above, so the row is met at every corner. It is not the bond wires: with every bond of
+the driver and stage decks replaced by 1 mohm (a run of both decks at tt on the revision that
+added the model), the model's gain rose by a further 0.20 dB and its clip current moved by 0.2 %.
 
 Block runs for mismatch samples
 -------------------------------
@@ -135,27 +134,26 @@ gate swing. The sum is added to the idle power. Both decks have every supply beh
 and decaps of pa_top, and the rise is taken against each deck's own idle current.
 
 The rows ``p1db_mismatch`` (at least 10 dBm, at fast) and ``active_power_mismatch`` (at most 160
-mW, at tt) judge its figures on the eight fixed seeds. The runs ``signoff sim signoff/pa.toml
-model_blocks --corner fast --samples 8`` and ``--corner tt --samples 8`` on 748bc09 gave:
+mW, at tt) judge its figures on the eight fixed seeds. The runs of ``model_blocks`` at fast and at
+tt with 8 samples in the signoff run of ``signoff/pa.toml`` on 435b589 gave:
 
 ======  ===========  ===========  ==============  ===============
 Sample  P1dB, fast   P1dB, tt     Power, tt (mW)  I_Q, tt (mA)
         (dBm)        (dBm)        at most 160     bias deck
 ======  ===========  ===========  ==============  ===============
-1       11.68        12.01        151.8           37.76
-2       11.89        12.17        140.2           35.23
-3       11.87        12.21        134.2           33.11
-4       12.53        12.76        134.2           33.25
-5       12.60        12.86        147.8           37.45
-6       11.72        11.97        147.8           36.78
-7       12.08        12.48        143.2           35.53
-8       11.69        11.80        137.6           34.20
+1       11.37        11.97        155.8           39.25
+2       11.55        12.08        143.9           36.68
+3       11.58        12.19        137.4           34.42
+4       12.09        12.67        138.2           34.89
+5       12.22        12.74        150.7           38.79
+6       11.34        11.95        152.5           38.48
+7       11.74        12.41        147.3           37.18
+8       11.38        11.82        141.6           35.64
 ======  ===========  ===========  ==============  ===============
 
-A run takes about 60 s on one core (bias deck 5 to 7 s, driver deck 18 to 20 s, stage deck 38 to
-40 s), against about 135 s for the p1db bench alone. At tt the power at P1dB sits 4.6 to 6.0 mW
-above the idle power in every sample, as in the p1db bench (138.9 mW idle and 144.1 mW at P1dB,
-``signoff sim signoff/pa.toml p1db --corner tt`` on caed314). At fast it sits 2.3 to 4.5 mW below.
+A run takes about 60 s on one core (bias deck 4 to 8 s, driver deck 13 to 19 s, stage deck 34 to
+45 s), against about 135 s for the p1db bench alone. At tt the power at P1dB sits 2.4 to 4.4 mW
+above the idle power in every sample, and at fast it sits 2.7 to 5.1 mW below.
 
 Note that ngspice draws a seed's mismatch device by device in netlist order, so the bias deck,
 the driver deck and the stage deck each see their own draw of the same seed. A sample's P1dB is
@@ -207,7 +205,9 @@ What was not run
 
 * The model was not run at the crossings of ``signoff/crossings.toml``. With mismatch it runs only
   on its block decks (``model_blocks``), and the model bench itself was not run on the samples.
-* P1dB across the band was not simulated on transistors. The model is the only source for it.
+* P1dB across the band on transistors comes from the p1db_band and p1db_ranges benches at the ends
+  of the supply and temperature ranges ("Recorded runs outside CI"). At tt's nominal supplies
+  and temperature the model is the only source for it.
 * The detector error of the model was not compared with the detector bench on this revision.
 * The model bench under the planted fault was run at tt only, and the p1db bench at slow and fast
   only.

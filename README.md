@@ -3,7 +3,8 @@
 A class-A cascode power amplifier for the transmit path of a duty-cycled sub-3 GHz radio, as hard IP
 in SKY130. It delivers at least 10 dBm at 1 dB compression from 1.2 to 2.4 GHz into a 50 ohm
 antenna behind a 1 nH bond wire, wakes within 100 ns, and has a DC-readable test mode for a
-production tester.
+production tester. Both figures miss with the resistors high against fast devices at 85 C, as the
+datasheet states ("Broadband transmit PA, 1.2 to 2.4 GHz: datasheet").
 
 A resistive-feedback driver on the 1.8 V rail takes the 50 ohm source and drives a thin-oxide
 common-source device under a 5 V cascode on the 3.3 V rail. One current-mode bandgap (pa_ref) sets
@@ -30,33 +31,34 @@ comparator turns it into pass and fail bits for the tester.
 Figures on transistors with the output stage and the detector core drawn and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads, from `signoff
 sim signoff/pa.toml BENCH --corner tt,slow,fast --samples 0` on the circuit and decks of revision
-77640cd (`make datasheet`, and the top and window benches run the same way). The datasheet
+435b589 (`make datasheet`), with the start-up and mismatch rows from the signoff run of
+`signoff/pa.toml` on the same revision. The datasheet
 (`doc/datasheet.rst`) gives the same runs with their curves. `.ci/run` repeats every row, with the
 mismatch samples, on a clean clone. Rows that are not met are listed with their reasons in
 `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| P1dB at 1.7 GHz (dBm) | at least 10 | 11.95 | 12.24 | 11.48 | yes |
-| Quiescent current (mA), own row | 32.4 to 39.6 | 37.20 | 35.73 | 38.45 | yes |
-| Gain at 1.7 GHz (dB) | | 22.20 | 22.96 | 20.05 | |
-| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.03 | 21.75 | 19.08 | yes |
-| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.66 | 1.74 | 1.27 | yes |
-| Wake-up (ns) | at most 100 | 49.0 | 78.1 | 59.3 | yes |
+| P1dB at 1.7 GHz (dBm) | at least 10 | 11.98 | 12.26 | 11.50 | yes |
+| Quiescent current (mA), own row | 32.4 to 39.6 | 37.31 | 35.85 | 38.55 | yes |
+| Gain at 1.7 GHz (dB) | | 22.26 | 23.01 | 20.11 | |
+| Least gain, 1.2 to 2.4 GHz (dB) | at least 12 | 21.07 | 21.78 | 19.14 | yes |
+| Gain ripple, 1.2 to 2.4 GHz (dB) | at most 2 | 1.67 | 1.76 | 1.28 | yes |
+| Wake-up (ns) | at most 100 | 52.9 | 81.4 | 56.2 | yes |
 | Power-down current, both supplies (uA) | at most 5, fast | 0.007 | 0.005 | 0.30 | yes |
-| Active DC power (mW) | at most 160, tt | 146.0 | 128.5 | 162.1 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.06 | 0.72 | 1.02 | yes |
+| Active DC power (mW) | at most 160, tt | 146.8 | 129.4 | 162.6 | yes |
+| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.06 | 0.73 | 1.02 | yes |
 | Self-test window, low edge (dBm), own row | 2 to 4 | 3.30 | 2.91 | 3.80 | yes |
 | Self-test window, high edge (dBm), own row | 8 to 10 | 9.30 | 9.10 | 9.90 | yes |
-| Antenna power at the test drive (dBm) | in the window | 7.54 | 8.25 | 5.51 | yes |
+| Antenna power at the test drive (dBm) | in the window | 7.59 | 8.30 | 5.57 | yes |
 | Whole circuit in DC test and self-test | 1 | 1 | 1 | 1 | yes |
 | Self-test entered from power-down, own row | 1 | 1 | 1 | 1 | yes |
-| mu, least to 20 GHz | at least 1 | 1.0006 | 1.0005 | 1.0006 | yes |
+| mu, least to 20 GHz | at least 1 | 1.0008 | 1.0007 | 1.0008 | yes |
 | mu, least to 40 GHz, own row | at least 1 | 1.0004 | 1.0004 | 1.0004 | yes |
-| S11, greatest (dB), stretch | at most -8 | -10.27 | -9.80 | -10.61 | yes |
-| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.18 | 0.18 | 0.16 | yes |
-| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.63 | 0.64 | no |
-| M1's drain into VSWR 3:1, 0 dBm available (V), own row | at most 1.8, fast | | | 1.73 | yes |
+| S11, greatest (dB), stretch | at most -8 | -10.18 | -9.72 | -10.52 | yes |
+| P1dB at 1.7 GHz, model against transistors (dB) | at most 0.5 | 0.30 | 0.39 | 0.22 | yes |
+| P1dB flatness, 1.2 to 2.4 GHz, model (dB), stretch | at most 0.5, tt | 0.65 | 0.62 | 0.64 | no |
+| M1's drain into VSWR 3:1, 0 dBm available (V), own row | at most 1.8, fast | | | 1.76 | yes |
 | Largest MIM voltage into VSWR 3:1 (V), own row | at most 5.0, fast | | | 3.65 | yes |
 | Largest MIM voltage at P1dB (V), own row | at most 5.0 | 3.33 | 3.03 | 3.63 | yes |
 | Sequencer bench failures, RTL and netlist (Icarus) | 0 | 0 | | | yes |
@@ -64,26 +66,25 @@ mismatch samples, on a clean clone. Rows that are not met are listed with their 
 | Flow violations, sequencer routed | 0 | 0 | | | yes |
 | Flow worst slack, slow and fast, 5 % derate (ns) | at least 0 | 0.122 | | | yes |
 
-Rows of our own with eight fixed-seed mismatch samples at tt, from `signoff sim signoff/pa.toml
-bias edges --corner tt --samples 8` on the same circuit:
+Rows of our own with eight fixed-seed mismatch samples at tt, from the signoff run of
+`signoff/pa.toml` on 435b589:
 
 | Row | Limit | Least | Greatest | Met |
 |---|---|---|---|---|
-| Quiescent current (mA), bias bench | 32.4 to 39.6 | 34.32 | 39.06 | yes |
+| Quiescent current (mA), bias bench | 32.4 to 39.6 | 34.42 | 39.25 | yes |
 | VBG (V), bias bench | 0.5647 to 0.6368 | 0.5750 | 0.6189 | yes |
 | IDRV (uA), bias bench | 27.72 to 31.25 | 27.68 | 31.29 | no |
 | IDET (uA), bias bench | 9.643 to 10.874 | 9.605 | 10.658 | no |
 | Window low edge (dBm), edges bench | 1.25 to 3.25 | 0.95 | 2.71 | no |
 | Window high edge (dBm), edges bench | 8.2 to 10.2 | 8.58 | 9.38 | yes |
-| P1dB at 1.7 GHz at fast (dBm), model's block runs | at least 10 | 11.32 | 12.13 | yes |
-| Active DC power at tt (mW), model's block runs | at most 160 | 136.5 | 154.7 | yes |
+| P1dB at 1.7 GHz at fast (dBm), model's block runs | at least 10 | 11.34 | 12.22 | yes |
+| Active DC power at tt (mW), model's block runs | at most 160 | 137.4 | 155.8 | yes |
 | Detector error (dB), detector bench | at most 2 | 0.05 | 0.40 | yes |
 | Whole circuit, top bench | 1 | 1 | 1 | yes |
 
-The last four rows are from the CI run below. P1dB at fast and active power at tt in eight
-samples come from the model's block runs of each sample's driver and stage (bench
-`model_blocks`), with the idle power from the whole IP on the bias bench. The
-detector's bias does not settle within 1 % of its level 100 ns after EN (row detector_wake), and
+P1dB at fast and active power at tt in eight samples come from the model's block runs of each
+sample's driver and stage (bench `model_blocks`), with the idle power from the whole IP on the
+bias bench. The detector's bias does not settle within 1 % of its level 100 ns after EN (row detector_wake), and
 pa_ref settles in 143 to 153 ns against 30 (row ref_wake). Both are pending with their recorded
 attempts. The first self-test strobe after power-down reads PASS at tt, slow and fast, but not at
 two crossings ("Recorded runs outside CI").
