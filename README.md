@@ -125,42 +125,43 @@ transmit and idles 40 ns.
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
-clean clone of revision 95f9992 with 8 cores and an empty HOME it took 1708 s and exited 0:
-`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1477 s with 45 of 50 items met and the five
+clean clone of revision 44adc65 with 8 cores and an empty HOME it took 2178 s and exited 0:
+`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1827 s with 45 of 50 items met and the five
 failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
-detector_wake), and its three planted faults caught in 200 s. `signoff/pa_out.toml` and
-`signoff/pa_det.toml` ended SIGNOFF PASS. The 104 runs of the PA's rows took 11,554 s between
-them, each on one thread while the 8 cores carried 8 runs. The commits after 95f9992 change only
-documents, the Makefile's datasheet target and the reasons in `signoff/pending`, which no check
-of `.ci/run` reads. The seconds below are each run's
-wall time, from the times of the files in its run folder:
+detector_wake), and its three planted faults caught in 304 s. `signoff/pa_out.toml` and
+`signoff/pa_det.toml` ended SIGNOFF PASS. The 104 runs of the PA's rows took 14,256 s between
+them, each on one thread while the 8 cores carried 8 runs. The commit after 44adc65 changes only
+this README and the reasons in `signoff/pending`, which no check of `.ci/run` reads. The seconds
+below are each run's wall time, from the times of the files in its run folder:
 
 | Bench | Runs | Seconds | Longest run |
 |---|---|---|---|
-| detector | 11 | 3378 | 387 |
-| top | 11 | 2941 | 308 |
-| model_blocks | 16 | 922 | |
-| window | 3 | 825 | |
-| wakeup | 3 | 661 | |
-| model | 3 | 586 | |
-| p1db | 3 | 429 | |
-| entry | 3 | 427 | |
-| ref | 11 | 384 | |
-| edges | 11 | 272 | |
-| ramps | 3 | 160 | |
-| pdown | 3 | 158 | |
-| startup | 3 | 114 | |
-| rugged | 1 | 88 | |
-| stability | 3 | 71 | |
-| flow | 1 | 63 | |
-| bias | 8 | 41 | |
-| ac | 3 | 22 | |
+| detector | 11 | 4384 | 480 |
+| top | 11 | 3594 | 373 |
+| model_blocks | 16 | 1066 | |
+| window | 3 | 917 | 327 |
+| wakeup | 3 | 894 | 306 |
+| model | 3 | 674 | |
+| p1db | 3 | 575 | |
+| entry | 3 | 557 | |
+| ref | 11 | 407 | |
+| edges | 11 | 310 | |
+| pdown | 3 | 207 | |
+| ramps | 3 | 206 | |
+| startup | 3 | 129 | |
+| rugged | 1 | 114 | |
+| flow | 1 | 75 | |
+| stability | 3 | 63 | |
+| bias | 8 | 40 | |
+| ac | 3 | 28 | |
 | mux | 3 | 11 | |
-| logic | 1 | 2 | |
+| logic | 1 | 3 | |
 
-The top bench's runs took 236 to 308 s, two of the eleven just over 5 minutes under that load.
-The detector bench, which idles 250 ns again so that it reads after pa_ref has settled, is now
-the longest at 241 to 387 s.
+Under that load the detector bench, which idles 250 ns again so that it reads after pa_ref has
+settled, took 346 to 480 s a run, the top bench 289 to 373 s, the window bench 294 to 327 s and
+the wakeup bench 293 to 306 s, all over 5 minutes (row run_time of `signoff/pending`). The same
+wakeup run at tt took 201 s with two runs on the machine, and 230 s with the die's capacitance
+taken out of the board file, so that capacitance does not slow the runs.
 
 ## Tools
 
