@@ -17,6 +17,8 @@ LBSPA VSS_PA BSPA 0.16n
 RBSPA BSPA 0 0.02
 LBSS VSS BSS 0.3n
 RBSS BSS 0 0.05
+* die on the grounded paddle: the substrate reaches ground through about 1 pF
+* and its spreading resistance, as on the board
 CDIE VSS DIE 1p
 RDIE DIE 0 20
 

@@ -27,6 +27,7 @@ XCDDL2 VDDL DDL1 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 XRDDL DDL1 VSSL sky130_fd_pr__res_generic_po w=10 l=1
 LBSSL VSSL BSSL 0.3n
 RBSSL BSSL 0 0.05
+* die on the grounded paddle, as on the board
 CDIEL VSSL DIEL 1p
 RDIEL DIEL 0 20
 VPAL VDD_PALB 0 {vdd_pa}

@@ -37,9 +37,9 @@ XRB VG G VSS sky130_fd_pr__res_high_po w=2 l=3
 * it. M2B runs at about half of M2's current density, so CAS, and with it V_X,
 * sit lower than a matched replica would put them. CAS is a trade. While the
 * drain swings high M1 is off and X rises to CAS less M2's threshold, which must
-* stay under 1.8 V into a VSWR 3:1 antenna (1.76 V at fast with 22 um). At the
-* current peak X falls until M1 leaves saturation, and at 85 C that sets P1dB,
-* about 0.15 dB for every 20 mV of CAS.
+* stay under 1.8 V into a VSWR 3:1 antenna (1.76 V at fast with 22 um, rugged
+* bench). At the current peak X falls until M1 leaves saturation, and at 85 C
+* that sets P1dB, about 0.15 dB for every 20 mV of CAS.
 XM2B CAS CAS XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 nf=3
 + ad=4.25 as=4.25 pd=31.3 ps=31.3
 XM1B XB XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
