@@ -73,7 +73,8 @@ are listed in signoff/pending:
 
 * At fast_passives_high P1dB at 1.7 GHz is 9.99 dBm, under the specification's 10 dBm, and the
   wake-up takes 104.1 ns against 100. Fast and that crossing differ only in their resistors,
-  which take I_Q to 31.21 mA there ("Bias reference", resistor spread). The output overshoots by
+  which take I_Q to 31.21 mA there, under the quiescent row's 32.4 mA ("Bias reference",
+  resistor spread). The output overshoots by
   1.09 dB about 97 ns after EN, while pa_ref's IBIAS comes back from twice its level, because
   pa_ref's kicks scale with VDD ("Design failures", kicks scale with VDD).
 * The resistors low against the transistors (fast_cold_low and slow_passives_low) put IDET 27 to

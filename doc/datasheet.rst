@@ -8,8 +8,8 @@ two test modes for a production tester: a DC test that puts the detector voltage
 and a self-test that shifts a pass/fail frame out on the tester clock. P1dB and the wake-up hold
 over the supply and temperature ranges with typical, slow and fast devices and their own
 passives. With the resistors and MIM high against fast devices at 85 C, P1dB falls to 8.8 to
-10.0 dBm and the wake-up at the high supplies to 104 ns, listed as unmet ("Recorded runs outside
-CI").
+10.0 dBm and the wake-up at the high supplies to 104 ns (make crossings on 435b589), listed as
+unmet ("Recorded runs outside CI").
 
 A resistive-feedback driver on the 1.8 V rail drives a thin-oxide common-source device under a
 5 V cascode on the 3.3 V rail. The drain sees a third-order Chebyshev band-pass match whose first

@@ -270,8 +270,8 @@ worked what a tester and a customer see through mismatch, resistor spread and st
      - RA is mostly 3 um wide n-diffusion, the kit's resistor with the least sheet spread, and RB
        is 2.85 um wide poly. P1dB is at least 10 dBm at every corner, and at every crossing of
        the ranges with each device corner's own passives. With the resistors high against fast
-       devices at 85 C it is 8.8 to 10.0 dBm, where the quiescent row at fast caps I_Q
-       (signoff/pending).
+       devices at 85 C it is 8.8 to 10.0 dBm (make crossings on 435b589), where the quiescent
+       row at fast caps I_Q (signoff/pending).
      - p1db bench at the corners (p1db, quiescent_current) and at the crossings ("Recorded runs
        outside CI").
    * - 32
@@ -290,7 +290,7 @@ worked what a tester and a customer see through mismatch, resistor spread and st
      - bias bench in 8 samples (rows vbg_mismatch, idrv_mismatch, idet_mismatch), ref bench in 8
        samples (ref_loop_mismatch).
    * - 34
-     - P1dB 9.87 dBm at 1.2 GHz at slow_hot, 85 C, both supplies low.
+     - P1dB 9.87 dBm, 1.2 GHz, slow_hot (p1db_band, 8e97238).
      - minor
      - CAS raised at low VDD_PA (1 um mirror, narrower M2B), so M1 stays saturated longer at the
        current peak.
