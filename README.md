@@ -125,43 +125,49 @@ transmit and idles 40 ns.
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
-clean clone of revision 44adc65 with 8 cores and an empty HOME it took 2178 s and exited 0:
-`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1827 s with 45 of 50 items met and the five
+clean clone of revision 966fc31 with 8 cores and an empty HOME it took 1640 s and exited 0:
+`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1405 s with 45 of 50 items met and the five
 failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
-detector_wake), and its three planted faults caught in 304 s. `signoff/pa_out.toml` and
-`signoff/pa_det.toml` ended SIGNOFF PASS. The 104 runs of the PA's rows took 14,256 s between
-them, each on one thread while the 8 cores carried 8 runs. The commit after 44adc65 changes only
-this README and the reasons in `signoff/pending`, which no check of `.ci/run` reads. The seconds
-below are each run's wall time, from the times of the files in its run folder:
+detector_wake), and its three planted faults caught in 203 s. `signoff/pa_out.toml` and
+`signoff/pa_det.toml` ended SIGNOFF PASS. The same tree's circuit and benches, run the same way at
+44adc65, took 2178 s, so the time moves by about a third from run to run on this machine. The
+commit after 966fc31 changes only this README and the reasons in `signoff/pending`, which no check
+of `.ci/run` reads.
 
-| Bench | Runs | Seconds | Longest run |
+The 104 runs of the PA's rows took 10,860 CPU seconds of ngspice between them, each on one thread
+while the 8 cores carried 8 runs. CPU seconds are each ngspice process's user and system time,
+sampled from /proc every half second during that run, so each is up to half a second short;
+the longest run's wall time comes from the times of the files in its run folder. The flow and the
+logic run no ngspice, and their wall seconds are given:
+
+| Bench | Runs | ngspice CPU seconds | Longest run, wall seconds |
 |---|---|---|---|
-| detector | 11 | 4384 | 480 |
-| top | 11 | 3594 | 373 |
-| model_blocks | 16 | 1066 | |
-| window | 3 | 917 | 327 |
-| wakeup | 3 | 894 | 306 |
-| model | 3 | 674 | |
-| p1db | 3 | 575 | |
-| entry | 3 | 557 | |
-| ref | 11 | 407 | |
-| edges | 11 | 310 | |
-| pdown | 3 | 207 | |
-| ramps | 3 | 206 | |
-| startup | 3 | 129 | |
-| rugged | 1 | 114 | |
-| flow | 1 | 75 | |
-| stability | 3 | 63 | |
-| bias | 8 | 40 | |
-| ac | 3 | 28 | |
-| mux | 3 | 11 | |
-| logic | 1 | 3 | |
+| detector | 11 | 3261 | 315 |
+| top | 11 | 2843 | 278 |
+| model_blocks | 16 | 866 | 67 |
+| window | 3 | 777 | 267 |
+| wakeup | 3 | 615 | 209 |
+| model | 3 | 526 | 186 |
+| p1db | 3 | 403 | 146 |
+| entry | 3 | 383 | 144 |
+| ref | 11 | 348 | 33 |
+| edges | 11 | 252 | 26 |
+| pdown | 3 | 151 | 63 |
+| ramps | 3 | 134 | 52 |
+| startup | 3 | 109 | 39 |
+| rugged | 1 | 76 | 76 |
+| stability | 3 | 57 | 22 |
+| bias | 8 | 28 | 4 |
+| ac | 3 | 21 | 8 |
+| mux | 3 | 9 | 4 |
+| flow | 1 | none (60 s wall) | 60 |
+| logic | 1 | none (2 s wall) | 2 |
 
-Under that load the detector bench, which idles 250 ns again so that it reads after pa_ref has
-settled, took 346 to 480 s a run, the top bench 289 to 373 s, the window bench 294 to 327 s and
-the wakeup bench 293 to 306 s, all over 5 minutes (row run_time of `signoff/pending`). The same
-wakeup run at tt took 201 s with two runs on the machine, and 230 s with the die's capacitance
-taken out of the board file, so that capacitance does not slow the runs.
+The detector bench, which idles 250 ns again so that it reads after pa_ref has settled, took 275
+to 313 CPU seconds a run, five of its eleven runs over 5 minutes (row run_time of
+`signoff/pending`); the top bench took 247 to 275. The change of the bias and board files in
+435b589 did not slow the runs: the wakeup and detector benches at tt, four runs on the machine,
+took 390 s of user time on e844736 against 421 s on 8e97238.
 
 ## Tools
 
