@@ -1,4 +1,4 @@
-* det: pa_det alone, drain amplitude stepped through 0 to 10 dBm antenna power at 1.7 GHz
+* det: pa_det alone, drain amplitude stepped through 0 to 10 dBm on the drain scale at 1.7 GHz
 
 * pa_det is the wrapper around the drawn pa_det_core, not a cell of the library
 .include spice/pa_det.spice
@@ -26,7 +26,7 @@ Xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=258.9
 Fidet idet 0 Vrref 1
 
 * drain: DC at vdd_pa, amplitude descending from the 10 dBm level so the first step shows the settling
-* drain amplitude for P dBm at the antenna is vd0*10^(P/20)
+* P dBm on the drain scale is vd0*10^(P/20), vd0 taken as 0 dBm at the antenna
 Vamp amp 0 PWL(0 0 {t1} 0
 + {t1+0.5n} {vd0*10**(10/20)} {t2} {vd0*10**(10/20)}
 + {t2+0.5n} {vd0*10**(8/20)} {t3} {vd0*10**(8/20)}
@@ -38,7 +38,7 @@ Vamp amp 0 PWL(0 0 {t1} 0
 Bdrv dsrc 0 V=vdd_pa + v(amp)*sin(2*3.141592653589793*f0*time)
 Rdrv dsrc d 32
 
-* antenna voltage that the drain amplitude stands for, so pa.detector can read this run
+* antenna voltage on the drain scale, so pa.detector can read this run
 Bant ant 0 V=v(amp)/vd0*sqrt(0.1)*sin(2*3.141592653589793*f0*time)
 
 Xdet d en idet vdet vref vlo vhi vdd 0 pa_det

@@ -1,4 +1,4 @@
-det_core: pa_det_core alone, reading at two drain amplitudes 6 dB apart at 1.7 GHz (-6 and 0 dBm antenna power)
+det_core: pa_det_core alone, reading at two drain amplitudes 6 dB apart at 1.7 GHz (-6 and 0 dBm on the drain scale)
 
 .param f0=1.7e9
 .param a_low=0.1313 a_high=0.2625

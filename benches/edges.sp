@@ -22,8 +22,8 @@ Xubias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 Xucmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cvbg vbg 0 0.5p
 
-* drain: DC at vdd_pa, RF off until trf, then 3 dBm for 60 ns and 9 dBm for 50 ns at the
-* antenna (vd0 peak at the drain for 0 dBm), through 32 ohm
+* drain: DC at vdd_pa, RF off until trf, then 3 dBm for 60 ns and 9 dBm for 50 ns on the
+* drain scale (vd0 peak taken as 0 dBm at the antenna), through 32 ohm
 .param a3={(1-wake)*vd0*10**(3/20)} a9={(1-wake)*vd0*10**(9/20)}
 Vamp amp 0 PWL(0 0 {trf} 0 {trf+0.5n} {a3} {t1} {a3} {t1+0.5n} {a9} {t2} {a9})
 Bdrv dsrc 0 V=vdd_pa + v(amp)*sin(2*3.141592653589793*f0*time)

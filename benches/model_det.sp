@@ -15,7 +15,7 @@ XUCMP ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 CVBG VBG 0 0.5p
 
-* drain amplitudes of 10, 5 and 0 dBm at the antenna (0.2625 V peak at 0 dBm, as in the det bench),
+* drain amplitudes of 10, 5 and 0 dBm on the drain scale (vd0 taken as 0 dBm, as in the det bench),
 * 60 ns a step after 40 ns with RF off
 .param vd0=0.2625 tidle=40n tstep=60n
 Vamp amp 0 PWL(0 0 {tidle} 0

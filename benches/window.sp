@@ -22,8 +22,8 @@ Cvbg vbg 0 0.5p
 Vstb stb_src 0 PULSE(0 {vdd} 5n 1n 1n 4n 10n)
 Rstb stb_src strobe 50
 
-* antenna power in dBm and RF on
-* RF off to 60 ns, the 6 dBm test drive to 160 ns, then 0 to 6 dBm and back at 0.2 dB a
+* drive in dBm on the drain scale, and RF on
+* RF off to 60 ns, 6 dBm to 160 ns, then 0 to 6 dBm and back at 0.2 dB a
 * strobe across the low edge, and 6 to 12 dBm and back across the high edge. Each edge is
 * the mean of the level where its bit changes going up and where it changes coming down,
 * so the delay of the detector and the strobe cancels.
@@ -31,7 +31,7 @@ Vpow pdb 0 PWL(0 6 160n 6 161n 0 200n 0 500n 6 800n 0 801n 6 820n 6 1120n 12 142
 Von rf_on 0 PWL(0 0 60n 0 60.5n 1)
 Bamp amp 0 V = v(rf_on)*vd0*pow(10, v(pdb)/20)
 
-* drain: DC at vdd_pa, vd0 peak for 0 dBm at the antenna, through 32 ohm
+* drain: DC at vdd_pa, vd0 peak taken as 0 dBm at the antenna, through 32 ohm
 Bdrv dsrc 0 V = vdd_pa + v(amp)*sin(2*3.141592653589793*f0*time)
 Rdrv dsrc d 32
 

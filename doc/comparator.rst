@@ -8,9 +8,9 @@ VDET is below VHI. Both bits are sampled on the rising edge of STROBE and held u
 one. The window itself is set in the detector, so the comparator needs no reference, and neither
 VBG nor a current from pa_ref.
 
-The self-test window runs from 3 to 9 dBm at the antenna around the 6.5 dBm test drive. At tt
-these edges are VDET 10.1 mV and 39.1 mV below its RF-off level (operating point of the edges
-bench at tt on revision 5b30dd2).
+The self-test window runs from 3 to 9 dBm on the drain scale of the datasheet ("Modes"), which
+takes 0.2625 V peak at the drain as 0 dBm at the antenna. At tt these edges are VDET 10.1 mV and
+39.1 mV below its RF-off level (operating point of the edges bench at tt on revision 5b30dd2).
 
 Preamplifiers and latches
 -------------------------
@@ -128,11 +128,11 @@ Window
 
 pa_det and pa_cmp together, from ``signoff sim signoff/pa.toml window --corner C``. pa_ref sets
 IDET, with a PMOS diode on each of its other outputs, so its corner moves both edges as it does
-in the amplifier. The drain is driven at 1.7 GHz through 32 ohm, vd0 = 0.2625 V peak standing
-for 0 dBm at the antenna. The testbench reads the bits at RF off and at the 6 dBm test drive,
-then ramps the drive from 0 to 6 dBm and back and from 6 to 12 dBm and back at 0.2 dB a strobe.
-Each edge is the mean of the level at which its bit changes going up and coming down, so the
-delay of the detector and the strobe cancels. Half the difference (the lag) is 0.43 to 0.55 dB.
+in the amplifier. The drain is driven at 1.7 GHz through 32 ohm, and every level below is on the
+drain scale (vd0 = 0.2625 V peak is 0 dBm). The testbench reads the bits at RF off and at a 6 dBm
+drive, then ramps the drive from 0 to 6 dBm and back and from 6 to 12 dBm and back at 0.2 dB a
+strobe. Each edge is the mean of the level at which its bit changes going up and coming down, so
+the delay of the detector and the strobe cancels. Half the difference (the lag) is 0.43 to 0.55 dB.
 
 ========================  ======  ======  ======
 Figure                    tt      slow    fast

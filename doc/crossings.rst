@@ -53,8 +53,8 @@ pa_ref least loop phase margin, deg (ref)   63.5      53.5           61.0       
 pa_ref start-up on every edge (ref)         1         1              1                  1
 VBG, V (bias)                               0.582     0.596          0.586              0.601
 IDET, uA (bias)                             8.85      12.96          13.81              8.30
-Window low edge, dBm (window)               2.20      4.60           4.80               2.20
-Window high edge, dBm (window)              8.40      10.70          10.90              8.30
+Window low edge, drain-scale dBm (window)   2.20      4.60           4.80               2.20
+Window high edge, drain-scale dBm (window)  8.40      10.70          10.90              8.30
 Detector bias within 1 %, ns (edges)        over 160  105.8          141.2              over 160
 Detector error, typical constant, dB        0.88      1.02           1.01               0.70
 Comparator after a common-mode jump, ns     46.0      35.7           36.1               45.3

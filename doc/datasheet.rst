@@ -36,8 +36,9 @@ VSS_PA   ground     output stage, its drain capacitor and decap  4 down-bonds, 0
 VSS      ground     driver, bias, detector, comparator, logic    2 down-bonds, 0.3 nH together
 =======  =========  ===========================================  ===============================
 
-The board completes the output match after the bond wire: a 0.96 nH trace, C_a 0.82 pF to ground,
-C_b 3.34 pF in series and L3 13.4 nH to ground at the antenna ("Output match").
+The board completes the output match after the bond wire: a 0.979 nH trace, C_a 0.887 pF to
+ground, C_b 3.225 pF in series and L3 12.65 nH to ground at the antenna ("Output match"). Every
+figure of the amplifier below was simulated with these values.
 
 Modes
 -----
@@ -55,7 +56,9 @@ TEST_EN must be low while the supplies ramp. In DC test the tester reads TEST wi
 RF on, and the detector reading is the difference. VDET hangs from VDD through the detector's diode
 loads and follows it almost one to one, so VDD must hold within 0.5 mV between the two readings.
 That keeps the error to about 0.2 dB at the window's low edge, where the reading is about 10 mV at
-typical (edges bench). Each rising TCK edge in DC test also strobes the comparator.
+typical (edges bench). Each rising TCK edge in DC test also strobes the comparator. The detector
+error in the table below reads VREF - VDET inside the IP, so the error of the TEST reading itself
+against the specification's 2 dB has not been measured.
 
 In self-test the sequencer leaves reset two TCK edges after the mode change, waits 16 TCK, strobes
 the comparator and shifts one 8-bit frame out, MSB first, with a fresh strobe for every frame.
@@ -85,8 +88,13 @@ TEST stays low until the first strobe. The header appears only at frame starts i
 legal frames, so the tester can start reading at any bit and lock on the first 1110 followed by a
 legal payload.
 
-The window runs from 3 to 9 dBm of antenna power at 1.7 GHz at typical. The test drive is
--14.35 dBm available at RFIN, which puts 7.6 dBm on the antenna at typical.
+The comparator's window is set on the drain swing at 1.7 GHz. Its edges are given in dBm on the
+drain scale, which takes 0.2625 V peak at the drain as 0 dBm at the antenna, and on that scale the
+window runs from 3 to 9 dBm at typical. On the board the drain swing is 0.80 of the antenna
+voltage at 1.7 GHz (an ngspice AC run of the board's output network alone, driven at the drain
+pad, with the values above, on revision 5d51f52). Thus 0 dBm at the antenna comes with 0.253 V
+peak at the drain, and in antenna power the edges lie about 0.3 dB higher than on the drain scale.
+The test drive is -14.35 dBm available at RFIN, which puts 7.6 dBm on the antenna at typical.
 
 After a DC test every frame can be used. After entry from power-down the first strobe comes 173 ns
 after the mode change at 100 MHz. The whole circuit reads PASS there at tt, slow and fast (entry
@@ -127,9 +135,9 @@ Largest MIM voltage at P1dB (V)                        at most 5.0   3.33    3.0
 Wake-up, EN to envelope within 1 dB (ns)               at most 100   52.9    81.4    56.2    extracted  wakeup
 Start-up, supplies to quiescent current (ns)           at most 1000  138.2   174.8   136.0   extracted  startup
 Power-down current, both supplies, TCK running (uA)    at most 5     0.007   0.005   0.30    extracted  pdown
-Detector error, 0 to 10 dBm (dB)                       at most 2     0.06    0.73    1.02    extracted  detector
-Self-test window, low edge (dBm)                       2 to 4        3.30    2.91    3.80    extracted  window
-Self-test window, high edge (dBm)                      8 to 10       9.30    9.10    9.90    extracted  window
+Detector error, VREF - VDET, 0 to 10 dBm (dB)          at most 2     0.06    0.73    1.02    extracted  detector
+Self-test window, low edge (dBm, drain scale)          2 to 4        3.30    2.91    3.80    extracted  window
+Self-test window, high edge (dBm, drain scale)         8 to 10       9.30    9.10    9.90    extracted  window
 Antenna power at the test drive (dBm)                                7.59    8.30    5.57    extracted  top
 Whole circuit, DC test and self-test                   passes        yes     yes     yes     extracted  top
 Self-test entered from power-down                      passes        yes     yes     yes     extracted  entry
@@ -141,9 +149,12 @@ M2's V_DS and V_GS into VSWR 3:1 (V)                   10.5, 5.5                
 
 The specification judges power-down current at fast only and active power at typical only. The
 other corners are given for reference. Active power is the larger of the idle power and the power
-at P1dB. The self-test rows of the whole circuit decoded three frames at each corner, a passing
-frame at the test drive, one read as RF went off and LOW once RF was off, from every starting bit of
-the first frame. The ruggedness rows are judged at fast, where the drain and X rise highest.
+at P1dB. The detector error is the worst over the detector bench's steps that fall within 0 to
+10 dBm at the antenna, with the typical calibration constant. Each step lasts 25 ns and is read
+over its last 10 ns. The self-test rows of the whole circuit decoded three frames at each corner,
+a passing frame at the test drive, one read as RF went off and LOW once RF was off, from every
+starting bit of the first frame. The ruggedness rows are judged at fast, where the drain and X
+rise highest.
 
 The sequencer's own figures are from ``signoff sim signoff/pa.toml logic --corner tt`` and
 ``signoff sim signoff/pa.toml flow --corner tt`` on ccfcf74: 0 failed checks on the RTL and on the

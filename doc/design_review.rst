@@ -128,8 +128,8 @@ worked what a tester and a customer see through mismatch, resistor spread and st
      - serious
      - Each window edge is a pair of half-width replicas at bias + dV and bias - dV with their
        drains joined, so the V_ov term cancels. dV is a resistor ratio of the bandgap voltage.
-     - window bench (rows window_low and window_high, edges in antenna dBm at every corner), top
-       bench 6 dB high must read HIGH.
+     - window bench (rows window_low and window_high, edges in dBm on the drain scale at every
+       corner), top bench 6 dB high must read HIGH.
    * - 15
      - V_BE / R does not fit 1.62 V at -40 C. V_EB is 0.84 V at ss and the usual self-biased loop
        needs 1.89 V.
@@ -172,8 +172,9 @@ worked what a tester and a customer see through mismatch, resistor spread and st
        RF off and 10 dB low, a HIGH comparator stuck at 0 would still give correct frames.
      - serious
      - Already handled in the first cut, whose top bench also drives 6 dB high and requires HIGH.
-       The window is now given in antenna power (3 to 9 dBm around the test drive), below the
-       P1dB of at least 10.5 dBm at every corner.
+       The window runs from 3 to 9 dBm on the drain scale (0.2625 V peak at the drain taken as
+       0 dBm at the antenna), around the test drive and below the P1dB of at least 10.5 dBm at
+       every corner.
      - top bench (function rows), window bench (row window_high).
    * - 21
      - The CAS decap returned to VSS closes a Colpitts loop through 0.46 nH near 13 GHz, which mu at

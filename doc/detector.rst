@@ -101,7 +101,8 @@ filter. The pair draws K/2 (V_ov^2 + dV^2) in a detector's width, and the detect
 (V_ov^2 + V_pk^2 / 2), so the pair's output equals VDET at V_pk = sqrt(2) dV whatever K and V_ov
 are. The linear term K V_ov dV cancels within the pair, which is why a single step can't be used.
 The outputs VLO and VHI are compared with VDET in pa_cmp. The resistor lengths were set on the
-drawn core so that the window bench puts the edges near 3 and 9 dBm at tt.
+drawn core so that the window bench puts the edges near 3 and 9 dBm at tt, on the drain scale of
+the datasheet ("Modes").
 
 The window copies live in pa_det because they hang on the same string as B, so B + dV and B - dV
 are exact to resistor matching. They also share the loads' header, so a header drop moves VDET,
@@ -156,9 +157,9 @@ The edges testbench (``benches/edges.sp``) runs pa_det with pa_ref, the comparat
 and the wires on the outputs. It first takes the enabled operating point, where VDET - VLO and
 VDET - VHI with RF off are the edges in volts. It then runs the wake from power-down with RF off
 (160 ns), and from the operating point again RF steps of 3 dBm for 60 ns and 9 dBm for 50 ns. Each
-edge is turned into antenna power by the square law from the nearer step, against the fall of
-VDET - VLO or VDET - VHI there, since VLO and VHI move a little with RF as well. A run takes
-27 to 35 s of CPU.
+edge is turned into dBm on the drain scale by the square law from the nearer step, against the
+fall of VDET - VLO or VDET - VHI there, since VLO and VHI move a little with RF as well. A run
+takes 27 to 35 s of CPU.
 
 ===========  ==============  ===============  ========  ===================
 Sample       Low edge, dBm   High edge, dBm   VBG, V    B within 1 %, ns
@@ -191,54 +192,38 @@ rows are not set about the window bench's levels. The existing rows ``window_low
 Test drive
 ----------
 
-The self-test drive is one fixed input level, so the amplifier's gain spread moves it at the
-antenna: at 1.7 GHz the gain is 22.34, 23.04 and 20.41 dB at tt, slow and fast, and -15.5 dBm
-available gave 6.59, 7.26 and 4.73 dBm (README, revision 58a7ec6). The window bench's edges move
-the other way at the binding corners: the high edge is lowest at slow (8.40 dBm) and the low edge
-highest at fast (3.50 dBm). The drive therefore has 8.40 - 3.50 = 4.90 dB to sit in, less the
-2.53 dB by which the antenna power at slow exceeds that at fast, which leaves 2.37 dB, or 1.19 dB
-on each side. Two decibels on each side would need 6.53 dB between those two edges. Even a
-window that did not move over the corners, 6 dB wide, would leave only (6 - 2.53) / 2 = 1.74 dB,
-so the target cannot be met with one drive level and a 3 to 9 dBm window.
-
-The best centring puts the drive midway between the high edge at slow and the low edge at fast,
-0.05 dB lower than before: -15.55 dBm available (0.10541 V peak of open-circuit envelope in
-``benches/top.sp``). The top bench then reads these antenna powers, and the margins to the
-window bench's edges are:
+The self-test drive is one fixed input level, -14.35 dBm available at RFIN (0.12103 V peak of
+open-circuit envelope in ``benches/top.sp`` and ``benches/entry.sp``), so the amplifier's gain
+spread moves it at the antenna. The window bench's edges move the other way at the binding
+corners: the high edge is lowest at slow and the low edge highest at fast. The antenna powers
+below are from the top bench, and the edges from the window bench (3.30, 2.91 and 3.80 dBm low,
+9.30, 9.10 and 9.90 dBm high). Both are the datasheet's runs, ``signoff sim signoff/pa.toml BENCH
+--corner tt,slow,fast --samples 0`` on revision 435b589.
 
 ======  =====================  ======================  =========================
 Corner  Antenna power, dBm     Above the low edge, dB  Below the high edge, dB
 ======  =====================  ======================  =========================
-tt      6.58                   3.48                    2.42
-slow    7.25                   5.05                    1.15
-fast    4.71                   1.21                    4.99
+tt      7.59                   4.29                    1.71
+slow    8.30                   5.39                    0.80
+fast    5.57                   1.77                    4.33
 ======  =====================  ======================  =========================
 
-The antenna powers are from ``signoff sim signoff/pa.toml top --corner C --samples 0`` on revision
-5b30dd2 (448, 455 and 507 s of CPU), where the whole circuit passes at every corner
-(function_ok 1, no self-test frame failed), and the edges from the window bench on the same
-revision.
+The edges are on the drain scale (datasheet, "Modes"), which puts them about 0.3 dB below their
+level in antenna power. In antenna power the margin above the low edge is therefore about 0.3 dB
+smaller than the table gives, 1.45 dB at fast, and the margin below the high edge about 0.3 dB
+larger, 1.12 dB at slow.
 
-With pa_ref's revision and the drain's lower cascode gate merged in (2cfbf42), the gain at fast
-fell by about 0.4 dB and both window edges rose at fast, and the test drive read LOW there. The
-drive was centred again in the same way on the merged circuit, at -14.35 dBm available (0.12103 V
-in ``benches/top.sp`` and ``benches/entry.sp``):
+In the comparator's own terms, against the thresholds of the edges bench, the reading at the test
+drive is 13.04 mV against 9.74 mV at fast (1.27 dB above the low edge) and 35.75 mV against
+44.15 mV at slow (0.92 dB below the high edge). The 6 dB high case reads 44.41 mV against 38.02 mV
+at fast (0.67 dB over the high edge). These are the top and edges benches in the CI run of
+966fc31, whose circuit is that of 435b589. The whole circuit passes at every corner.
 
-======  =====================  ======================  =========================
-Corner  Antenna power, dBm     Above the low edge, dB  Below the high edge, dB
-======  =====================  ======================  =========================
-tt      7.54                   4.24                    1.76
-slow    8.25                   5.34                    0.85
-fast    5.51                   1.71                    4.40
-======  =====================  ======================  =========================
-
-The antenna powers are from the top bench and the edges from the window bench (3.30, 2.91 and
-3.80 dBm low, 9.30, 9.10 and 9.90 dBm high), both ``signoff sim signoff/pa.toml BENCH --corner
-tt,slow,fast --samples 0`` on the circuit of 77640cd. The 6 dB high case gives 11.51 dBm at fast,
-1.6 dB over the high edge. Against the thresholds of the edges bench, in the comparator's own
-terms, the reading at the test drive is 12.87 mV against 9.74 mV at fast (1.2 dB) and 35.3 mV
-against 44.1 mV at slow (1.0 dB), and the 6 dB high case 43.8 mV against 38.0 mV at fast
-(0.6 dB). The whole circuit passes at every corner.
+A margin of 2 dB on each side is out of reach with one drive level. The antenna power moves
+8.30 - 5.57 = 2.73 dB between slow and fast, and the high edge at slow lies 9.10 - 3.80 = 5.30 dB
+above the low edge at fast, which leaves 2.57 dB, or 1.28 dB on each side. Two decibels on each
+side would need 6.73 dB between those two edges. Even a 6 dB window that did not move over the
+corners would leave only (6 - 2.73) / 2 = 1.64 dB.
 
 Filters
 -------

@@ -104,9 +104,9 @@ Whole circuit does its job (top)              1                1       1       1
 
 The gain at 1.7 GHz now spans 2.6 dB, from 20.41 dB at fast to 23.03 dB at slow, where it spanned
 5.6 dB before. Typical rose by 1.1 dB. At the top bench's test drive (-15.2 dBm available) the
-antenna gets 6.9, 7.6 and 5.0 dBm at tt, slow and fast, inside the 3 to 9 dBm window, and self-test
-reports a pass at all three corners. Lowering the drive by about 0.3 dB would centre fast and slow
-on 6 dBm, each within 1.3 dB of it.
+antenna gets 6.9, 7.6 and 5.0 dBm at tt, slow and fast, inside the window of 3 to 9 dBm on the
+drain scale (datasheet, "Modes"), and self-test reports a pass at all three corners. Lowering the
+drive by about 0.3 dB would centre fast and slow on 6 dBm, each within 1.3 dB of it.
 
 With mismatch at typical (top bench, 8 samples), samples 1 and 3 to 7 pass. Sample 2 puts 6.9 dBm
 on the antenna, like the nominal run, but its detector reads 22.6 mV against 27.2 mV and the

@@ -47,9 +47,9 @@ mismatch samples, on a clean clone. Rows that are not met are listed with their 
 | Wake-up (ns) | at most 100 | 52.9 | 81.4 | 56.2 | yes |
 | Power-down current, both supplies (uA) | at most 5, fast | 0.007 | 0.005 | 0.30 | yes |
 | Active DC power (mW) | at most 160, tt | 146.8 | 129.4 | 162.6 | yes |
-| Detector error, 0 to 10 dBm (dB) | at most 2 | 0.06 | 0.73 | 1.02 | yes |
-| Self-test window, low edge (dBm), own row | 2 to 4 | 3.30 | 2.91 | 3.80 | yes |
-| Self-test window, high edge (dBm), own row | 8 to 10 | 9.30 | 9.10 | 9.90 | yes |
+| Detector error, VREF - VDET, 0 to 10 dBm (dB) | at most 2 | 0.06 | 0.73 | 1.02 | yes |
+| Self-test window, low edge (dBm, drain scale), own row | 2 to 4 | 3.30 | 2.91 | 3.80 | yes |
+| Self-test window, high edge (dBm, drain scale), own row | 8 to 10 | 9.30 | 9.10 | 9.90 | yes |
 | Antenna power at the test drive (dBm) | in the window | 7.59 | 8.30 | 5.57 | yes |
 | Whole circuit in DC test and self-test | 1 | 1 | 1 | 1 | yes |
 | Self-test entered from power-down, own row | 1 | 1 | 1 | 1 | yes |
@@ -75,11 +75,11 @@ Rows of our own with eight fixed-seed mismatch samples at tt, from the signoff r
 | VBG (V), bias bench | 0.5647 to 0.6368 | 0.5750 | 0.6189 | yes |
 | IDRV (uA), bias bench | 27.72 to 31.25 | 27.68 | 31.29 | no |
 | IDET (uA), bias bench | 9.643 to 10.874 | 9.605 | 10.658 | no |
-| Window low edge (dBm), edges bench | 1.25 to 3.25 | 0.95 | 2.71 | no |
-| Window high edge (dBm), edges bench | 8.2 to 10.2 | 8.58 | 9.38 | yes |
+| Window low edge (dBm, drain scale), edges bench | 1.25 to 3.25 | 0.95 | 2.71 | no |
+| Window high edge (dBm, drain scale), edges bench | 8.2 to 10.2 | 8.58 | 9.38 | yes |
 | P1dB at 1.7 GHz at fast (dBm), model's block runs | at least 10 | 11.34 | 12.22 | yes |
 | Active DC power at tt (mW), model's block runs | at most 160 | 137.4 | 155.8 | yes |
-| Detector error (dB), detector bench | at most 2 | 0.05 | 0.40 | yes |
+| Detector error, VREF - VDET (dB), detector bench | at most 2 | 0.05 | 0.40 | yes |
 | Whole circuit, top bench | 1 | 1 | 1 | yes |
 
 P1dB at fast and active power at tt in eight samples come from the model's block runs of each
@@ -88,6 +88,9 @@ bias bench. The detector's bias does not settle within 1 % of its level 100 ns a
 pa_ref settles in 143 to 153 ns against 30 (row ref_wake). Both are pending with their recorded
 attempts. The first self-test strobe after power-down reads PASS at tt, slow and fast, but not at
 two crossings ("Recorded runs outside CI").
+
+The window edges are in dBm on the drain scale (datasheet, "Modes"), not in antenna power. The
+detector error rows read VREF - VDET inside the IP, not the TEST pin.
 
 The flatness row is a stretch goal and is missed, because P1dB follows the output network's
 transimpedance, which the coil at Q 8 tilts by about 0.65 dB across the band ("Model of the PA").
