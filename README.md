@@ -128,16 +128,16 @@ transmit and idles 40 ns.
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
-clean clone of revision 966fc31 with 8 cores and an empty HOME it took 1640 s and exited 0:
-`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1405 s with 45 of 50 items met and the five
+clean clone of revision 95e5995 with 8 cores and an empty HOME it took 1867 s and exited 0:
+`signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1556 s with 45 of 50 items met and the five
 failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
-detector_wake), and its three planted faults caught in 203 s. `signoff/pa_out.toml` and
-`signoff/pa_det.toml` ended SIGNOFF PASS. The same tree's circuit and benches, run the same way at
-44adc65, took 2178 s, so the time moves by about a third from run to run on this machine. The
-commit after 966fc31 changes only this README and the reasons in `signoff/pending`, which no check
-of `.ci/run` reads.
+detector_wake), and its three planted faults caught in 274 s. `signoff/pa_out.toml` and
+`signoff/pa_det.toml` ended SIGNOFF PASS. The same circuit and benches took 1640 s at 966fc31 and
+2178 s at 44adc65, so the time moves by about a third from run to run on this machine. The commit
+after 95e5995 changes only this README and the reasons in `signoff/pending`, which no check of
+`.ci/run` reads.
 
-The 104 runs of the PA's rows took 10,860 CPU seconds of ngspice between them, each on one thread
+The 104 runs of the PA's rows took 12,007 CPU seconds of ngspice between them, each on one thread
 while the 8 cores carried 8 runs. CPU seconds are each ngspice process's user and system time,
 sampled from /proc every half second during that run, so each is up to half a second short;
 the longest run's wall time comes from the times of the files in its run folder. The flow and the
@@ -145,32 +145,34 @@ logic run no ngspice, and their wall seconds are given:
 
 | Bench | Runs | ngspice CPU seconds | Longest run, wall seconds |
 |---|---|---|---|
-| detector | 11 | 3261 | 315 |
-| top | 11 | 2843 | 278 |
-| model_blocks | 16 | 866 | 67 |
-| window | 3 | 777 | 267 |
-| wakeup | 3 | 615 | 209 |
-| model | 3 | 526 | 186 |
-| p1db | 3 | 403 | 146 |
-| entry | 3 | 383 | 144 |
-| ref | 11 | 348 | 33 |
-| edges | 11 | 252 | 26 |
-| pdown | 3 | 151 | 63 |
-| ramps | 3 | 134 | 52 |
-| startup | 3 | 109 | 39 |
-| rugged | 1 | 76 | 76 |
-| stability | 3 | 57 | 22 |
-| bias | 8 | 28 | 4 |
-| ac | 3 | 21 | 8 |
-| mux | 3 | 9 | 4 |
-| flow | 1 | none (60 s wall) | 60 |
+| detector | 11 | 3388 | 379 |
+| top | 11 | 3128 | 310 |
+| model_blocks | 16 | 946 | 84 |
+| window | 3 | 891 | 314 |
+| wakeup | 3 | 696 | 237 |
+| model | 3 | 607 | 223 |
+| entry | 3 | 599 | 209 |
+| p1db | 3 | 401 | 141 |
+| ref | 11 | 374 | 37 |
+| edges | 11 | 285 | 29 |
+| ramps | 3 | 183 | 68 |
+| pdown | 3 | 158 | 59 |
+| startup | 3 | 109 | 38 |
+| rugged | 1 | 96 | 96 |
+| stability | 3 | 67 | 27 |
+| bias | 8 | 47 | 8 |
+| ac | 3 | 21 | 9 |
+| mux | 3 | 10 | 4 |
+| flow | 1 | none (65 s wall) | 65 |
 | logic | 1 | none (2 s wall) | 2 |
 
-The detector bench, which idles 250 ns again so that it reads after pa_ref has settled, took 275
-to 313 CPU seconds a run, five of its eleven runs over 5 minutes (row run_time of
-`signoff/pending`); the top bench took 247 to 275. The change of the bias and board files in
-435b589 did not slow the runs: the wakeup and detector benches at tt, four runs on the machine,
-took 390 s of user time on e844736 against 421 s on 8e97238.
+The detector bench, which idles 250 ns again so that it reads after pa_ref has settled, took 232
+to 377 CPU seconds a run, seven of its eleven runs over 5 minutes (row run_time of
+`signoff/pending`). The top bench took 255 to 306 s, two runs over, and the window bench 276 to
+312 s, two of its three runs over. On 966fc31, with the same decks, the detector bench took 275 to
+313 s and the top bench 247 to 275 s, so part of the spread is the machine's load. The change of
+the bias and board files in 435b589 did not slow the runs: the wakeup and detector benches at tt,
+four runs on the machine, took 390 s of user time on e844736 against 421 s on 8e97238.
 
 ## Tools
 
