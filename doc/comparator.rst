@@ -8,9 +8,9 @@ VDET is below VHI. Both bits are sampled on the rising edge of STROBE and held u
 one. The window itself is set in the detector, so the comparator needs no reference, and neither
 VBG nor a current from pa_ref.
 
-The self-test window runs from 3 to 9 dBm on the drain scale of the datasheet ("Modes"), which
-takes 0.2625 V peak at the drain as 0 dBm at the antenna. At tt these edges are VDET 10.1 mV and
-39.1 mV below its RF-off level (operating point of the edges bench at tt on revision 5b30dd2).
+The self-test window runs from 3 to 9 dBm on the drain scale of the datasheet ("Modes"). At tt
+these edges are VDET 10.1 mV and 39.1 mV below its RF-off level (operating point of the edges
+bench at tt on revision 5b30dd2).
 
 Preamplifiers and latches
 -------------------------

@@ -172,9 +172,8 @@ worked what a tester and a customer see through mismatch, resistor spread and st
        RF off and 10 dB low, a HIGH comparator stuck at 0 would still give correct frames.
      - serious
      - Already handled in the first cut, whose top bench also drives 6 dB high and requires HIGH.
-       The window runs from 3 to 9 dBm on the drain scale (0.2625 V peak at the drain taken as
-       0 dBm at the antenna), around the test drive and below the P1dB of at least 10.5 dBm at
-       every corner.
+       The window runs from 3 to 9 dBm on the drain scale (datasheet, "Modes"), around the test
+       drive and below the P1dB of at least 10.5 dBm at every corner.
      - top bench (function rows), window bench (row window_high).
    * - 21
      - The CAS decap returned to VSS closes a Colpitts loop through 0.46 nH near 13 GHz, which mu at

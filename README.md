@@ -128,14 +128,15 @@ transmit and idles 40 ns.
 | `make flow` | takes `pa_ctrl` through the stock OpenROAD flow on sky130hd and prints its violations, slack and clock period ("Logic block through the stock flow") |
 
 `bash .ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`. On a
-clean clone of revision 95e5995 with 8 cores and an empty HOME it took 1867 s and exited 0:
+clean clone of revision 95e5995 with 8 cores and an empty HOME it took 1867 s, over the 30 minutes
+that CI aims at (row run_time of `signoff/pending`), and exited 0:
 `signoff/pa.toml` ended SIGNOFF OPEN, its rows in 1556 s with 45 of 50 items met and the five
 failing rows all in the pending list (ref_wake, idrv_mismatch, idet_mismatch, window_low_spread,
 detector_wake), and its three planted faults caught in 274 s. `signoff/pa_out.toml` and
 `signoff/pa_det.toml` ended SIGNOFF PASS. The same circuit and benches took 1640 s at 966fc31 and
-2178 s at 44adc65, so the time moves by about a third from run to run on this machine. The commit
-after 95e5995 changes only this README and the reasons in `signoff/pending`, which no check of
-`.ci/run` reads.
+2178 s at 44adc65, so the time moves by about a third from run to run on this machine. The commits
+after 95e5995 change only documents and the reason text of the run_time row in `signoff/pending`,
+on which no outcome of `.ci/run` depends.
 
 The 104 runs of the PA's rows took 12,007 CPU seconds of ngspice between them, each on one thread
 while the 8 cores carried 8 runs. CPU seconds are each ngspice process's user and system time,
